@@ -1,0 +1,61 @@
+# lowrad: views, tests and sign-off
+KIT ?= sky130
+CELLS := ratf2 sram6t
+VENV := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all install views netlists layouts render size test pytest signoff pending clean
+
+all: views
+
+# Python environment
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# Views from source
+views: netlists layouts
+
+netlists: install
+	$(PYTHON) -m lowrad netlist --kit $(KIT) --out-dir build/$(KIT)/netlist $(CELLS)
+
+layouts:
+	mkdir -p build/$(KIT)
+	for cell in $(CELLS); do \
+	  LOWRAD_CELL=$$cell LOWRAD_SIZING=sizing/$(KIT)/$$cell.json LOWRAD_OUT=build/$(KIT) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(KIT)/build.tcl \
+	    > build/$(KIT)/$$cell.magic.log 2>&1 \
+	    || { tail -20 build/$(KIT)/$$cell.magic.log; exit 1; }; \
+	done
+
+# Committed netlists, rendered again after a sizing change
+render: install
+	$(PYTHON) -m lowrad netlist --kit $(KIT) $(CELLS)
+
+# Main job: until the sizing search exists, figures of the committed sizing
+size: install render
+	$(PYTHON) -m lowrad size ratf2 --kit $(KIT)
+
+# Test command
+test: views pytest signoff
+
+pytest: install
+	$(PYTHON) -m pytest -q
+
+# The pending list is printed whatever the verdict, then the verdict decides
+signoff:
+	signoff run signoff/bitcell_$(KIT).toml; status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

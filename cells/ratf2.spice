@@ -1,0 +1,23 @@
+* ratf2: 10T feedback-switched bitcell, kit-neutral (sizes in um, rendered by lowrad netlist)
+.subckt ratf2 bl blb wl rl rlb vdd vss
+
+* inverter A
+Mpa q xpa vdd vdd plv w={w_inv_p} l={l_inv_p}
+Mna q xna vss vss nlv w={w_inv_n} l={l_inv_n}
+
+* inverter B
+Mpb qb xpb vdd vdd plv w={w_inv_p} l={l_inv_p}
+Mnb qb xnb vss vss nlv w={w_inv_n} l={l_inv_n}
+
+* switches into A
+Mspa qb rlb xpa vdd plv w={w_sw_p} l={l_sw_p}
+Msna qb rl xna vss nlv w={w_sw_n} l={l_sw_n}
+
+* switches into B
+Mspb q rlb xpb vdd plv w={w_sw_p} l={l_sw_p}
+Msnb q rl xnb vss nlv w={w_sw_n} l={l_sw_n}
+
+* access
+Mal bl wl q vss nlv w={w_access} l={l_access}
+Mar blb wl qb vss nlv w={w_access} l={l_access}
+.ends ratf2

@@ -1,0 +1,186 @@
+=========================
+Design review of the plan
+=========================
+
+The plan had one review before any design work, by readers given only the requirements and the plan.
+Every finding comes with a concrete failing case worked on small SKY130 and SG13G2 ngspice decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A 1 ns maximum step skips the strike. At tt with q = 1, a 50 fC n+ strike on q dips only to
+       1.78 V, against -0.75 V with a step of 200 ps or less. A test against plain ngspice on the same
+       deck misses it.
+     - high
+     - The transient step is held at 10 ps or less over the strike (or the strike is a fine PWL). Every
+       run fails when its strike source, integrated over the accepted time points, is more than 2 % off
+       Q.
+     - Engine test against a 10 ps reference run, and the charge-integral check. Not written yet.
+   * - 2
+     - With RL low, a 50 fC n+ strike on q (storing 1) takes q to -0.77 V, so snb (gate at 0 V) pulls
+       xnb from 1.68 V to -0.37 V. nb turns off, qb floats and a read at 500 ns sees qb at 1.08 V. The
+       refresh restores the cell, so a test after it counts nothing.
+     - high
+     - The claim that a strike cannot reach the other inverter is withdrawn. An upset is the stored
+       value lost after the next RL-high phase (wrong sign, or a data node outside 10 % of its rail).
+       The window before the refresh is the stretch row read_after_strike of its own bench, strike_read.
+     - The strike_rl_low, strike_read and ripple benches, with a test case of this node and state. Not
+       written yet.
+   * - 3
+     - Half the critical-charge cases push a node towards the rail it holds and never upset, so
+       scipy.optimize.bisect raises ValueError. With maxiter 12 and the default xtol it raises
+       RuntimeError in fC, and in coulombs it returns the 100 fC midpoint after one run.
+     - high
+     - lowrad/search.py runs the top of the range and zero first (no upset at the top is a lower bound,
+       never the worst, and an upset at zero is zero). It bisects in fC with xtol equal to the range
+       over 4096 and 12 steps.
+     - Unit tests of lowrad/search.py (known threshold in both units, same sign at both ends, upset at
+       zero). Not written yet.
+   * - 4
+     - SKY130's device wrapper defaults ad, as, pd and ps to 0, so schematic runs have no junctions.
+       RATF2's RL-high Qcrit reads 50 fC without them and 72.5 fC with them, and an RL-low strike on xpa
+       at fast_hot drives it to 3.09 V unclamped.
+     - medium
+     - ``lowrad netlist`` renders ad, as, pd and ps of every device from the layout generator's geometry
+       in both kits (in SKY130, the diffusion rectangles of layout/sky130/CELL.tcl in --geometry mode).
+     - tests/test_netlist.py checks that the rendered junctions equal the generator's and change with a
+       width. The test that each storage node's capacitance agrees between schematic and extracted runs
+       within 10 % is not written yet and comes with the strike benches.
+   * - 5
+     - shrunk_switch cannot fail retention. At 100 C the gate nodes drift 1 to 3 mV (SKY130) and 15 mV
+       (SG13G2) over the 800 ns RL-low phase, against hundreds of mV of margin. A smaller off switch
+       between equal nodes only leaks and injects less, and below 0.42 um SKY130's nfet_01v8 has no
+       model (ngspice stops, which is no catch).
+     - high
+     - One switch is first swept to the kit minimum in the retention bench at every corner in both kits.
+       A legal size that fails is planted if one exists, or else faults:shrunk_switch stays pending with
+       the sweep as its record. No size without a model is planted, and neither the cell nor the bench
+       is weakened to catch it.
+     - The shrunk-switch sweep, kept under tests/cases/ and named in the pending row. Not written yet.
+   * - 6
+     - After a write the gate nodes sit a threshold off their rails and settle slowly (xpa 0.52 V at
+       20 ns, 0.41 V at 170 ns). RATF2's RL-high Qcrit is 49.4 fC from an .ic, 36.0 fC from an operating
+       point and 20.4 fC at 20 ns after a write, so the ratio to the 6T drops from 2.42 to 1.00.
+     - high
+     - Every bench, the 6T's included, starts from a real write through the bit lines with RL high.
+       RL-high strikes land 1 ns after WL falls, in the phase that wrote the cell.
+     - The hold_snm bench (lowrad/benches/hold_snm.py) also measures the butterfly in transient after a
+       real write through the bit lines. The strike benches (qcrit_rl_high and others) and their tests
+       of the gate levels after the write and of a later strike reading no lower are not written yet.
+   * - 7
+     - A write ending 3 ns before RL falls leaves the PMOS-fed gate at 0.88 V (ss, 1.62 V, -40 C), and a
+       late RL-low strike on q leaves q at -0.21 V when RL rises, so the outcome depends on which side
+       wins.
+     - medium
+     - The RL-low benches (strike, ripple, retention, double node) write each value twice, early in RL
+       high and with WL falling 2 ns before RL falls, and the worse result counts.
+     - The strike_rl_low and ripple benches. Not written yet.
+   * - 8
+     - Nothing checks the strike source independently. A peak of Q/tf instead of Q/(tf - tr) gives
+       34.8 fC for 50 fC with every ratio unchanged, and swapped time constants reverse the current.
+     - medium
+     - A test integrates the rendered current (50.0 fC within 1 %, peak at 85.4 ps, sign from the
+       diffusion kind) and strikes a lone 10 fF capacitor against Q/C. A planted patch to the source
+       must fail it.
+     - The strike-source unit test and its own [[fault]] with its command. Not written yet.
+   * - 9
+     - The CI budget assumed 0.08 s per strike run, but a run (write, strike, RL-high phase) takes
+       0.28 s in SKY130 and 0.76 s in SG13G2. With 9 temperatures per RL-low row and a bisection in the
+       binding bench, SG13G2 alone takes 24 to 46 min on 2 cores, and swap_rl_rlb costs four times the
+       clean bench.
+     - high
+     - fast_hot (ff, high VDD, 100 C) replaces the extra temperatures, and the stretch margin has its
+       own bench (strike_margin), so a fault re-runs only the 50 fC count. A least figure bisects the
+       first case that upsets, then only the cases that upset at the current least. Workers never exceed
+       the affinity count.
+     - CI timing on 8 and 2 cores (taskset) in each closing note, given for the first issue's small
+       bench set. The strike benches, engine and search are not written yet.
+   * - 10
+     - One sizing trial costs about 330 CPU-s (SKY130) and 670 CPU-s (SG13G2), so 150 trials take 1.7 h
+       and 3.5 h on 8 cores and four times that on 2, too long for one issue with layout and sign-off.
+     - medium
+     - Trials run the cheapest row first (area, fast_cold Qcrit, hold SNM, retention, RL-low strike,
+       ripple) and stop at the first miss. The trial count comes from the measured cost, and study,
+       layout and re-sizing are separate issues.
+     - The sizing study's record of trial cost. Not written yet.
+   * - 11
+     - The Qcrit ratio binds at fast_cold (1.17 at equal sizes, 70 ns after the write), and a settled
+       start reads 1.6 times too high at slow_hot.
+     - medium
+     - The write-first start of finding 6 removes the settled start. The extraction margin used in
+       sizing is set at fast_cold.
+     - The qcrit_rl_high bench at all corners. Not written yet.
+   * - 12
+     - Ties in every tile compress the area ratio. A 6T core of 3.5 um² and a RATF2 core of 7.7 um²
+       (ratio 2.2, a miss) read 1.89 when each carries 1.2 um² of ties, which passes.
+     - medium
+     - Until the array signs off tapless tiles with a shared strap, each tile carries its ties as one
+       strip identical in both cells, and lowrad reports the tie-free ratio beside the goal.
+     - ``lowrad size`` prints area_ratio and area_ratio_tie_free. The locked pending row
+       area:tapless_sky130 stays until the array signs off tapless tiles.
+
+No failing case turned up for the hold noise margin, because the threshold drops on the gate nodes
+change only the tails of the transfer curves. The area budget itself was not worked through.
+
+Further runs on finding 2
+-------------------------
+
+Finding 2 was run again on SKY130 schematic decks with estimated junction areas (inverter N
+0.84/0.15 um, other devices 0.42/0.15 um). Each run writes through the bit lines with RL from ideal
+sources, strikes q (storing 1) with 50 fC n+ and reads 20 ns later.
+
+=======================================  ==================  ================  ====================
+Change                                   xnb 5 ns after the  qb during the     qb during the read
+                                         strike (tt)         read (tt)         (ff, 1.98 V, 100 C)
+=======================================  ==================  ================  ====================
+switch length 0.15 um                    -0.35 V             1.09 V            1.19 V
+switch length 1.0 um                     -0.40 V             1.09 V            1.28 V
+switch length 2.0 um                     -0.41 V             1.09 V            not run
+nb at 2.0/0.5 um, switch length 1.0 um   0.66 V              0.81 V            not run
+=======================================  ==================  ================  ====================
+
+A longer switch does not stop the discharge, because the undershoot on q also forward-biases the body of
+snb and keeps it well above threshold for most of the pulse. A larger nb stays partly on. A second check
+floated the bit lines (precharged on 20 fF) for the read and struck all 16 node, kind and value cases at
+random times in a 300 ns RL-low phase at tt. Every read was correct, because the floating node shares
+its charge with the bit line, and no case lost its value at the refresh. In 4 cases (n+ strikes on q,
+qb, xna and xnb) the read left the floating side outside 10 % of its rail until the refresh. No sizing
+holds a gate node against 50 fC, so this window is a stretch row and the binding row judges the value
+after the refresh.
+
+Second review
+-------------
+
+A later reading of the plan, in which nothing was simulated, raised three more cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What was done
+     - Status
+   * - No binding row checks that a read leaves the stored value intact. In SG13G2 at tt, just after
+       q = 0 is written, a read with RL high, with RL low or across the rise of RL can flip the cell,
+       because na holds q against al with only a threshold-dropped gate.
+     - A read-stability bench will read with RL high, with RL low and across the rise of RL, and judge
+       the bit-line result and the stored value after the next refresh. It joins the bench list in the
+       architecture (section "How each figure is measured") once the strike benches and the engine
+       exist.
+     - Not built yet. Listed as the pending row misses:read_stability.
+   * - The binding strike benches leave the bit-line levels undefined, and keeping them where the write
+       left them hides upsets. At fast_hot with q = 1, qb floats after a strike on q, and blb, still at
+       0 V from the write, holds it low.
+     - After the write, strike_rl_low, strike_margin and ripple will each run once with both bit lines
+       at VDD and once with the opposite data, and the worse result counts.
+     - Not built yet. Listed as the pending row misses:strike_bitlines.
+   * - The DC sweep of hold_snm gives the gate nodes full levels, which they do not have after a write.
+     - The hold_snm bench also measures the butterfly in transient after a real write, in the same
+       RL-high phase. The figure is the smaller of the DC and transient margins.
+     - Built. The measured DC and transient margins are given in the closing note of the first issue.

@@ -1,0 +1,5 @@
+import sys
+
+from lowrad.cli import main
+
+sys.exit(main())

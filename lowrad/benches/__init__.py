@@ -1,0 +1,1 @@
+"""Testbenches, one module each, run by signoff and by the sizing loop."""

@@ -1,0 +1,84 @@
+"""Command line: lowrad netlist, lowrad bench, lowrad size."""
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+from lowrad import kits, netlist
+
+BENCHES = {"hold-snm": "lowrad.benches.hold_snm"}
+CELLS = ("ratf2", "sram6t")
+
+
+def command_netlist(args):
+    for cell in args.cells:
+        text = netlist.render_cell(args.kit, cell, args.sizing)
+        out = Path(args.out_dir or netlist.ROOT / "cells" / args.kit) / f"{cell}.spice"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(f"wrote {netlist.relative(out)}")
+    return 0
+
+
+def command_bench(args, rest):
+    module = importlib.import_module(BENCHES[args.bench])
+    return module.main(rest)
+
+
+def command_size(args):
+    # No sizing search yet: report the committed sizing
+    kit = kits.get(args.kit)
+    print(f"lowrad size: the sizing search is not built yet; figures of the committed "
+          f"sizing/{kit.name}/ files follow")
+    areas = {}
+    for cell in CELLS:
+        sizing = netlist.ROOT / "sizing" / kit.name / f"{cell}.json"
+        shapes = netlist.geometry(kit, cell, sizing)
+        areas[cell] = (shapes["width_um"] * shapes["height_um"], shapes["tie_strip_um2"])
+        print(f"{cell}.area_um2 = {areas[cell][0]:.4f}")
+    ratio = areas["ratf2"][0] / areas["sram6t"][0]
+    tie_free = (areas["ratf2"][0] - areas["ratf2"][1]) / (areas["sram6t"][0] - areas["sram6t"][1])
+    print(f"area_ratio = {ratio:.4f}")
+    print(f"area_ratio_tie_free = {tie_free:.4f}")
+
+    module = importlib.import_module(BENCHES["hold-snm"])
+    status = 0
+    for corner in kit.corners:
+        print(f"# hold_snm at {corner.name} on cells/{kit.name}/ratf2.spice (schematic)", flush=True)
+        status |= module.main(["--kit", kit.name, "--corner", corner.name,
+                               "--netlist", str(netlist.ROOT / "cells" / kit.name / "ratf2.spice")])
+    return status
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lowrad", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    render = commands.add_parser("netlist", help="render kit netlists from cells/ and sizing/")
+    render.add_argument("cells", nargs="*", default=list(CELLS))
+    render.add_argument("--kit", required=True)
+    render.add_argument("--sizing", help="sizing file (default sizing/KIT/CELL.json)")
+    render.add_argument("--out-dir", help="folder for the rendered netlists (default cells/KIT)")
+
+    bench = commands.add_parser("bench", help="run one testbench, printing name = value lines")
+    bench.add_argument("bench", choices=sorted(BENCHES))
+
+    size = commands.add_parser("size", help="size a cell (for now: report the committed sizing)")
+    size.add_argument("cell", nargs="?", default="ratf2", choices=["ratf2"])
+    size.add_argument("--kit", default="sky130")
+
+    args, rest = parser.parse_known_args(argv)
+    try:
+        if args.command == "bench":
+            return command_bench(args, rest)
+        if rest:
+            parser.error(f"unknown arguments: {' '.join(rest)}")
+        if args.command == "netlist":
+            if args.sizing and len(args.cells) != 1:
+                parser.error("--sizing takes one cell")
+            return command_netlist(args)
+        return command_size(args)
+    except (netlist.NetlistError, kits.KitError) as error:
+        print(f"lowrad: error: {error}", file=sys.stderr)
+        return 2

@@ -1,0 +1,217 @@
+"""Kit-neutral cell netlists and their rendering for one kit."""
+
+import json
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from lowrad import kits
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLIES = ("vdd", "vss")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    width: str
+    length: str
+
+    @property
+    def terminals(self):
+        return (self.drain, self.gate, self.source, self.body)
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list
+    path: Path
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise NetlistError(f"{self.name}: no device {name}")
+
+    def storage_nodes(self):
+        """Inner nets that touch a diffusion, with the diffusion kinds on each."""
+        kinds = {}
+        for device in self.devices:
+            kind = "n+" if device.model == "nlv" else "p+"
+            for net in (device.drain, device.source):
+                if net in self.ports:
+                    continue
+                kinds.setdefault(net, set()).add(kind)
+        return {net: sorted(found) for net, found in sorted(kinds.items())}
+
+
+DEVICE = re.compile(
+    r"^M(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(nlv|plv)\s+"
+    r"w=\{(\w+)\}\s+l=\{(\w+)\}\s*$", re.IGNORECASE)
+
+
+def read_cell(path):
+    """Parse a kit-neutral netlist: one .subckt of nlv/plv devices."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist not found: {path}")
+    name, ports, devices, ended = None, None, [], False
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise NetlistError(f"{path}:{number}: second .subckt")
+            if len(words) < 3:
+                raise NetlistError(f"{path}:{number}: .subckt without ports")
+            name, ports = words[1], words[2:]
+        elif keyword == ".ends":
+            if name is None:
+                raise NetlistError(f"{path}:{number}: .ends before .subckt")
+            ended = True
+        elif line[0] in "Mm":
+            match = DEVICE.match(line)
+            if not match or name is None or ended:
+                raise NetlistError(f"{path}:{number}: cannot read device line: {raw}")
+            devices.append(Device(*match.groups()))
+        else:
+            raise NetlistError(f"{path}:{number}: unexpected line: {raw}")
+    if name is None or not ended:
+        raise NetlistError(f"{path}: no complete .subckt ... .ends")
+    if not devices:
+        raise NetlistError(f"{path}: no devices")
+    names = [d.name for d in devices]
+    if len(set(names)) != len(names):
+        raise NetlistError(f"{path}: repeated device names")
+    for supply in SUPPLIES:
+        if supply not in ports:
+            raise NetlistError(f"{path}: port {supply} missing")
+    return Cell(name, ports, devices, path)
+
+
+def read_sizing(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"sizing file not found: {path}")
+    try:
+        data = json.loads(path.read_text())
+        sizes = data["sizes"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise NetlistError(f"{path}: not a sizing file ({error})") from None
+    if data.get("cell") != cell.name:
+        raise NetlistError(f"{path}: sizes for {data.get('cell')!r}, not {cell.name}")
+    for device in cell.devices:
+        for parameter in (device.width, device.length):
+            value = sizes.get(parameter)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) \
+                    or not math.isfinite(value) or value <= 0:
+                raise NetlistError(f"{path}: size {parameter} missing or not a positive number")
+    return sizes
+
+
+def check_sizes(cell, sizes, kit):
+    for device in cell.devices:
+        width, length = sizes[device.width], sizes[device.length]
+        if width < kit.min_width_um - 1e-9:
+            raise NetlistError(
+                f"{cell.name}.{device.name}: width {width} um is below the least "
+                f"width with a {kit.name} model ({kit.min_width_um} um)")
+        if length < kit.min_length_um - 1e-9:
+            raise NetlistError(
+                f"{cell.name}.{device.name}: length {length} um is below the "
+                f"{kit.name} minimum ({kit.min_length_um} um)")
+
+
+def layout_generator(kit, cell_name):
+    return ROOT / "layout" / kit.name / f"{cell_name}.tcl"
+
+
+def geometry(kit, cell_name, sizing_path):
+    """Junctions and tile size as the layout generator draws them."""
+    generator = layout_generator(kit, cell_name)
+    if not generator.is_file():
+        raise NetlistError(f"layout generator not found: {generator}")
+    result = subprocess.run(
+        ["tclsh", str(generator), "--geometry", str(sizing_path)],
+        capture_output=True, text=True, timeout=60, cwd=ROOT)
+    if result.returncode != 0:
+        raise NetlistError(f"{generator} --geometry failed: {result.stderr.strip()}")
+    try:
+        data = json.loads(result.stdout)
+        data["devices"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise NetlistError(f"{generator} --geometry printed no geometry ({error})") from None
+    return data
+
+
+def junctions(cell, shapes):
+    found = {}
+    for device in cell.devices:
+        entry = shapes["devices"].get(device.name)
+        if entry is None:
+            raise NetlistError(f"layout of {cell.name} has no device {device.name}")
+        values = {}
+        for key in ("ad", "as", "pd", "ps"):
+            value = entry.get(key)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise NetlistError(f"layout of {cell.name}: {device.name}.{key} is {value!r}")
+            values[key] = value
+        found[device.name] = values
+    return found
+
+
+def render(cell, sizes, kit, shapes, sources):
+    """Text of the kit netlist."""
+    check_sizes(cell, sizes, kit)
+    junction = junctions(cell, shapes)
+    area_unit = "p" if kit.unit == "m" else ""
+    length_unit = "u" if kit.unit == "m" else ""
+    lines = [
+        f"* {cell.name} for {kit.name}, generated by lowrad netlist from {', '.join(sources)}",
+        f".subckt {cell.name} {' '.join(cell.ports)}",
+    ]
+    for device in cell.devices:
+        values = junction[device.name]
+        lines.append(
+            f"{kit.prefix}{device.name} {' '.join(device.terminals)} {kit.devices[device.model]}"
+            f" w={kit.size(sizes[device.width])} l={kit.size(sizes[device.length])}"
+            f" ad={values['ad']:.4f}{area_unit} as={values['as']:.4f}{area_unit}"
+            f" pd={values['pd']:.4f}{length_unit} ps={values['ps']:.4f}{length_unit}")
+    lines.append(f".ends {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+def render_cell(kit_name, cell_name, sizing_path=None):
+    kit = kits.get(kit_name)
+    source = ROOT / "cells" / f"{cell_name}.spice"
+    sizing_path = Path(sizing_path or ROOT / "sizing" / kit.name / f"{cell_name}.json")
+    cell = read_cell(source)
+    sizes = read_sizing(sizing_path, cell)
+    check_sizes(cell, sizes, kit)
+    shapes = geometry(kit, cell_name, sizing_path)
+    sources = [relative(source), relative(sizing_path), relative(layout_generator(kit, cell_name))]
+    return render(cell, sizes, kit, shapes, sources)
+
+
+def relative(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
