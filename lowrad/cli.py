@@ -5,7 +5,7 @@ import importlib
 import sys
 from pathlib import Path
 
-from lowrad import kits, netlist
+from lowrad import area, kits, netlist
 
 BENCHES = {"hold-snm": "lowrad.benches.hold_snm"}
 CELLS = ("ratf2", "sram6t")
@@ -37,8 +37,7 @@ def command_size(args):
         shapes = netlist.geometry(kit, cell, sizing)
         areas[cell] = (shapes["width_um"] * shapes["height_um"], shapes["tie_strip_um2"])
         print(f"{cell}.area_um2 = {areas[cell][0]:.4f}")
-    ratio = areas["ratf2"][0] / areas["sram6t"][0]
-    tie_free = (areas["ratf2"][0] - areas["ratf2"][1]) / (areas["sram6t"][0] - areas["sram6t"][1])
+    ratio, tie_free = area.ratios(*areas["ratf2"], *areas["sram6t"])
     print(f"area_ratio = {ratio:.4f}")
     print(f"area_ratio_tie_free = {tie_free:.4f}")
 

@@ -1,0 +1,98 @@
+# sram6t bitcell tile for SKY130, drawn from a sizing file
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc lowrad::sram6t {sizing} {
+    variable rule
+    variable cx
+    variable placed
+    reset
+    read_netlist sram6t
+    set size [read_sizing $sizing {w_inv_n l_inv_n w_inv_p l_inv_p w_access l_access}]
+    dict with size {}
+
+    # columns bl q vss qb blb, the pfet row on the middle three
+    set nrow [list {col 1 bl} [list gate 1 al $w_access $l_access] {col 2 q} \
+        [list gate 2 na $w_inv_n $l_inv_n] {col 3 vss} [list gate 3 nb $w_inv_n $l_inv_n] \
+        {col 4 qb} [list gate 4 ar $w_access $l_access] {col 5 blb}]
+    set prow [list {col 2 q} [list gate 2 pa $w_inv_p $l_inv_p] {col 3 vdd} \
+        [list gate 3 pb $w_inv_p $l_inv_p] {col 4 qb}]
+    place_columns [expr {[strip_width] + $rule(diff_space) / 2}] [list $nrow $prow]
+    set width [expr {$cx(5) + $rule(diff_end) + $rule(diff_space) / 2}]
+    set cut $rule(cut)
+    set half [expr {$cut / 2}]
+
+    # heights, bottom up: q onto the nb/pb gate, nfet row, word line
+    # contacts, pfet row, qb onto the na/pa gate
+    set pad_end [expr {$rule(pc_poly_long) + $rule(poly_space) / 2}]
+    set q_y0 $pad_end
+    set n_bottom [expr {$q_y0 + $cut + $rule(pc_diff)}]
+    set n_top [expr {$n_bottom + max($w_access, $w_inv_n)}]
+    set wl_y0 [expr {$n_top + $rule(pc_diff)}]
+    set p_bottom [expr {max($n_top + $rule(diff_well) + $rule(pdiff_well), $wl_y0 + $cut + $rule(pc_pdiff))}]
+    set p_top [expr {$p_bottom + $w_inv_p}]
+    set qb_y0 [expr {$p_top + $rule(pc_pdiff)}]
+    set height [expr {$qb_y0 + $cut + $pad_end}]
+
+    # rows
+    array set ncut [row n $n_bottom up $nrow]
+    array set pcut [row p $p_top down $prow]
+
+    # inverter gates run through from row to row
+    foreach {lower upper} {na pa nb pb} {
+        lassign $placed($lower) - - x length - top
+        lassign $placed($upper) - - - upper_length bottom
+        rect poly $x [expr {$top + $rule(poly_over)}] [expr {$x + min($length, $upper_length)}] \
+            [expr {$bottom - $rule(poly_over)}]
+    }
+
+    # cross-coupling on li: q below the nfet row, qb above the pfet row
+    lassign $placed(nb) - - x length
+    gate_route $x $length $q_y0 2 $ncut(2)
+    rect poly $x [expr {$q_y0 + $cut}] [expr {$x + $length}] $n_bottom
+    lassign $placed(pa) - - x length
+    gate_route $x $length $qb_y0 4 $pcut(4)
+    rect poly $x $p_top [expr {$x + $length}] $qb_y0
+
+    # q and qb between the rows
+    foreach column {2 4} {
+        rect li [expr {$cx($column) - $half}] $ncut($column) [expr {$cx($column) + $half}] $pcut($column)
+    }
+
+    # word line: contacts beside the access gates, over the bit line columns
+    foreach {device column} {al 1 ar 5} {
+        lassign $placed($device) - - x length - top
+        set wl_y [branch_contact $cx($column) $x $length $wl_y0 y]
+        rect poly $x $top [expr {$x + $length}] $wl_y0
+    }
+    track $width $wl_y
+
+    # supplies and ties
+    rails $width $height
+    rail_strap $cx(3) $ncut(3) 0
+    rail_strap $cx(3) $pcut(3) $height
+    set well [expr {$n_top + $rule(diff_well)}]
+    tie_strip $height $well
+    rect nwell 0 $well $width $height
+
+    # bit lines
+    via_stack $cx(1) $ncut(1) $height
+    via_stack $cx(5) $ncut(5) $height
+
+    # labels and ports, in port order
+    set middle [expr {5 * ($height / 10)}]
+    label bl m2 [expr {$cx(1) - 130}] $middle [expr {$cx(1) + 130}] [expr {$middle + 100}] 1
+    label blb m2 [expr {$cx(5) - 130}] $middle [expr {$cx(5) + 130}] [expr {$middle + 100}] 2
+    label wl m1 0 [expr {$wl_y - 115}] $width [expr {$wl_y + 115}] 3
+    label vdd m1 0 [expr {$height - 115}] $width $height 4
+    label vss m1 0 0 $width 115 5
+    set between [expr {($n_top + $p_bottom) / 2 / 5 * 5}]
+    label q li [expr {$cx(2) - $half}] $between [expr {$cx(2) + $half}] [expr {$between + 50}]
+    label qb li [expr {$cx(4) - $half}] $between [expr {$cx(4) + $half}] [expr {$between + 50}]
+
+    return [list $width $height]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    lowrad::main sram6t $::argv
+}

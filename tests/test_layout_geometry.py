@@ -1,0 +1,116 @@
+import json
+import shutil
+import subprocess
+
+import pytest
+
+from lowrad import netlist
+
+ROOT = netlist.ROOT
+LAYOUT = ROOT / "layout" / "sky130"
+SIZING = ROOT / "sizing" / "sky130"
+CELLS = ["ratf2", "sram6t"]
+
+pytestmark = pytest.mark.skipif(shutil.which("tclsh") is None, reason="tclsh not installed")
+
+
+def run(cell, sizing):
+    return subprocess.run(["tclsh", str(LAYOUT / f"{cell}.tcl"), "--geometry", str(sizing)],
+                          capture_output=True, text=True, timeout=60, cwd=ROOT)
+
+
+def geometry(cell, sizing):
+    result = run(cell, sizing)
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
+def resized(tmp_path, cell, **changes):
+    data = json.loads((SIZING / f"{cell}.json").read_text())
+    for key, step in changes.items():
+        data["sizes"][key] = round(data["sizes"][key] + step, 4)
+    path = tmp_path / f"{cell}.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("cell_name", CELLS)
+def test_every_device_has_junctions(cell_name):
+    shapes = geometry(cell_name, SIZING / f"{cell_name}.json")
+    cell = netlist.read_cell(ROOT / "cells" / f"{cell_name}.spice")
+    assert shapes["cell"] == cell_name
+    assert shapes["width_um"] > 0 and shapes["height_um"] > 0
+    assert 0 < shapes["tie_strip_um2"] < shapes["width_um"] * shapes["height_um"]
+    assert set(shapes["devices"]) == {device.name for device in cell.devices}
+    for name, values in shapes["devices"].items():
+        for key in ("ad", "as", "pd", "ps"):
+            assert values[key] > 0, f"{name}.{key}"
+
+
+def test_tie_strip_is_the_same_in_both_cells():
+    strips = {cell: geometry(cell, SIZING / f"{cell}.json")["tie_strip_um2"] for cell in CELLS}
+    assert strips["ratf2"] == strips["sram6t"]
+
+
+ROLES = {
+    "w_inv_n": {"na", "nb"},
+    "w_inv_p": {"pa", "pb"},
+    "w_access": {"al", "ar"},
+    "w_sw_n": {"sna", "snb"},
+    "w_sw_p": {"spa", "spb"},
+}
+
+
+@pytest.mark.parametrize("cell_name", CELLS)
+@pytest.mark.parametrize("size", sorted(ROLES))
+def test_width_moves_its_junctions(cell_name, size, tmp_path):
+    base_sizing = SIZING / f"{cell_name}.json"
+    if size not in json.loads(base_sizing.read_text())["sizes"]:
+        pytest.skip(f"{cell_name} has no {size}")
+    base = geometry(cell_name, base_sizing)["devices"]
+    grown = geometry(cell_name, resized(tmp_path, cell_name, **{size: 0.5}))["devices"]
+    for name in base:
+        before = base[name]["ad"] + base[name]["as"]
+        after = grown[name]["ad"] + grown[name]["as"]
+        if name in ROLES[size]:
+            assert after > before, name
+    # the other row's devices keep their junctions
+    others = {"w_inv_n": "pa", "w_inv_p": "na", "w_access": "pa", "w_sw_n": "na", "w_sw_p": "na"}
+    other = others[size]
+    assert grown[other]["ad"] == pytest.approx(base[other]["ad"])
+    assert grown[other]["as"] == pytest.approx(base[other]["as"])
+
+
+def test_node_totals_match_the_drawn_diffusion():
+    shapes = geometry("sram6t", SIZING / "sram6t.json")["devices"]
+    sizes = json.loads((SIZING / "sram6t.json").read_text())["sizes"]
+
+    # vss column between na and nb: contact plus 55 nm to each gate, full nfet width
+    column = 2 * 0.055 + 0.17
+    assert shapes["na"]["as"] + shapes["nb"]["as"] == pytest.approx(column * sizes["w_inv_n"], abs=1e-4)
+    assert shapes["na"]["ps"] + shapes["nb"]["ps"] == pytest.approx(2 * column, abs=1e-4)
+
+    # q: nfet column with a width step 250 nm from the wider gate, plus the end of the pfet row
+    step_column = 0.33
+    n_area = 0.25 * sizes["w_inv_n"] + (step_column - 0.25) * sizes["w_access"]
+    p_area = (0.125 + step_column / 2) * sizes["w_inv_p"]
+    drawn = shapes["al"]["as"] + shapes["na"]["ad"] + shapes["pa"]["ad"]
+    assert drawn == pytest.approx(n_area + p_area, abs=2e-4)
+
+
+@pytest.mark.parametrize("cell_name", CELLS)
+def test_bad_sizing_fails(cell_name, tmp_path):
+    missing = run(cell_name, tmp_path / "none.json")
+    assert missing.returncode != 0 and "not found" in missing.stderr and not missing.stdout
+
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "x", "sizes": {')
+    result = run(cell_name, garbled)
+    assert result.returncode != 0 and result.stderr and not result.stdout
+
+    data = json.loads((SIZING / f"{cell_name}.json").read_text())
+    del data["sizes"]["l_inv_p"]
+    short = tmp_path / "short.json"
+    short.write_text(json.dumps(data))
+    result = run(cell_name, short)
+    assert result.returncode != 0 and "l_inv_p" in result.stderr and not result.stdout
