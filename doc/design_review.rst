@@ -183,4 +183,8 @@ A later reading of the plan, in which nothing was simulated, raised three more c
    * - The DC sweep of hold_snm gives the gate nodes full levels, which they do not have after a write.
      - The hold_snm bench also measures the butterfly in transient after a real write, in the same
        RL-high phase. The figure is the smaller of the DC and transient margins.
-     - Built. The measured DC and transient margins are given in the closing note of the first issue.
+     - Built, and the case did not hold for the margin. On the extracted RATF2 (signoff run of the
+       first issue, rows hold_snm and hold_snm_corners) the gate nodes do sit off their rails after the
+       write (xpb 0.55 V at tt after writing q = 0), but the transient margin reads 1 to 18 mV above
+       the DC one at every corner, because nb is still off while xpb is weak and xpb then lags q by
+       about 60 mV. The DC margin binds (0.347 VDD at fast_hot). The row holds the smaller of the two.

@@ -11,9 +11,6 @@ LAYOUT = ROOT / "layout" / "sky130"
 SIZING = ROOT / "sizing" / "sky130"
 CELLS = ["ratf2", "sram6t"]
 
-pytestmark = pytest.mark.skipif(shutil.which("tclsh") is None, reason="tclsh not installed")
-
-
 def run(cell, sizing):
     return subprocess.run(["tclsh", str(LAYOUT / f"{cell}.tcl"), "--geometry", str(sizing)],
                           capture_output=True, text=True, timeout=60, cwd=ROOT)
@@ -61,12 +58,17 @@ ROLES = {
 }
 
 
-@pytest.mark.parametrize("cell_name", CELLS)
-@pytest.mark.parametrize("size", sorted(ROLES))
+CASES = [("ratf2", size) for size in sorted(ROLES)] + \
+    [("sram6t", size) for size in ("w_access", "w_inv_n", "w_inv_p")]
+
+
+def test_tclsh_is_there():
+    assert shutil.which("tclsh"), "tclsh is needed by the layout generators"
+
+
+@pytest.mark.parametrize("cell_name,size", CASES)
 def test_width_moves_its_junctions(cell_name, size, tmp_path):
     base_sizing = SIZING / f"{cell_name}.json"
-    if size not in json.loads(base_sizing.read_text())["sizes"]:
-        pytest.skip(f"{cell_name} has no {size}")
     base = geometry(cell_name, base_sizing)["devices"]
     grown = geometry(cell_name, resized(tmp_path, cell_name, **{size: 0.5}))["devices"]
     for name in base:
