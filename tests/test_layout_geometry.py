@@ -100,6 +100,35 @@ def test_node_totals_match_the_drawn_diffusion():
     assert drawn == pytest.approx(n_area + p_area, abs=2e-4)
 
 
+def smallest(tmp_path, cell):
+    data = json.loads((SIZING / f"{cell}.json").read_text())
+    for key in data["sizes"]:
+        data["sizes"][key] = 0.42 if key.startswith("w_") else 0.15
+    path = tmp_path / f"{cell}_smallest.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+SIZES = [(cell, key) for cell in CELLS
+         for key in json.loads((SIZING / f"{cell}.json").read_text())["sizes"]]
+
+
+@pytest.mark.parametrize("cell_name,size", SIZES)
+def test_growing_a_size_never_shrinks_the_tile(cell_name, size, tmp_path):
+    # the generators fall back to looser contact placements where the tight
+    # ones no longer fit, and each fallback must cost area, not save it
+    for start in (SIZING / f"{cell_name}.json", smallest(tmp_path, cell_name)):
+        data = json.loads(start.read_text())
+        areas = []
+        for step in (0, 0.05, 0.5):
+            grown = dict(data, sizes=dict(data["sizes"], **{size: round(data["sizes"][size] + step, 4)}))
+            path = tmp_path / f"{cell_name}_{step}.json"
+            path.write_text(json.dumps(grown))
+            shapes = geometry(cell_name, path)
+            areas.append(shapes["width_um"] * shapes["height_um"])
+        assert areas == sorted(areas), (start.name, areas)
+
+
 @pytest.mark.parametrize("cell_name", CELLS)
 def test_bad_sizing_fails(cell_name, tmp_path):
     missing = run(cell_name, tmp_path / "none.json")

@@ -17,6 +17,7 @@ namespace eval lowrad {
         pdiff_well 180
         poly_over 130
         poly_space 210
+        poly_width 150
         poly_diff 75
         sd_ext 250
         pc_diff 190
@@ -31,12 +32,14 @@ namespace eval lowrad {
         via 260
         via_m 30
         rail_half 115
-        tap_w 290
+        tap_w 250
         tap_h 410
-        tap_well 130
         nwell_tap 180
         tap_up 300
+        tap_down 315
         mcon_space 190
+        implant 125
+        implant_space 380
     }
 
     variable rects {}
@@ -163,29 +166,58 @@ proc lowrad::via_stack {x y height} {
     rect m2 [expr {$x - $half}] 0 [expr {$x + $half}] $height
 }
 
-# Poly contact centred on a gate, with its poly pad and local interconnect.
-# The pad takes the longer overlap in y and the li pad the longer one in x.
-proc lowrad::poly_contact {gate_left length y0} {
+# Left edge of a poly contact cut centred on a gate
+proc lowrad::centred_cut {gate_left length} {
     variable rule
-    set x0 [expr {$gate_left + 5 * int(floor(($length - $rule(cut)) / 10.0))}]
+    expr {$gate_left + 5 * int(floor(($length - $rule(cut)) / 10.0))}
+}
+
+# Left edge of a cut pushed right until its poly pad is flush with the
+# gate's left edge
+proc lowrad::right_cut {gate_left length} {
+    variable rule
+    expr {max([centred_cut $gate_left $length], $gate_left + $rule(pc_poly))}
+}
+
+# Right edge of the poly pad around a cut
+proc lowrad::pad_right {gate_left length x0} {
+    variable rule
+    expr {max($x0 + $rule(cut) + $rule(pc_poly), $gate_left + $length)}
+}
+
+# Poly contact on a gate, centred unless x0 is given, with its poly pad and
+# local interconnect. The poly pad takes the longer overlap in y, or in x
+# when long is x; the li pad takes the longer one in x.
+proc lowrad::poly_contact {gate_left length y0 {x0 ""} {long y}} {
+    variable rule
+    if {$x0 eq ""} {
+        set x0 [centred_cut $gate_left $length]
+    }
     set x1 [expr {$x0 + $rule(cut)}]
     set y1 [expr {$y0 + $rule(cut)}]
+    if {$long eq "x"} {
+        set side $rule(pc_poly_long)
+        set end $rule(pc_poly)
+    } else {
+        set side $rule(pc_poly)
+        set end $rule(pc_poly_long)
+    }
     rect pc $x0 $y0 $x1 $y1
-    rect poly [expr {min($x0 - $rule(pc_poly), $gate_left)}] [expr {$y0 - $rule(pc_poly_long)}] \
-        [expr {max($x1 + $rule(pc_poly), $gate_left + $length)}] [expr {$y1 + $rule(pc_poly_long)}]
+    rect poly [expr {min($x0 - $side, $gate_left)}] [expr {$y0 - $end}] \
+        [expr {max($x1 + $side, $gate_left + $length)}] [expr {$y1 + $end}]
     rect li [expr {$x0 - $rule(li_over)}] $y0 [expr {$x1 + $rule(li_over)}] $y1
     return [list $x0 $y0 $x1 $y1]
 }
 
 # Gate contact with an li route sideways to a contact column, then along
 # the column to the contact at contact_y
-proc lowrad::gate_route {gate_left length y0 column contact_y} {
+proc lowrad::gate_route {gate_left length y0 column contact_y {x0 ""} {long y}} {
     variable rule
     variable cx
     set half [expr {$rule(cut) / 2}]
     set y1 [expr {$y0 + $rule(cut)}]
     set x $cx($column)
-    set pad [poly_contact $gate_left $length $y0]
+    set pad [poly_contact $gate_left $length $y0 $x0 $long]
     if {$x > [lindex $pad 2]} {
         rect li [lindex $pad 0] $y0 [expr {$x + $half}] $y1
     } else {
@@ -425,18 +457,20 @@ proc lowrad::share {net neighbours pieces channels} {
     }
 }
 
-# Well ties: one block at the left edge, a p-tap just under the n-well edge
-# and an n-tap inside it, strapped on li to mcon feet on both rails.
+# Well ties: one block at the left edge, a p-tap under the n-well edge and
+# an n-tap inside it, strapped on li to mcon feet on both rails.
 # The block is the same in every cell whatever its height. The n-tap sits
 # 0.3 um into the well, so that its nsdm stays 0.38 um from the nsdm of the
-# nfet row; nearer, Magic bridges the two and leaves slivers (nsdm.2).
+# nfet row; nearer, Magic bridges the two and leaves slivers (nsdm.2). The
+# p-tap keeps 0.315 um under the well edge for the same reason, so that a
+# pfet row starting beside the block can sit 0.315 um into the well (psdm.2).
 proc lowrad::tie_strip {height well} {
     variable rule
     set x0 $rule(nwell_tap)
     set x1 [expr {$x0 + $rule(tap_w)}]
     set xc [expr {($x0 + $x1) / 2}]
     set half [expr {$rule(cut) / 2}]
-    set p_top [expr {$well - $rule(tap_well)}]
+    set p_top [expr {$well - $rule(tap_down)}]
     set n_bottom [expr {$well + $rule(tap_up)}]
     foreach {diff cut y0 rail} [list psd psc [expr {$p_top - $rule(tap_h)}] 0 nsd nsc $n_bottom $height] {
         set foot [foot $rail]
@@ -456,10 +490,11 @@ proc lowrad::tie_strip {height well} {
 
 proc lowrad::strip_height {} {
     variable rule
-    expr {2 * $rule(tap_h) + $rule(tap_well) + $rule(tap_up)}
+    expr {2 * $rule(tap_h) + $rule(tap_down) + $rule(tap_up)}
 }
 
-# mcon beside a rail, inside the tile, and its metal1 strap to the rail
+# mcon beside a rail, inside the tile, and its metal1 strap to the rail.
+# The strap takes the longer mcon overlap in x, to keep the foot low.
 proc lowrad::foot {rail} {
     variable rule
     set inset [expr {$rule(mcon_space) / 2 + $rule(cut) / 2}]
@@ -469,14 +504,26 @@ proc lowrad::foot {rail} {
 proc lowrad::rail_strap {x y rail} {
     variable rule
     set half [expr {$rule(cut) / 2}]
-    set left [expr {$x - $half - $rule(mcon_m1)}]
-    set right [expr {$x + $half + $rule(mcon_m1)}]
+    set left [expr {$x - $half - $rule(mcon_m1_long)}]
+    set right [expr {$x + $half + $rule(mcon_m1_long)}]
     mcon $x $y
     if {$y > $rail} {
-        rect m1 $left $rail $right [expr {$y + $half + $rule(mcon_m1_long)}]
+        rect m1 $left $rail $right [expr {$y + $half + $rule(mcon_m1)}]
     } else {
-        rect m1 $left [expr {$y - $half - $rule(mcon_m1_long)}] $right $rail
+        rect m1 $left [expr {$y - $half - $rule(mcon_m1)}] $right $rail
     }
+}
+
+# vss contact strapped to the bottom rail. The mcon drops down the li when
+# the word line track crosses the nfet row above it.
+proc lowrad::sink {x contact_y track_y} {
+    variable rule
+    set half [expr {$rule(cut) / 2}]
+    set y [expr {min($contact_y, $track_y - 115 - $rule(m1_space) - $rule(mcon_m1) - $half)}]
+    if {$y < $contact_y} {
+        rect li [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $contact_y
+    }
+    rail_strap $x $y 0
 }
 
 proc lowrad::strip_width {} {

@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 proc lowrad::ratf2 {sizing} {
     variable rule
     variable cx
+    variable gl
     variable placed
     reset
     read_netlist ratf2
@@ -25,26 +26,60 @@ proc lowrad::ratf2 {sizing} {
     set cut $rule(cut)
     set half [expr {$cut / 2}]
 
-    # heights, bottom up: rl, nfet switches, their gate routes, nfet row,
-    # word line and rlb contacts, pfet row, its gate routes
-    set rl_y [expr {[foot 0] + $half + $rule(mcon_m1_long) + $rule(m1_space) + 115}]
-    set rl_y0 [expr {$rl_y - $half}]
-    set switch_bottom [expr {$rl_y0 + $cut + $rule(pc_diff)}]
+    # Heights, bottom up: rl, nfet switches, their gate routes, nfet row,
+    # word line and rlb contacts, pfet row, its gate routes. The rl contacts
+    # sit under the track and li takes them up to it, so the switch row only
+    # has to clear the track with its contacts and the q and qb metal1.
+    set rl_y [expr {[foot 0] + $half + $rule(mcon_m1) + $rule(m1_space) + 115}]
+    set lift [expr {5 * ($w_sw_n / 10)}]
+    set switch_bottom [expr {max($rl_y + $cut + $rule(li_over) + $rule(li_space) - $lift,
+        $rl_y + 115 + $rule(m1_space) + $half + $rule(mcon_m1_long) - $lift,
+        $rule(pc_poly) + $rule(poly_space) / 2 + $cut + $rule(pc_diff))}]
+    set rl_y0 [expr {$switch_bottom - $rule(pc_diff) - $cut}]
     set switch_top [expr {$switch_bottom + $w_sw_n}]
-    # the pads of the two inverter gates are at least 160 nm apart in x, so
-    # 140 nm in y clears the poly spacing
-    set route_step [expr {$cut + 2 * $rule(pc_poly_long) + 140}]
+
+    # Each pair of gate routes takes two levels. The contact on the nb or pb
+    # gate is pushed right, so that its pad clears the other level's pad in x
+    # and li alone sets the step. Where the nfet switch gate leaves no room
+    # for that, the pads stay centred: they are then at least 160 nm apart in
+    # x, and 140 nm in y clears the poly spacing.
+    set near [expr {$cut + $rule(li_space)}]
+    set far [expr {$cut + 2 * $rule(pc_poly_long) + 140}]
+    set xna_x0 [centred_cut $gl(2) $l_inv_n]
+    set xnb_x0 [right_cut $gl(3) $l_inv_n]
+    if {$gl(3) - [pad_right $gl(2) $l_inv_n $xna_x0] >= $rule(poly_space) &&
+        $gl(4) - [pad_right $gl(3) $l_inv_n $xnb_x0] >= $rule(poly_space)} {
+        set n_step $near
+    } else {
+        set n_step $far
+        set xnb_x0 [centred_cut $gl(3) $l_inv_n]
+    }
+    set xpa_x0 [centred_cut $gl(2) $l_inv_p]
+    set xpb_x0 [expr {max([centred_cut $gl(3) $l_inv_p], $gl(3) + $rule(pc_poly_long))}]
+    if {$gl(3) - [pad_right $gl(2) $l_inv_p $xpa_x0] >= $rule(poly_space)} {
+        set p_step $near
+        set xpb_long x
+    } else {
+        set p_step $far
+        set xpb_x0 [centred_cut $gl(3) $l_inv_p]
+        set xpb_long y
+    }
     set xnb_y0 [expr {$switch_top + $rule(pc_diff)}]
-    set xna_y0 [expr {$xnb_y0 + $route_step}]
+    set xna_y0 [expr {$xnb_y0 + $n_step}]
+
     set n_bottom [expr {$xna_y0 + $cut + $rule(pc_diff)}]
     set n_top [expr {$n_bottom + max($w_access, $w_inv_n)}]
-    set wl_y0 [expr {$n_top + $rule(pc_diff)}]
+    # the word line contacts sit just over the access devices, as in sram6t
+    set wl_y0 [expr {$n_bottom + $w_access + $rule(pc_diff)}]
     set rlb_y0 [expr {$wl_y0 + $cut + 2 * $rule(pc_poly) + $rule(poly_space)}]
-    set p_bottom [expr {max($n_top + $rule(diff_well) + $rule(pdiff_well), $rlb_y0 + $cut + $rule(pc_pdiff))}]
+    # the pfet row starts beside the tie block, so its psdm keeps clear of the p-tap's
+    set clear [expr {$rule(implant_space) + 2 * $rule(implant) - $rule(tap_down)}]
+    set p_bottom [expr {max($n_top + $rule(diff_well) + max($clear, $rule(pdiff_well)), $rlb_y0 + $cut + $rule(pc_pdiff))}]
     set p_top [expr {$p_bottom + max($w_sw_p, $w_inv_p)}]
     set xpa_y0 [expr {$p_top + $rule(pc_pdiff)}]
-    set xpb_y0 [expr {$xpa_y0 + $route_step}]
-    set height [expr {$xpb_y0 + $cut + $rule(pc_poly_long) + $rule(poly_space) / 2}]
+    set xpb_y0 [expr {$xpa_y0 + $p_step}]
+    set top_end [expr {$xpb_long eq "x" ? $rule(pc_poly) : $rule(pc_poly_long)}]
+    set height [expr {$xpb_y0 + $cut + $top_end + $rule(poly_space) / 2}]
 
     # rows
     array set ncut [row n $n_bottom up $nrow]
@@ -53,14 +88,14 @@ proc lowrad::ratf2 {sizing} {
     array set rcut [row n $switch_top down $right_switch]
 
     # inverter gates: nfet gates contacted below the nfet row, pfet gates above the pfet row
-    foreach {device y0 column contact} [list na $xna_y0 5 $rcut(5) nb $xnb_y0 1 $lcut(1)] {
+    foreach {device y0 column contact x0} [list na $xna_y0 5 $rcut(5) $xna_x0 nb $xnb_y0 1 $lcut(1) $xnb_x0] {
         lassign $placed($device) - - x length
-        gate_route $x $length $y0 $column $contact
+        gate_route $x $length $y0 $column $contact $x0
         rect poly $x [expr {$y0 + $cut}] [expr {$x + $length}] $n_bottom
     }
-    foreach {device y0 column contact} [list pa $xpa_y0 5 $pcut(5) pb $xpb_y0 1 $pcut(1)] {
+    foreach {device y0 column contact x0 long} [list pa $xpa_y0 5 $pcut(5) $xpa_x0 y pb $xpb_y0 1 $pcut(1) $xpb_x0 $xpb_long] {
         lassign $placed($device) - - x length
-        gate_route $x $length $y0 $column $contact
+        gate_route $x $length $y0 $column $contact $x0 $long
         rect poly $x $p_top [expr {$x + $length}] $y0
     }
 
@@ -74,7 +109,11 @@ proc lowrad::ratf2 {sizing} {
         rect poly $x [expr {$rl_y0 + $cut}] [expr {$x + $length}] $bottom
     }
     foreach column {1 5} {
-        branch_contact $cx($column) $cx($column) 0 $rl_y0
+        set x $cx($column)
+        rect pc [expr {$x - $half}] $rl_y0 [expr {$x + $half}] [expr {$rl_y0 + $cut}]
+        rect li [expr {$x - $half - $rule(li_over)}] $rl_y0 [expr {$x + $half + $rule(li_over)}] [expr {$rl_y0 + $cut}]
+        rect li [expr {$x - $half}] [expr {min($rl_y0, $rl_y - $half)}] [expr {$x + $half}] [expr {max($rl_y0 + $cut, $rl_y + $half)}]
+        mcon $x $rl_y
     }
     track $width $rl_y
 
@@ -107,9 +146,11 @@ proc lowrad::ratf2 {sizing} {
     rails $width $height
     set drop [expr {$xnb_y0 - $rule(li_space) - $half}]
     mcon $cx(3) $drop
+    set sink [expr {min($ncut(3), $wl_y - 115 - $rule(m1_space) - $rule(mcon_m1_long) - $half)}]
     rect m1 [expr {$cx(3) - $half - $rule(mcon_m1)}] [expr {$drop - $half - $rule(mcon_m1_long)}] \
-        [expr {$cx(3) + $half + $rule(mcon_m1)}] [expr {$ncut(3) + $half + $rule(mcon_m1_long)}]
-    mcon $cx(3) $ncut(3)
+        [expr {$cx(3) + $half + $rule(mcon_m1)}] [expr {$sink + $half + $rule(mcon_m1_long)}]
+    mcon $cx(3) $sink
+    rect li [expr {$cx(3) - $half}] [expr {$sink - $half}] [expr {$cx(3) + $half}] $ncut(3)
     set foot [foot 0]
     rail_strap $cx(3) $foot 0
     rect li [expr {$cx(3) - $half}] [expr {$foot - $half}] [expr {$cx(3) + $half}] [expr {$drop + $half}]

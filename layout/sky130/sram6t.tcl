@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 proc lowrad::sram6t {sizing} {
     variable rule
     variable cx
+    variable gl
     variable placed
     reset
     read_netlist sram6t
@@ -22,17 +23,31 @@ proc lowrad::sram6t {sizing} {
     set cut $rule(cut)
     set half [expr {$cut / 2}]
 
-    # heights, bottom up: q onto the nb/pb gate, nfet row, word line
-    # contacts, pfet row, qb onto the na/pa gate
-    set pad_end [expr {$rule(pc_poly_long) + $rule(poly_space) / 2}]
-    set q_y0 $pad_end
+    # Heights, bottom up: q onto the nb/pb gate, nfet row, word line
+    # contacts, pfet row, qb onto the na/pa gate. The word line contacts sit
+    # just over the access devices, inside the nfet row when those are the
+    # narrower ones. The pad on the nb gate lies long in x where it clears
+    # the ends of the na and ar gates, which saves 30 nm at the bottom edge.
+    set low [expr {$gl(2) + $l_inv_n + $rule(poly_space) + $rule(pc_poly_long)}]
+    set high [expr {$gl(4) - $rule(poly_space) - $rule(pc_poly_long) - $cut}]
+    set q_x0 [expr {max($low, min([centred_cut $gl(3) $l_inv_n], $high))}]
+    if {$low <= $high} {
+        set q_long x
+        set q_y0 [expr {$rule(pc_poly) + $rule(poly_space) / 2}]
+    } else {
+        set q_long y
+        set q_x0 [centred_cut $gl(3) $l_inv_n]
+        set q_y0 [expr {$rule(pc_poly_long) + $rule(poly_space) / 2}]
+    }
     set n_bottom [expr {$q_y0 + $cut + $rule(pc_diff)}]
     set n_top [expr {$n_bottom + max($w_access, $w_inv_n)}]
-    set wl_y0 [expr {$n_top + $rule(pc_diff)}]
+    set wl_y0 [expr {$n_bottom + $w_access + $rule(pc_diff)}]
     set p_bottom [expr {max($n_top + $rule(diff_well) + $rule(pdiff_well), $wl_y0 + $cut + $rule(pc_pdiff))}]
     set p_top [expr {$p_bottom + $w_inv_p}]
-    set qb_y0 [expr {$p_top + $rule(pc_pdiff)}]
-    set height [expr {$qb_y0 + $cut + $pad_end}]
+    set p_middle [expr {5 * int(round((2 * $p_top - $w_inv_p) / 10.0))}]
+    set qb_y0 [expr {$p_middle + $half + $rule(li_over) + $rule(li_space)}]
+    set branch_top [expr {$p_top + $rule(poly_diff) + $rule(poly_width)}]
+    set height [expr {max($qb_y0 + $cut + $rule(li_space) / 2, $branch_top + $rule(poly_space) / 2)}]
 
     # rows
     array set ncut [row n $n_bottom up $nrow]
@@ -46,13 +61,29 @@ proc lowrad::sram6t {sizing} {
             [expr {$bottom - $rule(poly_over)}]
     }
 
-    # cross-coupling on li: q below the nfet row, qb above the pfet row
+    # cross-coupling on li: q below the nfet row, qb over the pfet row
     lassign $placed(nb) - - x length
-    gate_route $x $length $q_y0 2 $ncut(2)
+    gate_route $x $length $q_y0 2 $ncut(2) $q_x0 $q_long
     rect poly $x [expr {$q_y0 + $cut}] [expr {$x + $length}] $n_bottom
-    lassign $placed(pa) - - x length
-    gate_route $x $length $qb_y0 4 $pcut(4)
-    rect poly $x $p_top [expr {$x + $length}] $qb_y0
+
+    # The pa gate runs over the top of the pfet row to a contact beside it,
+    # above the bit line column, so that the contact keeps clear of the pdiff
+    # without a band of its own. li takes qb over the row to the contact.
+    set x [expr {$cx(2) - $rule(diff_end) - $rule(pc_pdiff) - $half}]
+    set pc_y0 [expr {$branch_top - $rule(pc_poly) - $cut}]
+    set pc_y1 [expr {$pc_y0 + $cut}]
+    rect pc [expr {$x - $half}] $pc_y0 [expr {$x + $half}] $pc_y1
+    lassign $placed(pa) - - gate length
+    rect poly [expr {$x - $half - $rule(pc_poly_long)}] [expr {$pc_y0 - $rule(pc_poly)}] \
+        [expr {$x + $half + $rule(pc_poly_long)}] $branch_top
+    rect poly [expr {$x - $half - $rule(pc_poly_long)}] [expr {$branch_top - $rule(poly_width)}] \
+        [expr {$gate + $length}] $branch_top
+    rect poly $gate $p_top [expr {$gate + $length}] $branch_top
+    rect li [expr {$x - $half - $rule(li_over)}] $pc_y0 [expr {$x + $half + $rule(li_over)}] $pc_y1
+    set y1 [expr {$qb_y0 + $cut}]
+    rect li [expr {$x - $half}] [expr {min($pc_y0, $qb_y0)}] [expr {$x + $half}] [expr {max($pc_y1, $y1)}]
+    rect li [expr {$x - $half}] $qb_y0 [expr {$cx(4) + $half}] $y1
+    rect li [expr {$cx(4) - $half}] $pcut(4) [expr {$cx(4) + $half}] $y1
 
     # q and qb between the rows
     foreach column {2 4} {
@@ -69,7 +100,7 @@ proc lowrad::sram6t {sizing} {
 
     # supplies and ties
     rails $width $height
-    rail_strap $cx(3) $ncut(3) 0
+    sink $cx(3) $ncut(3) $wl_y
     rail_strap $cx(3) $pcut(3) $height
     set well [expr {$n_top + $rule(diff_well)}]
     tie_strip $height $well
