@@ -48,8 +48,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Specification and status
 
-Every binding row holds at four corners (tt, slow_hot, fast_cold, fast_hot) on the extracted netlists. What is not met or not built yet is listed, one row each with its reason, in signoff/pending. The findings of the design review of the plan, with the test or run that covers each, are in doc/design_review.rst.
+Every binding row holds at four corners (tt, slow_hot, fast_cold, fast_hot) on the extracted netlists. signoff runs a row that carries mismatch samples (hold_snm, 30 samples) at tt alone, so signoff/bitcell_sky130.toml adds its own row, hold_snm_corners, which holds the same figure at every corner with nominal devices. What is not met or not built yet is listed, one row each with its reason, in signoff/pending. The findings of the design review of the plan, with the test or run that covers each, are in doc/design_review.rst.
 
 ## Notes
 
 InSpice, the maintained ngspice binding, does not import on this machine's Python 3.11, so the simulation engine (with the strike testbenches) will drive libngspice through ctypes. The hold noise-margin testbench runs plain `ngspice -b`.
+
+signoff runs ngspice with its own .spiceinit (ngbehavior=hsa). A mismatch sample run by hand with the same header can therefore read differently from the same sample under signoff; nominal figures agree.
