@@ -488,6 +488,24 @@ proc lowrad::tie_strip {height well} {
     return [list [strip_width] [strip_height]]
 }
 
+# Tie strip, well, bit lines and port labels in port order
+proc lowrad::frame {width height well bit_lines tracks} {
+    tie_strip $height $well
+    rect nwell 0 $well $width $height
+
+    set middle [expr {5 * ($height / 10)}]
+    set port 0
+    foreach {name x y} $bit_lines {
+        via_stack $x $y $height
+        label $name m2 [expr {$x - 130}] $middle [expr {$x + 130}] [expr {$middle + 100}] [incr port]
+    }
+    foreach {name y} $tracks {
+        label $name m1 0 [expr {$y - 115}] $width [expr {$y + 115}] [incr port]
+    }
+    label vdd m1 0 [expr {$height - 115}] $width $height [incr port]
+    label vss m1 0 0 $width 115 [incr port]
+}
+
 proc lowrad::strip_height {} {
     variable rule
     expr {2 * $rule(tap_h) + $rule(tap_down) + $rule(tap_up)}

@@ -156,22 +156,12 @@ proc lowrad::ratf2 {sizing} {
     rect li [expr {$cx(3) - $half}] [expr {$foot - $half}] [expr {$cx(3) + $half}] [expr {$drop + $half}]
     rail_strap $cx(3) $pcut(3) $height
     set well [expr {$n_top + $rule(diff_well)}]
-    tie_strip $height $well
-    rect nwell 0 $well $width $height
 
-    # bit lines
-    via_stack $cx(1) $ncut(1) $height
-    via_stack $cx(5) $ncut(5) $height
+    # ties, bit lines and ports
+    frame $width $height $well [list bl $cx(1) $ncut(1) blb $cx(5) $ncut(5)] \
+        [list wl $wl_y rl $rl_y rlb $rlb_y]
 
-    # labels and ports, in port order
-    set middle [expr {5 * ($height / 10)}]
-    label bl m2 [expr {$cx(1) - 130}] $middle [expr {$cx(1) + 130}] [expr {$middle + 100}] 1
-    label blb m2 [expr {$cx(5) - 130}] $middle [expr {$cx(5) + 130}] [expr {$middle + 100}] 2
-    label wl m1 0 [expr {$wl_y - 115}] $width [expr {$wl_y + 115}] 3
-    label rl m1 0 [expr {$rl_y - 115}] $width [expr {$rl_y + 115}] 4
-    label rlb m1 0 [expr {$rlb_y - 115}] $width [expr {$rlb_y + 115}] 5
-    label vdd m1 0 [expr {$height - 115}] $width $height 6
-    label vss m1 0 0 $width 115 7
+    # storage nodes
     set between [expr {($n_top + $p_bottom) / 2 / 5 * 5}]
     label q li [expr {$cx(2) - $half}] $between [expr {$cx(2) + $half}] [expr {$between + 50}]
     label qb li [expr {$cx(4) - $half}] $between [expr {$cx(4) + $half}] [expr {$between + 50}]

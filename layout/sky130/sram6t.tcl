@@ -103,20 +103,12 @@ proc lowrad::sram6t {sizing} {
     sink $cx(3) $ncut(3) $wl_y
     rail_strap $cx(3) $pcut(3) $height
     set well [expr {$n_top + $rule(diff_well)}]
-    tie_strip $height $well
-    rect nwell 0 $well $width $height
 
-    # bit lines
-    via_stack $cx(1) $ncut(1) $height
-    via_stack $cx(5) $ncut(5) $height
+    # ties, bit lines and ports
+    frame $width $height $well [list bl $cx(1) $ncut(1) blb $cx(5) $ncut(5)] \
+        [list wl $wl_y]
 
-    # labels and ports, in port order
-    set middle [expr {5 * ($height / 10)}]
-    label bl m2 [expr {$cx(1) - 130}] $middle [expr {$cx(1) + 130}] [expr {$middle + 100}] 1
-    label blb m2 [expr {$cx(5) - 130}] $middle [expr {$cx(5) + 130}] [expr {$middle + 100}] 2
-    label wl m1 0 [expr {$wl_y - 115}] $width [expr {$wl_y + 115}] 3
-    label vdd m1 0 [expr {$height - 115}] $width $height 4
-    label vss m1 0 0 $width 115 5
+    # storage nodes
     set between [expr {($n_top + $p_bottom) / 2 / 5 * 5}]
     label q li [expr {$cx(2) - $half}] $between [expr {$cx(2) + $half}] [expr {$between + 50}]
     label qb li [expr {$cx(4) - $half}] $between [expr {$cx(4) + $half}] [expr {$between + 50}]

@@ -54,4 +54,4 @@ Every binding row holds at four corners (tt, slow_hot, fast_cold, fast_hot) on t
 
 InSpice, the maintained ngspice binding, does not import on this machine's Python 3.11, so the simulation engine (with the strike testbenches) will drive libngspice through ctypes. The hold noise-margin testbench runs plain `ngspice -b`.
 
-A mismatch sample run by hand with signoff's header read differently from the same sample under signoff (sample 18 at tt: DC margin 0.708 V by hand, 0.664 V under signoff), while nominal figures agree. signoff runs ngspice with its own .spiceinit (ngbehavior=hsa), which is the likely cause; this has not been confirmed.
+A mismatch sample run outside signoff (`lowrad bench hold-snm` with signoff's header) read differently from the same sample under signoff (sample 18 at tt: DC margin 0.708 V outside, 0.664 V under signoff), while nominal figures agree. signoff runs ngspice with its own .spiceinit (ngbehavior=hsa), which is the likely cause; this has not been confirmed.
