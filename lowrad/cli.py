@@ -7,7 +7,13 @@ from pathlib import Path
 
 from lowrad import area, kits, netlist
 
-BENCHES = {"hold-snm": "lowrad.benches.hold_snm"}
+BENCHES = {
+    "hold-snm": "lowrad.benches.hold_snm",
+    "strike-rl-low": "lowrad.benches.strike_rl_low",
+    "strike-read": "lowrad.benches.strike_read",
+    "strike-margin": "lowrad.benches.strike_margin",
+    "qcrit-rl-high": "lowrad.benches.qcrit_rl_high",
+}
 CELLS = ("ratf2", "sram6t")
 
 

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from lowrad import kits
+from lowrad import kits, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ("vdd", "vss")
@@ -48,14 +48,7 @@ class Cell:
 
     def storage_nodes(self):
         """Inner nets that touch a diffusion, with the diffusion kinds on each."""
-        kinds = {}
-        for device in self.devices:
-            kind = "n+" if device.model == "nlv" else "p+"
-            for net in (device.drain, device.source):
-                if net in self.ports:
-                    continue
-                kinds.setdefault(net, set()).add(kind)
-        return {net: sorted(found) for net, found in sorted(kinds.items())}
+        return spice.diffusions(self.devices, self.ports)
 
 
 DEVICE = re.compile(

@@ -10,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lowrad import kits, snm
+from lowrad import kits, snm, spice
+from lowrad.benches import common
 
-ROOT = Path(__file__).resolve().parents[2]
 CELL = "ratf2"
 PORTS = ("bl", "blb", "wl", "rl", "rlb", "vdd", "vss")
 PROBED = ("q", "qb")
@@ -54,8 +54,7 @@ FAILURE = re.compile(
     re.IGNORECASE)
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = common.BenchError
 
 
 @dataclass
@@ -71,62 +70,17 @@ class Settings:
 
 # Cell subcircuit with q and qb as ports
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
-
-
-def _words(line):
-    line = re.split(r"\s[;$]", line, maxsplit=1)[0]
-    return line.split()
-
-
 def probe_subckt(netlist, cell=CELL, name=None):
     """The cell's subcircuit renamed, with q and qb added as ports.
 
     Returns the text, its ports and the gate nodes found in its body.
     """
-    netlist = Path(netlist)
-    name = name or f"{cell}_hold_snm"
-    if not netlist.is_file():
-        raise BenchError(f"netlist not found: {netlist}")
-    lines = _logical_lines(netlist.read_text(errors="replace"))
-
-    start = None
-    for index, line in enumerate(lines):
-        words = _words(line)
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
-            start = index
-            break
-    if start is None:
-        raise BenchError(f"{netlist}: no .subckt {cell}")
-
-    depth, end = 0, None
-    for index in range(start, len(lines)):
-        words = _words(lines[index])
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            depth += 1
-        elif keyword == ".ends":
-            depth -= 1
-            if depth == 0:
-                end = index
-                break
-    if end is None:
-        raise BenchError(f"{netlist}: subcircuit {cell} has no .ends (truncated netlist?)")
-
-    header = _words(lines[start])[2:]
-    ports, parameters = [], []
-    for word in header:
-        if parameters or "=" in word or word.lower() == "params:":
-            parameters.append(word)
-        else:
-            ports.append(word.lower())
+    try:
+        subckt = spice.read_subckt(netlist, cell)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    netlist = subckt.path
+    ports = subckt.ports
     missing = [port for port in PORTS if port not in ports]
     if missing:
         raise BenchError(f"{netlist}: subcircuit {cell} lacks port {', '.join(missing)}")
@@ -134,19 +88,13 @@ def probe_subckt(netlist, cell=CELL, name=None):
     if extra:
         raise BenchError(f"{netlist}: subcircuit {cell} has unknown port {', '.join(extra)}")
 
-    body = lines[start + 1:end]
-    nets = set()
-    for line in body:
-        words = _words(line)
-        if words and words[0][0].isalpha():
-            nets.update(word.lower() for word in words[1:] if "=" not in word)
+    nets = subckt.nets()
     for net in PROBED:
         if net not in nets and net not in ports:
             raise BenchError(f"{netlist}: no net {net} inside subcircuit {cell}")
 
     new_ports = ports + [net for net in PROBED if net not in ports]
-    text = "\n".join(
-        [f".subckt {name} {' '.join(new_ports + parameters)}"] + body + [f".ends {name}"])
+    text = subckt.text(name or f"{cell}_hold_snm", new_ports)
     return text, new_ports, sorted(nets & set(GATES))
 
 
@@ -415,63 +363,20 @@ def parse_arguments(argv):
         prog="lowrad bench hold-snm",
         description="Hold static noise margin of ratf2. Under signoff the settings come "
                     "from the SIGNOFF_* variables; options override them.")
-    parser.add_argument("--netlist", type=Path,
-                        help="netlist holding .subckt ratf2 (default $SIGNOFF_NETLIST, "
-                             "else cells/KIT/ratf2.spice)")
-    models = parser.add_mutually_exclusive_group()
-    models.add_argument("--header", type=Path,
-                        help="file with the models and corner (default $SIGNOFF_HEADER)")
-    models.add_argument("--kit", help="write the header from this kit (default sky130)")
-    parser.add_argument("--corner", help="corner of the kit (default tt)")
-    parser.add_argument("--vdd", type=float, help="supply in V")
-    parser.add_argument("--temp", type=float, help="temperature in C")
-    parser.add_argument("--workdir", type=Path,
-                        help="folder for the deck and its output (default $SIGNOFF_DIR, "
-                             "else build/hold_snm)")
+    common.add_arguments(parser, CELL, "hold_snm")
     parser.add_argument("--plot", type=Path, help="draw the butterflies and squares to this PNG")
     parser.add_argument("--gates", action="store_true",
                         help="also print the gate-node levels just after each write")
     args = parser.parse_args(argv)
-    if args.header and args.corner:
-        parser.error("--corner writes its own header, so it does not go with --header")
+    common.check_arguments(parser, args)
+    if args.netlist and len(args.netlist) > 1:
+        parser.error("--netlist is given once")
     return args
 
 
 def resolve(args):
-    environment = os.environ
-    chosen = args.kit is not None or args.corner is not None
-    kit = kits.get(args.kit or "sky130")
-    corner = kit.corner(args.corner or "tt")
-    workdir = args.workdir or Path(environment.get("SIGNOFF_DIR") or ROOT / "build" / "hold_snm")
-    netlist = args.netlist or Path(environment.get("SIGNOFF_NETLIST")
-                                   or ROOT / "cells" / kit.name / f"{CELL}.spice")
-
-    def number(option, variable, fallback):
-        if option is not None:
-            return option
-        if not chosen and environment.get(variable):
-            try:
-                return float(environment[variable])
-            except ValueError:
-                raise BenchError(f"${variable} is not a number: {environment[variable]!r}") from None
-        return fallback
-
-    vdd = number(args.vdd, "SIGNOFF_VDD", corner.vdd)
-    temp = number(args.temp, "SIGNOFF_TEMP", corner.temp)
-    if not vdd > 0:
-        raise BenchError(f"VDD must be positive, not {vdd}")
-
-    header = args.header
-    if header is None and not chosen and environment.get("SIGNOFF_HEADER"):
-        header = Path(environment["SIGNOFF_HEADER"])
-    if header is None:
-        workdir.mkdir(parents=True, exist_ok=True)
-        header = workdir / "header.spice"
-        lines = [f"* generated by lowrad.benches.hold_snm: {kit.name} models, corner {corner.name}"]
-        header.write_text("\n".join(lines + kit.model_lines(corner.process)) + "\n")
-    if not header.is_file():
-        raise BenchError(f"header not found: {header}")
-    return Settings(Path(netlist), Path(header), float(vdd), float(temp), Path(workdir),
+    found = common.resolve(args, CELL, "hold_snm")
+    return Settings(found.netlist, found.header, found.vdd, found.temp, found.workdir,
                     args.plot, args.gates)
 
 

@@ -1,0 +1,49 @@
+"""Critical charge with RL high, 1 ns after the write, of ratf2 and the own 6T."""
+
+import sys
+
+from lowrad import search
+from lowrad.benches import strikes
+
+CELLS = ("ratf2", "sram6t")
+TOP = 200.0
+
+
+def cases(sites, cell, delay=0.0):
+    return [strikes.Case(site, value, "early", "high", "vdd", delay=delay)
+            for site in sites if site.cell == cell for value in (1, 0)]
+
+
+def run(settings, workers=None, delay=0.0):
+    results = {}
+    with strikes.Bench(settings, list(CELLS), "qcrit_rl_high", "qcrit_rl_high", workers,
+                       charge=TOP, when="high") as bench:
+        for cell in CELLS:
+            results[cell] = search.least_critical_charge(
+                cases(bench.sites, cell, delay), bench.upsets_many, TOP, strikes.zero_key,
+                batch=bench.pool.count)
+    strikes.write_search(settings.workdir / "qcrit_rl_high.csv",
+                         *(results[cell] for cell in CELLS))
+
+    lines = []
+    for cell in CELLS:
+        least = results[cell]
+        where = least.case.label() if least.case else f"nothing upsets at {TOP:g} fC"
+        strikes.note("qcrit_rl_high", f"{cell}: {least.charge:.2f} fC, {where}, "
+                     f"{least.runs} transients")
+        lines += [(f"qcrit_{cell}_fc", f"{least.charge:.3f}"), (f"transients_{cell}", least.runs)]
+    if results["sram6t"].charge <= 0:
+        raise strikes.common.BenchError("the own 6T upsets with no charge, so there is no ratio")
+    ratio = results["ratf2"].charge / results["sram6t"].charge
+    return lines + [("ratio_to_6t", f"{ratio:.4f}")]
+
+
+def main(argv=None):
+    return strikes.main(run, argv, "lowrad bench qcrit-rl-high",
+                        "Least critical charge of ratf2 and sram6t with RL high, the strike 1 ns "
+                        "after WL falls in the phase that wrote the cell, and their ratio.",
+                        CELLS, "qcrit_rl_high")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

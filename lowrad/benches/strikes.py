@@ -1,0 +1,379 @@
+"""The strike testbench shared by strike_rl_low, strike_read, strike_margin and qcrit_rl_high.
+
+One deck, lowrad/benches/strike.sp, holds the refresh line, the write and
+read stimulus, and every cell of the bench in a wrapper with a strike
+source on each storage node. Each case is a set of .param values, so a
+worker parses the models once and then runs case after case.
+"""
+
+import argparse
+import csv
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from lowrad import engine, kits, spice, strike
+from lowrad.benches import common
+
+TEMPLATE = Path(__file__).with_name("strike.sp")
+
+# Refresh line, from the d_pwm: RL high 0 to 200 ns, low to 1000 ns, high to 1200 ns
+RL_FALL = 200e-9
+RL_RISE = 1000e-9
+RL_NEXT_FALL = 1200e-9
+SETTLE = 0.2e-9
+
+# Second write: WL high from tw to tw + 10 ns (50 % points 50 ps later). The
+# late one has WL falling 2 ns before RL falls.
+WRITES = {"early": 25e-9, "late": RL_FALL - 12e-9}
+WL_FALL = 10.05e-9
+
+# RL-low strikes start 2 ns after RL falls, or end (1 ns after their start)
+# 1 ns before RL rises. RL-high strikes land 1 ns after WL falls.
+STRIKES = {
+    "early": RL_FALL + 2e-9,
+    "late": RL_RISE - 1e-9 - strike.WINDOW,
+    "high": WRITES["early"] + WL_FALL + 1e-9,
+}
+READ_DELAY = 10e-9
+READ_SENSE = 50e-3
+NO_READ = 10e-6
+MAX_STEP = 1e-9
+RAIL_BAND = 0.1
+
+
+@dataclass(frozen=True)
+class Case:
+    site: strike.Site
+    value: int
+    write: str = "early"
+    strike: str = "early"
+    bitlines: str = "vdd"
+    read: bool = False
+    delay: float = 0.0
+
+    @property
+    def cell(self):
+        return self.site.cell
+
+    @property
+    def strike_time(self):
+        return STRIKES[self.strike] + self.delay
+
+    @property
+    def read_time(self):
+        return self.strike_time + READ_DELAY if self.read else NO_READ
+
+    @property
+    def stop(self):
+        return RL_FALL if self.strike == "high" else RL_NEXT_FALL
+
+    @property
+    def judged_at(self):
+        return self.stop - SETTLE
+
+    def label(self):
+        text = (f"{self.cell} {self.site} q={self.value} write={self.write} "
+                f"strike={self.strike} bitlines={self.bitlines}")
+        return text + (f" delay={self.delay * 1e9:g}ns" if self.delay else "")
+
+
+def rl_low_cases(sites, read=False):
+    """Every site, stored value, write timing, strike timing and bit-line level."""
+    return [Case(site, value, write, when, bitlines, read)
+            for site in sites for value in (1, 0) for write in WRITES
+            for when in ("early", "late") for bitlines in ("vdd", "opposite")]
+
+
+def zero_key(case):
+    """Runs with no charge differ only in their stimulus, not in the site or strike time."""
+    return (case.cell, case.value, case.write, case.bitlines, case.strike == "high", case.read)
+
+
+# Deck
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def parameters(case, charge, sites):
+    values = {
+        "value": case.value,
+        "tw": _number(WRITES[case.write]),
+        "hold": 1 if case.bitlines == "opposite" else 0,
+        "ts": _number(case.strike_time),
+        "tr": _number(case.read_time),
+    }
+    for site in sites:
+        values[site.parameter] = _number(charge if site == case.site else 0.0)
+    return values
+
+
+def driver(kit):
+    n, p = kit.devices["nlv"], kit.devices["plv"]
+    size = kit.size
+    length = size(kit.min_length_um)
+    return "\n".join([
+        f"{kit.prefix}p1 mid in vdd vdd {p} w={size(0.84)} l={length}",
+        f"{kit.prefix}n1 mid in vss vss {n} w={size(0.42)} l={length}",
+        f"{kit.prefix}p2 out mid vdd vdd {p} w={size(1.68)} l={length}",
+        f"{kit.prefix}n2 out mid vss vss {n} w={size(0.84)} l={length}",
+    ])
+
+
+def instance(cell, wrapper):
+    nets = {port: port for port in wrapper.ports}
+    nets["vss"] = "0"
+    return f"X{cell} {' '.join(nets[port] for port in wrapper.ports)} {wrapper.name}"
+
+
+def current_of(site):
+    return f"@i.x{site.cell}.{site.source}[current]"
+
+
+def current_vector(case):
+    return current_of(case.site)
+
+
+def node_vector(case, node):
+    return f"v(x{case.cell}.{node})"
+
+
+def saved_vectors(wrappers):
+    return tuple(current_of(site) for wrapper in wrappers.values() for site in wrapper.sites)
+
+
+def analysis(stop):
+    return f"tran 0.1n {_number(stop)} 0 {_number(MAX_STEP)}"
+
+
+def control(case, charge, wrappers):
+    judged = _number(case.judged_at)
+    lines = [
+        f"* {case.label()}, {charge:g} fC",
+        "save all " + " ".join(saved_vectors(wrappers)),
+        analysis(case.stop),
+        f"meas tran q_end find {node_vector(case, 'q')} at={judged}",
+        f"meas tran qb_end find {node_vector(case, 'qb')} at={judged}",
+        f"let strike_current = {current_vector(case)}",
+        "meas tran strike_charge integ strike_current from=0 to=" + _number(case.stop),
+    ]
+    if case.read:
+        sensed = _number(case.read_time + 2.05e-9)
+        lines += [f"meas tran bl_read find v(bl) at={sensed}",
+                  f"meas tran blb_read find v(blb) at={sensed}"]
+    return "\n".join(lines)
+
+
+def render(settings, wrappers, case, charge, module):
+    """The deck text, with case at charge (fC) as its own case."""
+    sites = [site for wrapper in wrappers.values() for site in wrapper.sites]
+    values = parameters(case, charge, sites)
+    charges = " ".join(f"{site.parameter}={values[site.parameter]}" for site in sites)
+    return Template(TEMPLATE.read_text()).substitute(
+        title=f"strike testbench of {', '.join(wrappers)}",
+        module=module,
+        header=settings.header.resolve(),
+        wrappers="\n\n".join(wrapper.text for wrapper in wrappers.values()),
+        driver=driver(settings.kit),
+        temp=f"{settings.temp:g}",
+        vdd=f"{settings.vdd:g}",
+        value=values["value"], tw=values["tw"], hold=values["hold"],
+        ts=values["ts"], tr=values["tr"],
+        charges=charges,
+        pace=strike.pace_line(),
+        instances="\n".join(instance(cell, wrapper) for cell, wrapper in wrappers.items()),
+        control=control(case, charge, wrappers),
+    )
+
+
+def netlist_for(settings, cell):
+    for path in settings.netlists:
+        try:
+            spice.read_subckt(path, cell)
+        except spice.SpiceError as error:
+            if "no .subckt" in str(error):
+                continue
+            raise common.BenchError(str(error)) from None
+        return path
+    names = ", ".join(str(path) for path in settings.netlists)
+    raise common.BenchError(f"no .subckt {cell} in {names}")
+
+
+# One run, in the worker
+
+@dataclass
+class Outcome:
+    case: Case
+    charge: float
+    delivered: float
+    q: float
+    qb: float
+    lost: bool
+    closest: float          # least (q - qb) in the stored sense after the strike
+    read: float = None      # bl - blb in the stored sense, at the end of the read
+    read_wrong: bool = None
+    low_end_off: bool = None
+
+
+@dataclass(frozen=True)
+class Task:
+    case: Case
+    charge: float
+    vdd: float
+    sites: tuple
+
+
+def lost(q, qb, value, vdd):
+    """The stored value is gone: wrong sign, or a data node off its rail."""
+    sense = 1 if value else -1
+    if (q - qb) * sense <= 0:
+        return True
+    band = RAIL_BAND * vdd
+    return abs(q - vdd * value) > band or abs(qb - vdd * (1 - value)) > band
+
+
+def measure(worker, task):
+    case, vdd = task.case, task.vdd
+    vectors = [node_vector(case, "q"), node_vector(case, "qb"), current_vector(case)]
+    if case.read:
+        vectors += ["v(bl)", "v(blb)"]
+    saved = tuple(current_of(site) for site in task.sites)
+    found = worker.run(parameters(case, task.charge, task.sites),
+                       analysis(case.stop), case.stop, vectors, saved)
+    time = found["time"]
+    delivered = strike.charge_of(time, found[current_vector(case)])
+    try:
+        strike.check_charge(delivered, task.charge * 1e-15)
+    except strike.StrikeError as error:
+        raise engine.EngineError(f"{case.label()}: {error}") from None
+
+    q, qb = found[node_vector(case, "q")], found[node_vector(case, "qb")]
+    at = case.judged_at
+    q_end, qb_end = float(np.interp(at, time, q)), float(np.interp(at, time, qb))
+    sense = 1 if case.value else -1
+    after = time >= case.strike_time
+    outcome = Outcome(case, task.charge, delivered * 1e15, q_end, qb_end,
+                      lost(q_end, qb_end, case.value, vdd),
+                      float(np.min((q[after] - qb[after]) * sense)))
+    if case.read:
+        sensed = case.read_time + 2.05e-9
+        difference = float(np.interp(sensed, time, found["v(bl)"])
+                           - np.interp(sensed, time, found["v(blb)"])) * sense
+        outcome.read = difference
+        outcome.read_wrong = difference < READ_SENSE
+        low_end = RL_RISE - SETTLE
+        outcome.low_end_off = lost(float(np.interp(low_end, time, q)),
+                                   float(np.interp(low_end, time, qb)), case.value, vdd)
+    return outcome
+
+
+# Bench frame
+
+class Bench:
+    """A loaded deck in a pool of workers, for one bench at one corner."""
+
+    def __init__(self, settings, cells, name, module, workers=None, charge=0.0, read=False,
+                 when="early"):
+        self.settings = settings
+        self.name = name
+        wrappers = {}
+        for cell in cells:
+            try:
+                wrappers[cell] = strike.wrapper(netlist_for(settings, cell), cell, settings.kit)
+            except strike.StrikeError as error:
+                raise common.BenchError(str(error)) from None
+        self.wrappers = wrappers
+        self.sites = tuple(site for wrapper in wrappers.values() for site in wrapper.sites)
+        # the deck as written runs the first site's case alone
+        first = Case(self.sites[0], 1, strike=when, read=read)
+        text = render(settings, wrappers, first, charge, module)
+        settings.workdir.mkdir(parents=True, exist_ok=True)
+        (settings.workdir / f"{name}.sp").write_text(text)
+        self.pool = engine.Pool(text, settings.workdir / "run", measure, workers, name=name)
+
+    def run(self, pairs, progress=True):
+        tasks = [Task(case, float(charge), self.settings.vdd, self.sites) for case, charge in pairs]
+        return self.pool.map(tasks, progress)
+
+    def upsets_many(self, pairs):
+        return [outcome.lost for outcome in self.run(pairs, progress=False)]
+
+    def close(self):
+        self.pool.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def write_table(path, outcomes):
+    fields = ["cell", "node", "kind", "value", "write", "strike", "bitlines", "delay_ns",
+              "charge_fc", "delivered_fc", "q_end", "qb_end", "lost", "closest",
+              "read", "read_wrong", "low_end_off"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(fields)
+        for outcome in outcomes:
+            case = outcome.case
+            writer.writerow([case.cell, case.site.node, case.site.kind, case.value, case.write,
+                             case.strike, case.bitlines, f"{case.delay * 1e9:g}",
+                             f"{outcome.charge:.4f}", f"{outcome.delivered:.4f}",
+                             f"{outcome.q:.4f}", f"{outcome.qb:.4f}", int(outcome.lost),
+                             f"{outcome.closest:.4f}",
+                             "" if outcome.read is None else f"{outcome.read:.4f}",
+                             "" if outcome.read_wrong is None else int(outcome.read_wrong),
+                             "" if outcome.low_end_off is None else int(outcome.low_end_off)])
+
+
+def write_search(path, *searches):
+    fields = ["cell", "node", "kind", "value", "write", "strike", "bitlines", "delay_ns",
+              "bound", "charge_fc", "safe_fc", "upset_fc", "runs"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(fields)
+        for least in searches:
+            for found in least.found:
+                case = found.case
+                writer.writerow([case.cell, case.site.node, case.site.kind, case.value,
+                                 case.write, case.strike, case.bitlines,
+                                 f"{case.delay * 1e9:g}", found.bound, f"{found.charge:.4f}",
+                                 f"{found.safe:.4f}",
+                                 "" if found.upset is None else f"{found.upset:.4f}",
+                                 found.runs])
+
+
+def note(name, text):
+    print(f"{name}: {text}", file=sys.stderr, flush=True)
+
+
+def parse(argv, prog, description, cell, bench):
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    common.add_arguments(parser, cell, bench)
+    parser.add_argument("--workers", type=int,
+                        help="worker processes (default: the CPUs this process may use)")
+    args = parser.parse_args(argv)
+    common.check_arguments(parser, args)
+    if args.workers is not None and args.workers < 1:
+        parser.error("--workers must be at least 1")
+    return args
+
+
+def main(run, argv, prog, description, cell, bench):
+    """Command-line frame: settings, the bench itself, and its exit status."""
+    args = parse(sys.argv[1:] if argv is None else argv, prog, description, cell, bench)
+    try:
+        settings = common.resolve(args, cell, bench)
+        lines = run(settings, args.workers)
+    except (common.BenchError, engine.EngineError, strike.StrikeError, kits.KitError,
+            OSError) as error:
+        print(f"{bench}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value}")
+    return 0

@@ -1,0 +1,135 @@
+import os
+import re
+import subprocess
+
+import pytest
+
+from lowrad import engine, kits
+from lowrad.benches import common, strikes
+
+ROOT = common.ROOT
+KIT = kits.get("sky130")
+
+
+def settings_at(tmp_path, corner="tt"):
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(["* sky130 models for the engine test"]
+                                + KIT.model_lines(KIT.corner(corner).process)) + "\n")
+    chosen = KIT.corner(corner)
+    return common.Settings([ROOT / "cells" / "sky130" / "ratf2.spice"], header, chosen.vdd,
+                           chosen.temp, tmp_path, KIT, corner)
+
+
+# The same deck through the engine and through ngspice -b at a 10 ps step
+
+def test_engine_agrees_with_plain_ngspice(tmp_path):
+    settings = settings_at(tmp_path)
+    with strikes.Bench(settings, ["ratf2"], "strike_rl_low", "strike_rl_low", workers=1,
+                       charge=50.0) as bench:
+        case = strikes.Case(bench.sites[0], 1)
+        assert str(case.site) == "q n+"
+        request = engine.Request(
+            tuple(strikes.parameters(case, 50.0, bench.sites).items()),
+            strikes.analysis(case.stop), case.stop, ("v(xratf2.q)",),
+            strikes.saved_vectors(bench.wrappers))
+        waveforms = bench.pool.executor.submit(engine.run_request, request).result()
+    time, q = waveforms["time"], waveforms["v(xratf2.q)"]
+    window = (time >= case.strike_time) & (time <= case.strike_time + 5e-9)
+    engine_minimum = float(q[window].min())
+
+    deck = (tmp_path / "strike_rl_low.sp").read_text()
+    deck = re.sub(r"^tran .*$", "tran 10p 1.2e-06 0 10p", deck, flags=re.MULTILINE)
+    start = case.strike_time
+    deck = deck.replace(".endc", f"meas tran q_min min v(xratf2.q) from={start:.6g} "
+                                 f"to={start + 5e-9:.6g}\n.endc")
+    (tmp_path / "reference.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    match = re.search(r"^q_min\s*=\s*(\S+)", result.stdout, re.MULTILINE)
+    assert match, result.stdout[-2000:]
+    reference = float(match.group(1))
+    # the strike takes q well below ground (design review, finding 1)
+    assert reference < -0.5
+    assert engine_minimum == pytest.approx(reference, abs=0.02)
+
+
+# Failures
+
+SMALL = """* two resistors
+.param level=1
+V1 a 0 {level}
+R1 a b 1k
+R2 b 0 1k
+.end
+"""
+
+
+def small_run(tmp_path, deck, request):
+    with engine.Pool(deck, tmp_path, engine.waveforms, workers=1) as pool:
+        return pool.map([request], progress=False)[0]
+
+
+def test_small_deck_runs(tmp_path):
+    found = small_run(tmp_path, SMALL, engine.Request((("level", 2),), "tran 1n 10n", 10e-9,
+                                                      ("v(b)",)))
+    assert found["v(b)"][-1] == pytest.approx(1.0)
+
+
+def test_unknown_parameter_fails(tmp_path):
+    with pytest.raises(engine.EngineError, match="no parameter"):
+        small_run(tmp_path, SMALL, engine.Request((("nosuch", 2),), "tran 1n 10n", 10e-9, ()))
+
+
+def test_missing_vector_fails(tmp_path):
+    with pytest.raises(engine.EngineError, match="no vector"):
+        small_run(tmp_path, SMALL, engine.Request((), "tran 1n 10n", 10e-9, ("v(nosuch)",)))
+
+
+def test_short_analysis_fails(tmp_path):
+    with pytest.raises(engine.EngineError, match="stopped at"):
+        small_run(tmp_path, SMALL, engine.Request((), "tran 1n 10n", 20e-9, ()))
+
+
+def test_singular_circuit_fails(tmp_path):
+    deck = "* two sources on one node\nV1 a 0 1\nV2 a 0 2\nR1 a 0 1k\n.end\n"
+    with pytest.raises(engine.EngineError):
+        small_run(tmp_path, deck, engine.Request((), "tran 1n 10n", 10e-9, ()))
+
+
+def test_unknown_model_fails(tmp_path):
+    deck = "* a transistor with no model\nV1 a 0 1\nM1 a a 0 0 nokit_nfet w=1u l=1u\n.end\n"
+    with pytest.raises(engine.EngineError):
+        small_run(tmp_path, deck, engine.Request((), "tran 1n 10n", 10e-9, ()))
+
+
+def test_open_control_block_fails():
+    with pytest.raises(engine.EngineError):
+        engine.strip_control("* deck\n.control\ntran 1n 10n\n.end\n")
+
+
+def test_parameter_names():
+    names = engine.parameter_names(".param a=1 b = {a*2}\n.PARAM c_d=3\n* .param e=1\n")
+    assert names == {"a", "b", "c_d"}
+
+
+# Worker count
+
+def test_workers_follow_affinity_request_and_work(monkeypatch):
+    allowed = len(os.sched_getaffinity(0))
+    monkeypatch.delenv("LOWRAD_WORKERS", raising=False)
+    assert engine.worker_count() == allowed
+    assert engine.worker_count(allowed + 5) == allowed
+    assert engine.worker_count(None, 1) == 1
+    monkeypatch.setenv("LOWRAD_WORKERS", "1")
+    assert engine.worker_count() == 1
+
+
+def test_garbled_worker_setting_fails(monkeypatch):
+    monkeypatch.setenv("LOWRAD_WORKERS", "many")
+    with pytest.raises(engine.EngineError):
+        engine.worker_count()
+    monkeypatch.setenv("LOWRAD_WORKERS", "0")
+    with pytest.raises(engine.EngineError):
+        engine.worker_count()
+

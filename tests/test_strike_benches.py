@@ -1,0 +1,140 @@
+import re
+import subprocess
+import sys
+
+import pytest
+
+from lowrad import search
+from lowrad.benches import common, qcrit_rl_high, strikes
+
+from test_engine import settings_at
+
+ROOT = common.ROOT
+CASES = ROOT / "tests" / "cases" / "strike"
+
+
+# Upset and read judgements
+
+@pytest.mark.parametrize("q, qb, value, lost", [
+    (1.8, 0.0, 1, False),
+    (1.63, 0.17, 1, False),      # both just inside 10 % of 1.8 V
+    (1.61, 0.0, 1, True),        # q just outside
+    (1.8, 0.19, 1, True),        # qb just outside
+    (0.0, 1.8, 1, True),         # wrong sign
+    (0.17, 1.63, 0, False),
+    (0.19, 1.8, 0, True),
+    (0.0, 1.61, 0, True),
+    (1.8, 0.0, 0, True),
+])
+def test_upset_judgement(q, qb, value, lost):
+    assert strikes.lost(q, qb, value, 1.8) is lost
+
+
+def test_timing_of_the_cases():
+    assert strikes.STRIKES["early"] == pytest.approx(202e-9)
+    # the late strike ends, 1 ns after its start, 1 ns before RL rises
+    assert strikes.STRIKES["late"] + 1e-9 == pytest.approx(strikes.RL_RISE - 1e-9)
+    # WL of the late write falls 2 ns before RL falls
+    assert strikes.WRITES["late"] + strikes.WL_FALL == pytest.approx(strikes.RL_FALL - 1.95e-9)
+    assert strikes.STRIKES["high"] == pytest.approx(strikes.WRITES["early"] + strikes.WL_FALL + 1e-9)
+    assert len(strikes.rl_low_cases(["a", "b"])) == 2 * 2 * 2 * 2 * 2
+
+
+# Design review, finding 2: a 50 fC n+ strike on q storing 1 while RL is low
+
+@pytest.fixture(scope="module")
+def finding_two(tmp_path_factory):
+    settings = settings_at(tmp_path_factory.mktemp("finding_two"))
+    with strikes.Bench(settings, ["ratf2"], "strike_read", "strike_read", workers=2,
+                       charge=50.0, read=True) as bench:
+        site = next(site for site in bench.sites if str(site) == "q n+")
+        stored = strikes.Case(site, 1)
+        read = strikes.Case(site, 1, read=True)
+        return bench.run([(stored, 50.0), (read, 50.0)], progress=False)
+
+
+def test_finding_two_keeps_its_value_after_the_refresh(finding_two):
+    outcome = finding_two[0]
+    assert outcome.delivered == pytest.approx(50.0, rel=0.02)
+    # the data nodes cross while RL is low, and the refresh restores them
+    assert outcome.closest < 0
+    assert not outcome.lost
+
+
+def test_finding_two_reads_right_but_leaves_qb_off_its_rail(finding_two):
+    outcome = finding_two[1]
+    assert not outcome.read_wrong
+    assert outcome.read < 0.5, "the floating qb gives a weak read"
+    assert outcome.low_end_off, "qb floats off its rail until the refresh"
+    assert not outcome.lost
+
+
+# Critical charge with RL high
+
+@pytest.fixture(scope="module")
+def high_bench(tmp_path_factory):
+    settings = settings_at(tmp_path_factory.mktemp("qcrit"))
+    settings.netlists.append(ROOT / "cells" / "sky130" / "sram6t.spice")
+    with strikes.Bench(settings, list(qcrit_rl_high.CELLS), "qcrit_rl_high", "qcrit_rl_high",
+                       charge=qcrit_rl_high.TOP, when="high") as bench:
+        yield settings, bench
+
+
+def test_a_later_strike_reads_no_lower(high_bench):
+    _, bench = high_bench
+    found = {}
+    for delay in (0.0, 20e-9):
+        cases = qcrit_rl_high.cases(bench.sites, "ratf2", delay)
+        found[delay] = search.least_critical_charge(cases, bench.upsets_many, qcrit_rl_high.TOP,
+                                                    strikes.zero_key, batch=bench.pool.count)
+    step = qcrit_rl_high.TOP / search.RESOLUTION
+    assert found[20e-9].charge >= found[0.0].charge - step
+
+
+def test_bisection_agrees_with_a_linear_sweep(high_bench, tmp_path):
+    settings, bench = high_bench
+    site = next(site for site in bench.sites if site.cell == "ratf2" and str(site) == "qb n+")
+    case = strikes.Case(site, 0, strike="high")
+    found = search.critical_charge(lambda charge: bench.upsets_many([(case, charge)])[0],
+                                   qcrit_rl_high.TOP, case)
+    assert found.bound == "bisected"
+
+    # the same deck, swept in plain ngspice by its own control loop
+    step, top = 1.0, 100.0
+    deck = strikes.render(settings, bench.wrappers, case, 0.0, "qcrit_rl_high")
+    judged = f"{case.judged_at:.6g}"
+    loop = "\n".join([
+        "let charge = 0",
+        f"while charge < {top + step / 2:g}",
+        f"  alterparam {site.parameter} = $&charge",
+        "  reset",
+        f"  {strikes.analysis(case.stop)}",
+        f"  meas tran q_end find v(xratf2.q) at={judged}",
+        f"  meas tran qb_end find v(xratf2.qb) at={judged}",
+        "  echo sweep $&charge $&q_end $&qb_end",
+        "  destroy all",
+        f"  let charge = charge + {step:g}",
+        "end",
+    ])
+    deck = re.sub(r"\.control\n.*?\.endc", f".control\n{loop}\n.endc", deck, flags=re.DOTALL)
+    (tmp_path / "sweep.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=900)
+    assert result.returncode == 0, result.stderr[-2000:]
+    points = [tuple(float(word) for word in line.split()[1:4])
+              for line in result.stdout.splitlines() if line.startswith("sweep ")]
+    assert len(points) == int(top / step) + 1
+    first = next(charge for charge, q, qb in points if strikes.lost(q, qb, 0, settings.vdd))
+    assert abs(found.charge - first) <= step
+
+
+# Failures
+
+def test_bench_on_a_truncated_netlist_fails(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "lowrad", "bench", "strike-rl-low", "--kit", "sky130",
+         "--netlist", str(CASES / "ratf2_truncated.spice"), "--workdir", str(tmp_path)],
+        cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "no .ends" in result.stderr
