@@ -22,7 +22,10 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - The transient step is held at 10 ps or less over the strike (or the strike is a fine PWL). Every
        run fails when its strike source, integrated over the accepted time points, is more than 2 % off
        Q.
-     - Engine test against a 10 ps reference run, and the charge-integral check. Not written yet.
+     - tests/test_engine.py runs the 50 fC n+ strike on q through the engine and through plain
+       ``ngspice -b`` at a 10 ps step, and the minimum of q must agree within 20 mV. The strike deck
+       holds a PWL source with a corner every 10 ps over the strike, and every bench run checks its
+       strike charge (lowrad/strike.py, check_charge, tested at 1.9 and 2.1 % off).
    * - 2
      - With RL low, a 50 fC n+ strike on q (storing 1) takes q to -0.77 V, so snb (gate at 0 V) pulls
        xnb from 1.68 V to -0.37 V. nb turns off, qb floats and a read at 500 ns sees qb at 1.08 V. The
@@ -31,8 +34,9 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - The claim that a strike cannot reach the other inverter is withdrawn. An upset is the stored
        value lost after the next RL-high phase (wrong sign, or a data node outside 10 % of its rail).
        The window before the refresh is the stretch row read_after_strike of its own bench, strike_read.
-     - The strike_rl_low, strike_read and ripple benches, with a test case of this node and state. Not
-       written yet.
+     - strike_rl_low and strike_read (lowrad/benches/). tests/test_strike_benches.py runs this case:
+       the data nodes cross while RL is low, the value is kept after the refresh, the read 10 ns later
+       is right but weak, and qb is off its rail when RL rises. The ripple bench is not written yet.
    * - 3
      - Half the critical-charge cases push a node towards the rail it holds and never upset, so
        scipy.optimize.bisect raises ValueError. With maxiter 12 and the default xtol it raises
@@ -41,8 +45,10 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - lowrad/search.py runs the top of the range and zero first (no upset at the top is a lower bound,
        never the worst, and an upset at zero is zero). It bisects in fC with xtol equal to the range
        over 4096 and 12 steps.
-     - Unit tests of lowrad/search.py (known threshold in both units, same sign at both ends, upset at
-       zero). Not written yet.
+     - tests/test_search.py: known thresholds over 0 to 200 and 0 to 1000 fC, no upset at either end,
+       upset at both ends, a threshold just under and just over the top, unequal least values in both
+       orders. tests/test_strike_benches.py compares one bisection with a plain ngspice sweep of the
+       same deck in 1 fC steps.
    * - 4
      - SKY130's device wrapper defaults ad, as, pd and ps to 0, so schematic runs have no junctions.
        RATF2's RL-high Qcrit reads 50 fC without them and 72.5 fC with them, and an RL-low strike on xpa
@@ -71,9 +77,10 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - high
      - Every bench, the 6T's included, starts from a real write through the bit lines with RL high.
        RL-high strikes land 1 ns after WL falls, in the phase that wrote the cell.
-     - The hold_snm bench (lowrad/benches/hold_snm.py) also measures the butterfly in transient after a
-       real write through the bit lines. The strike benches (qcrit_rl_high and others) and their tests
-       of the gate levels after the write and of a later strike reading no lower are not written yet.
+     - The hold_snm bench also measures the butterfly in transient after a real write. Every strike
+       bench starts from two writes through the bit lines. tests/test_strike_benches.py checks that a
+       strike 20 ns later never reads a lower critical charge with RL high. A test of the gate levels
+       after the write is not written.
    * - 7
      - A write ending 3 ns before RL falls leaves the PMOS-fed gate at 0.88 V (ss, 1.62 V, -40 C), and a
        late RL-low strike on q leaves q at -0.21 V when RL rises, so the outcome depends on which side
@@ -81,7 +88,8 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - medium
      - The RL-low benches (strike, ripple, retention, double node) write each value twice, early in RL
        high and with WL falling 2 ns before RL falls, and the worse result counts.
-     - The strike_rl_low and ripple benches. Not written yet.
+     - strike_rl_low, strike_read and strike_margin run both write timings. The ripple, retention and
+       double-node benches are not written yet.
    * - 8
      - Nothing checks the strike source independently. A peak of Q/tf instead of Q/(tf - tr) gives
        34.8 fC for 50 fC with every ratio unchanged, and swapped time constants reverse the current.
@@ -89,7 +97,9 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - A test integrates the rendered current (50.0 fC within 1 %, peak at 85.4 ps, sign from the
        diffusion kind) and strikes a lone 10 fF capacitor against Q/C. A planted patch to the source
        must fail it.
-     - The strike-source unit test and its own [[fault]] with its command. Not written yet.
+     - tests/test_strike.py (analytic and ngspice integrals, 85.4 ps peak, 0.181 mA peak worked out on
+       paper, the sign of each kind on a lone 10 fF capacitor against Q/C). The own fault
+       strike_peak_over_tf (tests/faults/strike_peak_over_tf.patch) must make them fail.
    * - 9
      - The CI budget assumed 0.08 s per strike run, but a run (write, strike, RL-high phase) takes
        0.28 s in SKY130 and 0.76 s in SG13G2. With 9 temperatures per RL-low row and a bisection in the
@@ -100,8 +110,9 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
        own bench (strike_margin), so a fault re-runs only the 50 fC count. A least figure bisects the
        first case that upsets, then only the cases that upset at the current least. Workers never exceed
        the affinity count.
-     - CI timing on 8 and 2 cores (taskset) in each closing note, given for the first issue's small
-       bench set. The strike benches, engine and search are not written yet.
+     - lowrad/engine.py keeps one loaded deck per worker process and caps the workers at the
+       affinity count. strike_margin is its own bench and lowrad/search.py searches least first. CI
+       timing on 8 and 2 cores is given in each closing note.
    * - 10
      - One sizing trial costs about 330 CPU-s (SKY130) and 670 CPU-s (SG13G2), so 150 trials take 1.7 h
        and 3.5 h on 8 cores and four times that on 2, too long for one issue with layout and sign-off.
@@ -116,7 +127,7 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - medium
      - The write-first start of finding 6 removes the settled start. The extraction margin used in
        sizing is set at fast_cold.
-     - The qcrit_rl_high bench at all corners. Not written yet.
+     - The qcrit_rl_high bench at all corners, run by signoff on the extracted netlists.
    * - 12
      - Ties in every tile compress the area ratio. A 6T core of 3.5 um² and a RATF2 core of 7.7 um²
        (ratio 2.2, a miss) read 1.89 when each carries 1.2 um² of ties, which passes.
@@ -177,9 +188,10 @@ A later reading of the plan, in which nothing was simulated, raised three more c
    * - The binding strike benches leave the bit-line levels undefined, and keeping them where the write
        left them hides upsets. At fast_hot with q = 1, qb floats after a strike on q, and blb, still at
        0 V from the write, holds it low.
-     - After the write, strike_rl_low, strike_margin and ripple will each run once with both bit lines
-       at VDD and once with the opposite data, and the worse result counts.
-     - Not built yet. Listed as the pending row misses:strike_bitlines.
+     - After the write, strike_rl_low, strike_read and strike_margin each run every case once with both
+       bit lines at VDD and once with the opposite data, and every run counts. The ripple bench will do
+       the same.
+     - Built for the three strike benches. The row misses:strike_bitlines stays for the ripple bench.
    * - The DC sweep of hold_snm gives the gate nodes full levels, which they do not have after a write.
      - The hold_snm bench also measures the butterfly in transient after a real write, in the same
        RL-high phase. The figure is the smaller of the DC and transient margins.

@@ -47,12 +47,14 @@ def command_size(args):
     print(f"area_ratio = {ratio:.4f}")
     print(f"area_ratio_tie_free = {tie_free:.4f}")
 
-    module = importlib.import_module(BENCHES["hold-snm"])
+    rendered = {cell: str(netlist.ROOT / "cells" / kit.name / f"{cell}.spice") for cell in CELLS}
     status = 0
-    for corner in kit.corners:
-        print(f"# hold_snm at {corner.name} on cells/{kit.name}/ratf2.spice (schematic)", flush=True)
-        status |= module.main(["--kit", kit.name, "--corner", corner.name,
-                               "--netlist", str(netlist.ROOT / "cells" / kit.name / "ratf2.spice")])
+    for bench, cells in (("hold-snm", ["ratf2"]), ("qcrit-rl-high", ["ratf2", "sram6t"])):
+        module = importlib.import_module(BENCHES[bench])
+        for corner in kit.corners:
+            print(f"# {bench} at {corner.name} on the schematic netlists", flush=True)
+            options = [word for cell in cells for word in ("--netlist", rendered[cell])]
+            status |= module.main(["--kit", kit.name, "--corner", corner.name] + options)
     return status
 
 

@@ -50,7 +50,7 @@ def finding_two(tmp_path_factory):
         site = next(site for site in bench.sites if str(site) == "q n+")
         stored = strikes.Case(site, 1)
         read = strikes.Case(site, 1, read=True)
-        return bench.run([(stored, 50.0), (read, 50.0)], progress=False)
+        return bench.run([(stored, 50.0), (read, 50.0)], progress=False) + [settings]
 
 
 def test_finding_two_keeps_its_value_after_the_refresh(finding_two):
@@ -67,6 +67,20 @@ def test_finding_two_reads_right_but_leaves_qb_off_its_rail(finding_two):
     assert outcome.read < 0.5, "the floating qb gives a weak read"
     assert outcome.low_end_off, "qb floats off its rail until the refresh"
     assert not outcome.lost
+
+
+def test_read_agrees_with_plain_ngspice(finding_two):
+    # the deck as written runs this very case alone
+    outcome, settings = finding_two[1], finding_two[2]
+    result = subprocess.run(["ngspice", "-b", "strike_read.sp"], cwd=settings.workdir,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
+    assert float(found["strike_charge"]) == pytest.approx(50e-15, rel=0.02, abs=0)
+    assert float(found["bl_read"]) - float(found["blb_read"]) == pytest.approx(outcome.read,
+                                                                               abs=0.01)
+    assert float(found["q_end"]) == pytest.approx(outcome.q, abs=0.01)
+    assert float(found["qb_end"]) == pytest.approx(outcome.qb, abs=0.01)
 
 
 # Critical charge with RL high

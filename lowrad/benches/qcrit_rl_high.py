@@ -1,6 +1,7 @@
 """Critical charge with RL high, 1 ns after the write, of ratf2 and the own 6T."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from lowrad import search
 from lowrad.benches import strikes
@@ -15,13 +16,15 @@ def cases(sites, cell, delay=0.0):
 
 
 def run(settings, workers=None, delay=0.0):
-    results = {}
     with strikes.Bench(settings, list(CELLS), "qcrit_rl_high", "qcrit_rl_high", workers,
                        charge=TOP, when="high") as bench:
-        for cell in CELLS:
-            results[cell] = search.least_critical_charge(
-                cases(bench.sites, cell, delay), bench.upsets_many, TOP, strikes.zero_key,
-                batch=bench.pool.count)
+        # the two searches share the workers, each mostly one bisection step at a time
+        with ThreadPoolExecutor(len(CELLS)) as threads:
+            searches = {cell: threads.submit(search.least_critical_charge,
+                                             cases(bench.sites, cell, delay), bench.upsets_many,
+                                             TOP, strikes.zero_key, batch=bench.pool.count)
+                        for cell in CELLS}
+            results = {cell: future.result() for cell, future in searches.items()}
     strikes.write_search(settings.workdir / "qcrit_rl_high.csv",
                          *(results[cell] for cell in CELLS))
 
