@@ -127,7 +127,10 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - medium
      - The write-first start of finding 6 removes the settled start. The extraction margin used in
        sizing is set at fast_cold.
-     - The qcrit_rl_high bench at all corners, run by signoff on the extracted netlists.
+     - The qcrit_rl_high bench at all corners, run by signoff on the extracted netlists. The ratio
+       binds at fast_cold as found: 0.89 at the first sizes and 1.15 after the pull-ups and PMOS
+       switches were widened to 1.02 um (doc/qcrit_sizing_sky130.md), against 1.3. The row stays
+       pending.
    * - 12
      - Ties in every tile compress the area ratio. A 6T core of 3.5 um² and a RATF2 core of 7.7 um²
        (ratio 2.2, a miss) read 1.89 when each carries 1.2 um² of ties, which passes.

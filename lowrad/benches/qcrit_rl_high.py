@@ -34,6 +34,9 @@ def run(settings, workers=None, delay=0.0):
         where = least.case.label() if least.case else f"nothing upsets at {TOP:g} fC"
         strikes.note("qcrit_rl_high", f"{cell}: {least.charge:.2f} fC, {where}, "
                      f"{least.runs} transients")
+        if least.charge == 0:
+            strikes.note("qcrit_rl_high", f"{cell} loses its value with no strike at all: "
+                         "the write did not take or the cell does not hold it")
         lines += [(f"qcrit_{cell}_fc", f"{least.charge:.3f}"), (f"transients_{cell}", least.runs)]
     if results["sram6t"].charge <= 0:
         raise strikes.common.BenchError("the own 6T upsets with no charge, so there is no ratio")

@@ -20,6 +20,9 @@ def run(settings, workers=None):
         strikes.note("strike_margin", f"no case upset at {TOP:g} fC")
     else:
         strikes.note("strike_margin", f"least: {least.case.label()} at {least.charge:.2f} fC")
+        if least.charge == 0:
+            strikes.note("strike_margin", "the cell loses its value with no strike at all: "
+                         "the write did not take or the cell does not hold it")
     return [("qcrit_min_fc", f"{least.charge:.2f}"), ("transients", least.runs)]
 
 
