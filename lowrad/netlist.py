@@ -18,13 +18,7 @@ class NetlistError(ValueError):
 
 
 @dataclass
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    model: str
+class Device(spice.Transistor):
     width: str
     length: str
 

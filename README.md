@@ -69,6 +69,19 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 Every binding row holds at four corners (tt, slow_hot, fast_cold, fast_hot) on the extracted netlists. signoff runs a row that carries mismatch samples (hold_snm, 30 samples) at tt alone, so signoff/bitcell_sky130.toml adds its own row, hold_snm_corners, which holds the same figure at every corner with nominal devices. What is not met or not built yet is listed, one row each with its reason, in signoff/pending. The findings of the design review of the plan, with the test or run that covers each, are in doc/design_review.rst.
 
+The strike rows on the extracted netlists, from the `signoff run` inside `.ci/run` on commit 119de90:
+
+| Figure | tt | slow_hot | fast_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| strike_rl_low.upsets (seu_rl_low) | 0 | 0 | 0 | 0 | at most 0, met |
+| qcrit_rl_high.qcrit_ratf2_fc | 34.05 | 33.94 | 34.74 | 52.58 | |
+| qcrit_rl_high.qcrit_sram6t_fc | 22.41 | 16.75 | 30.32 | 31.69 | |
+| qcrit_rl_high.ratio_to_6t (qcrit_ratio) | 1.519 | 2.027 | 1.146 | 1.659 | at least 1.3, missed at fast_cold |
+| strike_margin.qcrit_min_fc (stretch) | 1000 | 1000 | 1000 | 1000 | at least 100, met (nothing upsets at 1000 fC) |
+| strike_read.wrong_reads (stretch) | 22 | 18 | 34 | 8 | at most 0, missed |
+
+Every wrong_reads case is a data node off its rail when RL rises after an n+ strike on q, qb, xna or xnb; every read returned the stored value, by 110 mV or more. The sizes tried for qcrit_ratio are in doc/qcrit_sizing_sky130.md. The planted faults swap_rl_rlb (caught by seu_rl_low, 16 to 50 upsets) and strike_peak_over_tf (caught by tests/test_strike.py) were caught in the same run.
+
 ## Notes
 
 The hold noise-margin testbench runs plain `ngspice -b`, the strike testbenches run libngspice in worker processes.
