@@ -63,7 +63,7 @@ The simulation engine (lowrad/engine.py) drives libngspice through ctypes, becau
 | tclsh with tcllib | the layout generators' geometry mode |
 | the SKY130 kit under $PDK_ROOT | models, rules |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which CI prints after every run. The specification is locked in signoff/bitcell_sky130.limits.toml and signoff/bitcell_sg13g2.limits.toml and is never changed here.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Run it as `make signoff`, which puts .venv first on PATH, because the benches are started as `python3 -m lowrad` and need scipy. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which CI prints after every run. The specification is locked in signoff/bitcell_sky130.limits.toml and signoff/bitcell_sg13g2.limits.toml and is never changed here.
 
 ## Specification and status
 
