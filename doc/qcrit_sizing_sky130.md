@@ -4,7 +4,7 @@ The row qcrit_ratio asks that RATF2's least critical charge with RL high, struck
 
 ## How the points were run
 
-Each point is a sizing file rendered with `lowrad netlist --kit sky130 --sizing FILE ratf2` and measured with `lowrad bench qcrit-rl-high --kit sky130 --corner C` against the committed sram6t netlist. These are schematic netlists with the junctions of the layout generator and no wiring. The benches were those of the commit that added them, and the runs were made on 2026-12-24. The area is the generator's tile with the outer rail halves, against 8.439 um² for the 6T. The 6T reads 28.76 fC at fast_cold, 20.91 at tt, 15.19 at slow_hot and 30.03 at fast_hot.
+Each point is a sizing file rendered with `lowrad netlist --kit sky130 --sizing FILE ratf2` and measured with `lowrad bench qcrit-rl-high --kit sky130 --corner C` against the committed sram6t netlist. These are schematic netlists with the junctions of the layout generator and no wiring. The runs were made on 2026-12-24 with the strike deck and benches of commit 75d5aaf. The area is the generator's tile with the outer rail halves, against 8.439 um² for the 6T. The 6T reads 28.76 fC at fast_cold, 20.91 at tt, 15.19 at slow_hot and 30.03 at fast_hot.
 
 | Point | Sizes changed (um) | Area ratio | fast_cold | tt | slow_hot | fast_hot |
 |---|---|---|---|---|---|---|
