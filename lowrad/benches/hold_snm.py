@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lowrad import kits, snm, spice
+from lowrad import engine, kits, snm, spice
 from lowrad.benches import common
 
 CELL = "ratf2"
@@ -49,9 +48,7 @@ EXPERIMENTS = (
     (1, "qb"),
 )
 
-FAILURE = re.compile(
-    r"\berror\b|timestep too small|aborted|singular matrix|not converge|no convergence",
-    re.IGNORECASE)
+FAILURE = engine.FAILURE
 
 
 BenchError = common.BenchError
