@@ -6,7 +6,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install views netlists layouts render size test pytest signoff pending clean
+.PHONY: all install views netlists layouts render size test pytest signoff pending shrink-sweep clean
 
 all: views
 
@@ -52,6 +52,10 @@ pytest: install
 signoff:
 	signoff run signoff/bitcell_$(KIT).toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Retention with one switch narrowed to the kit minimum, into tests/cases/shrunk_switch/
+shrink-sweep: install
+	$(PYTHON) -m lowrad.shrink --kit $(KIT)
 
 pending:
 	@echo "== signoff/pending"

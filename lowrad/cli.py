@@ -5,7 +5,7 @@ import importlib
 import sys
 from pathlib import Path
 
-from lowrad import area, kits, netlist
+from lowrad import area, kits, netlist, report
 
 BENCHES = {
     "hold-snm": "lowrad.benches.hold_snm",
@@ -13,6 +13,10 @@ BENCHES = {
     "strike-read": "lowrad.benches.strike_read",
     "strike-margin": "lowrad.benches.strike_margin",
     "qcrit-rl-high": "lowrad.benches.qcrit_rl_high",
+    "retention": "lowrad.benches.retention",
+    "ripple": "lowrad.benches.ripple",
+    "double-node": "lowrad.benches.double_node",
+    "write": "lowrad.benches.write",
 }
 CELLS = ("ratf2", "sram6t")
 
@@ -58,6 +62,12 @@ def command_size(args):
     return status
 
 
+def command_report(args):
+    out = report.double_node(args.csv, args.out)
+    print(f"wrote {out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lowrad", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -75,6 +85,11 @@ def main(argv=None):
     size.add_argument("cell", nargs="?", default="ratf2", choices=["ratf2"])
     size.add_argument("--kit", default="sky130")
 
+    plot = commands.add_parser("report", help="draw a datasheet plot from a bench's CSV")
+    plot.add_argument("plot", choices=["double-node"])
+    plot.add_argument("csv", help="double_node_curve.csv written by the double-node bench")
+    plot.add_argument("--out", required=True, help="PNG to write")
+
     args, rest = parser.parse_known_args(argv)
     try:
         if args.command == "bench":
@@ -85,7 +100,9 @@ def main(argv=None):
             if args.sizing and len(args.cells) != 1:
                 parser.error("--sizing takes one cell")
             return command_netlist(args)
+        if args.command == "report":
+            return command_report(args)
         return command_size(args)
-    except (netlist.NetlistError, kits.KitError) as error:
+    except (netlist.NetlistError, kits.KitError, report.ReportError) as error:
         print(f"lowrad: error: {error}", file=sys.stderr)
         return 2

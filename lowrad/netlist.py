@@ -93,35 +93,76 @@ def read_cell(path):
 
 
 def read_sizing(path, cell):
+    """Role sizes of a sizing file, keyed by the netlist's size parameters."""
+    data = sizing_data(path)
+    sizes = data["sizes"]
+    if data.get("cell") != cell.name:
+        raise NetlistError(f"{path}: sizes for {data.get('cell')!r}, not {cell.name}")
+    for device in cell.devices:
+        for parameter in (device.width, device.length):
+            if not is_size(sizes.get(parameter)):
+                raise NetlistError(f"{path}: size {parameter} missing or not a positive number")
+    return sizes
+
+
+def read_overrides(path, cell):
+    """Devices sized apart from their role, as {"spa": {"w": 0.64}}."""
+    data = sizing_data(path)
+    overrides = data.get("devices", {})
+    if not isinstance(overrides, dict):
+        raise NetlistError(f'{path}: "devices" is not an object')
+    names = [device.name for device in cell.devices]
+    for name, entry in overrides.items():
+        if name not in names:
+            hint = " (names go without the leading M)" if name[:1] in "Mm" and name[1:] in names else ""
+            raise NetlistError(f"{path}: devices.{name}: {cell.name} has no device {name}{hint}; "
+                               f"devices are {', '.join(names)}")
+        if not isinstance(entry, dict) or not entry:
+            raise NetlistError(f"{path}: devices.{name} is not an object with w or l")
+        for key, value in entry.items():
+            if key not in ("w", "l"):
+                raise NetlistError(f"{path}: devices.{name}: unknown key {key!r} (only w and l, in um)")
+            if not is_size(value):
+                raise NetlistError(f"{path}: devices.{name}.{key} is {value!r}, not a positive number")
+    return overrides
+
+
+def sizing_data(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"sizing file not found: {path}")
     try:
         data = json.loads(path.read_text())
-        sizes = data["sizes"]
+        if not isinstance(data["sizes"], dict):
+            raise TypeError('"sizes" is not an object')
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise NetlistError(f"{path}: not a sizing file ({error})") from None
-    if data.get("cell") != cell.name:
-        raise NetlistError(f"{path}: sizes for {data.get('cell')!r}, not {cell.name}")
-    for device in cell.devices:
-        for parameter in (device.width, device.length):
-            value = sizes.get(parameter)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) \
-                    or not math.isfinite(value) or value <= 0:
-                raise NetlistError(f"{path}: size {parameter} missing or not a positive number")
-    return sizes
+    return data
 
 
-def check_sizes(cell, sizes, kit):
+def is_size(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) \
+        and math.isfinite(value) and value > 0
+
+
+def device_sizes(cell, sizes, overrides=None):
+    """Width and length of every device, in um, after the overrides."""
+    found = {}
     for device in cell.devices:
-        width, length = sizes[device.width], sizes[device.length]
+        own = (overrides or {}).get(device.name, {})
+        found[device.name] = (own.get("w", sizes[device.width]), own.get("l", sizes[device.length]))
+    return found
+
+
+def check_sizes(cell, sizes, kit, overrides=None):
+    for name, (width, length) in device_sizes(cell, sizes, overrides).items():
         if width < kit.min_width_um - 1e-9:
             raise NetlistError(
-                f"{cell.name}.{device.name}: width {width} um is below the least "
+                f"{cell.name}.{name}: width {width} um is below the least "
                 f"width with a {kit.name} model ({kit.min_width_um} um)")
         if length < kit.min_length_um - 1e-9:
             raise NetlistError(
-                f"{cell.name}.{device.name}: length {length} um is below the "
+                f"{cell.name}.{name}: length {length} um is below the "
                 f"{kit.name} minimum ({kit.min_length_um} um)")
 
 
@@ -163,10 +204,11 @@ def junctions(cell, shapes):
     return found
 
 
-def render(cell, sizes, kit, shapes, sources):
+def render(cell, sizes, kit, shapes, sources, overrides=None):
     """Text of the kit netlist."""
-    check_sizes(cell, sizes, kit)
+    check_sizes(cell, sizes, kit, overrides)
     junction = junctions(cell, shapes)
+    drawn = device_sizes(cell, sizes, overrides)
     area_unit = "p" if kit.unit == "m" else ""
     length_unit = "u" if kit.unit == "m" else ""
     lines = [
@@ -175,9 +217,10 @@ def render(cell, sizes, kit, shapes, sources):
     ]
     for device in cell.devices:
         values = junction[device.name]
+        width, length = drawn[device.name]
         lines.append(
             f"{kit.prefix}{device.name} {' '.join(device.terminals)} {kit.devices[device.model]}"
-            f" w={kit.size(sizes[device.width])} l={kit.size(sizes[device.length])}"
+            f" w={kit.size(width)} l={kit.size(length)}"
             f" ad={values['ad']:.4f}{area_unit} as={values['as']:.4f}{area_unit}"
             f" pd={values['pd']:.4f}{length_unit} ps={values['ps']:.4f}{length_unit}")
     lines.append(f".ends {cell.name}")
@@ -190,10 +233,11 @@ def render_cell(kit_name, cell_name, sizing_path=None):
     sizing_path = Path(sizing_path or ROOT / "sizing" / kit.name / f"{cell_name}.json")
     cell = read_cell(source)
     sizes = read_sizing(sizing_path, cell)
-    check_sizes(cell, sizes, kit)
+    overrides = read_overrides(sizing_path, cell)
+    check_sizes(cell, sizes, kit, overrides)
     shapes = geometry(kit, cell_name, sizing_path)
     sources = [relative(source), relative(sizing_path), relative(layout_generator(kit, cell_name))]
-    return render(cell, sizes, kit, shapes, sources)
+    return render(cell, sizes, kit, shapes, sources, overrides)
 
 
 def relative(path):

@@ -145,3 +145,52 @@ def test_bad_sizing_fails(cell_name, tmp_path):
     short.write_text(json.dumps(data))
     result = run(cell_name, short)
     assert result.returncode != 0 and "l_inv_p" in result.stderr and not result.stdout
+
+
+SWITCHES = {"spa": "w_sw_p", "spb": "w_sw_p", "sna": "w_sw_n", "snb": "w_sw_n"}
+
+
+def sized_alone(tmp_path, overrides):
+    data = json.loads((SIZING / "ratf2.json").read_text())
+    data["devices"] = overrides
+    path = tmp_path / "ratf2_alone.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("switch", sorted(SWITCHES))
+def test_override_at_the_role_size_draws_the_same(switch, tmp_path):
+    sizes = json.loads((SIZING / "ratf2.json").read_text())["sizes"]
+    alone = sized_alone(tmp_path, {switch: {"w": sizes[SWITCHES[switch]]}})
+    assert run("ratf2", alone).stdout == run("ratf2", SIZING / "ratf2.json").stdout
+
+
+def test_one_pmos_switch_narrower(tmp_path):
+    base = geometry("ratf2", SIZING / "ratf2.json")
+    alone = geometry("ratf2", sized_alone(tmp_path, {"spa": {"w": 0.64}, "spb": {"w": 0.42}}))
+    assert (alone["width_um"], alone["height_um"]) == (base["width_um"], base["height_um"])
+    for switch in ("spa", "spb"):
+        assert alone["devices"][switch]["as"] < base["devices"][switch]["as"]
+    assert alone["devices"]["spb"]["as"] < alone["devices"]["spa"]["as"]
+    for name in ("na", "nb", "al", "ar", "sna", "snb"):
+        assert alone["devices"][name] == base["devices"][name], name
+
+
+def test_nmos_switch_wider_than_its_twin(tmp_path):
+    base = geometry("ratf2", SIZING / "ratf2.json")
+    alone = geometry("ratf2", sized_alone(tmp_path, {"sna": {"w": 0.6}}))
+    assert alone["devices"]["sna"]["as"] > base["devices"]["sna"]["as"]
+    assert alone["devices"]["snb"]["as"] == pytest.approx(base["devices"]["snb"]["as"])
+
+
+@pytest.mark.parametrize("overrides,message", [
+    ({"xyz": {"w": 0.64}}, "only sna, snb, spa, spb"),
+    ({"pa": {"w": 0.84}}, "only sna, snb, spa, spb"),
+    ({"spa": {"width": 0.64}}, "unknown key width"),
+    ({"spa": {"w": 0}}, "not a positive number"),
+    ({"spa": {"w": "wide"}}, "not a positive number"),
+    ({"spa": {}}, "not an object with w or l"),
+])
+def test_bad_override_fails(overrides, message, tmp_path):
+    result = run("ratf2", sized_alone(tmp_path, overrides))
+    assert result.returncode != 0 and message in result.stderr and not result.stdout

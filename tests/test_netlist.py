@@ -122,3 +122,75 @@ def test_cli_reports_bad_kit():
                              "--kit", "nokit", "ratf2"], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 2
     assert "unknown kit 'nokit'" in result.stderr
+
+
+def sized_alone(tmp_path, overrides, cell_name="ratf2"):
+    data = json.loads((ROOT / "sizing" / "sky130" / f"{cell_name}.json").read_text())
+    data["devices"] = overrides
+    path = tmp_path / f"{cell_name}.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def device_lines(text):
+    return {line.split()[0][1:]: line for line in text.splitlines() if line.startswith("X")}
+
+
+def size_words(line):
+    return [word for word in line.split() if word.startswith(("w=", "l="))]
+
+
+def test_override_moves_one_device(tmp_path):
+    base = device_lines(netlist.render_cell("sky130", "ratf2"))
+    alone = device_lines(netlist.render_cell("sky130", "ratf2", sized_alone(tmp_path, {"spa": {"w": 0.64}})))
+    assert size_words(alone["spa"]) == ["w=0.64", "l=0.15"]
+    for name in base:
+        if name != "spa":
+            assert size_words(alone[name]) == size_words(base[name]), name
+
+    # pb shares the qb diffusion with spa, so its drain moves as well
+    changed = {name for name in base if alone[name] != base[name]}
+    assert changed == {"spa", "pb"}
+
+
+def test_override_of_length(tmp_path):
+    alone = device_lines(netlist.render_cell("sky130", "ratf2", sized_alone(tmp_path, {"spb": {"l": 0.2}})))
+    assert size_words(alone["spb"]) == ["w=1.02", "l=0.2"]
+    assert size_words(alone["spa"]) == ["w=1.02", "l=0.15"]
+
+
+def test_nmos_switch_override_at_the_minimum_renders(tmp_path):
+    # sna is already at the least width with a model, so only its own size is legal
+    text = netlist.render_cell("sky130", "ratf2", sized_alone(tmp_path, {"sna": {"w": 0.42}}))
+    assert device_lines(text) == device_lines(netlist.render_cell("sky130", "ratf2"))
+
+
+BAD_OVERRIDES = [
+    ({"xyz": {"w": 0.64}}, "has no device xyz"),
+    ({"Mspa": {"w": 0.64}}, "without the leading M"),
+    ({"spa": {"width": 0.64}}, "unknown key 'width'"),
+    ({"spa": {}}, "not an object with w or l"),
+    ({"spa": 0.64}, "not an object with w or l"),
+    ({"spa": {"w": 0}}, "not a positive number"),
+    ({"spa": {"w": -0.64}}, "not a positive number"),
+    ({"spa": {"w": "0.64"}}, "not a positive number"),
+    ({"spa": {"w": True}}, "not a positive number"),
+    ({"spa": {"w": None}}, "not a positive number"),
+    ({"spa": {"w": 0.41}}, "below the least width"),
+    ({"sna": {"w": 0.3}}, "below the least width"),
+    ({"snb": {"l": 0.14}}, "below the sky130 minimum"),
+    (["spa"], '"devices" is not an object'),
+]
+
+
+@pytest.mark.parametrize("overrides,message", BAD_OVERRIDES)
+def test_bad_override_fails(overrides, message, tmp_path):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.render_cell("sky130", "ratf2", sized_alone(tmp_path, overrides))
+
+
+def test_override_the_layout_cannot_draw_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="only sna, snb, spa, spb can be sized alone"):
+        netlist.render_cell("sky130", "ratf2", sized_alone(tmp_path, {"pa": {"w": 0.84}}))
+    with pytest.raises(netlist.NetlistError, match="no device of this cell can be sized alone"):
+        netlist.render_cell("sky130", "sram6t", sized_alone(tmp_path, {"al": {"w": 0.5}}, "sram6t"))

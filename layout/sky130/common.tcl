@@ -62,7 +62,7 @@ proc lowrad::nm {um} {
     expr {5 * round($um * 200.0)}
 }
 
-proc lowrad::read_sizing {path keys} {
+proc lowrad::read_sizing {path keys {alone {}}} {
     if {![file isfile $path]} {
         error "sizing file not found: $path"
     }
@@ -80,13 +80,57 @@ proc lowrad::read_sizing {path keys} {
         if {![dict exists $sizes $key]} {
             error "$path: size $key missing"
         }
-        set value [dict get $sizes $key]
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$path: size $key is not a positive number"
+        dict set result $key [positive_nm $path "size $key" [dict get $sizes $key]]
+    }
+
+    # Devices sized alone. alone maps each device that the generator can
+    # draw apart from its role to the role's width and length keys, and the
+    # result gets w_DEVICE and l_DEVICE for each of them.
+    set own {}
+    if {[dict exists $data devices]} {
+        set own [dict get $data devices]
+        if {![is_dict $own]} {
+            error "$path: \"devices\" is not an object"
         }
-        dict set result $key [nm $value]
+    }
+    dict for {device entry} $own {
+        if {![dict exists $alone $device]} {
+            if {[dict size $alone] == 0} {
+                error "$path: devices.$device: no device of this cell can be sized alone"
+            }
+            error "$path: devices.$device: only [join [dict keys $alone] {, }] can be sized alone"
+        }
+        if {![is_dict $entry] || [dict size $entry] == 0} {
+            error "$path: devices.$device is not an object with w or l"
+        }
+        dict for {key value} $entry {
+            if {$key ni {w l}} {
+                error "$path: devices.$device has unknown key $key (only w and l)"
+            }
+            positive_nm $path "devices.$device.$key" $value
+        }
+    }
+    dict for {device roles} $alone {
+        foreach key {w l} role $roles {
+            set value [dict get $result $role]
+            if {[dict exists $own $device $key]} {
+                set value [nm [dict get $own $device $key]]
+            }
+            dict set result ${key}_$device $value
+        }
     }
     return $result
+}
+
+proc lowrad::positive_nm {path what value} {
+    if {![string is double -strict $value] || !($value > 0 && $value < 1e6)} {
+        error "$path: $what is not a positive number"
+    }
+    nm $value
+}
+
+proc lowrad::is_dict {value} {
+    expr {[string is list $value] && [llength $value] % 2 == 0}
 }
 
 # Kit-neutral netlist, for drain and source of each device

@@ -9,18 +9,19 @@ proc lowrad::ratf2 {sizing} {
     variable placed
     reset
     read_netlist ratf2
-    set size [read_sizing $sizing {w_inv_n l_inv_n w_inv_p l_inv_p w_sw_n l_sw_n w_sw_p l_sw_p w_access l_access}]
+    set size [read_sizing $sizing {w_inv_n l_inv_n w_inv_p l_inv_p w_sw_n l_sw_n w_sw_p l_sw_p w_access l_access} \
+        {sna {w_sw_n l_sw_n} snb {w_sw_n l_sw_n} spa {w_sw_p l_sw_p} spb {w_sw_p l_sw_p}}]
     dict with size {}
 
     # columns as in sram6t; the pfet row carries the pfet switches at its ends
     set nrow [list {col 1 bl} [list gate 1 al $w_access $l_access] {col 2 q} \
         [list gate 2 na $w_inv_n $l_inv_n] {col 3 vss} [list gate 3 nb $w_inv_n $l_inv_n] \
         {col 4 qb} [list gate 4 ar $w_access $l_access] {col 5 blb}]
-    set prow [list {col 1 xpb} [list gate 1 spb $w_sw_p $l_sw_p] {col 2 q} \
+    set prow [list {col 1 xpb} [list gate 1 spb $w_spb $l_spb] {col 2 q} \
         [list gate 2 pa $w_inv_p $l_inv_p] {col 3 vdd} [list gate 3 pb $w_inv_p $l_inv_p] \
-        {col 4 qb} [list gate 4 spa $w_sw_p $l_sw_p] {col 5 xpa}]
-    set left_switch [list {col 1 xnb} [list gate 1 snb $w_sw_n $l_sw_n] {col 2 q}]
-    set right_switch [list {col 4 qb} [list gate 4 sna $w_sw_n $l_sw_n] {col 5 xna}]
+        {col 4 qb} [list gate 4 spa $w_spa $l_spa] {col 5 xpa}]
+    set left_switch [list {col 1 xnb} [list gate 1 snb $w_snb $l_snb] {col 2 q}]
+    set right_switch [list {col 4 qb} [list gate 4 sna $w_sna $l_sna] {col 5 xna}]
     place_columns [expr {[strip_width] + $rule(diff_space) / 2}] [list $nrow $prow $left_switch $right_switch]
     set width [expr {$cx(5) + $rule(diff_end) + $rule(pdiff_well)}]
     set cut $rule(cut)
@@ -30,13 +31,15 @@ proc lowrad::ratf2 {sizing} {
     # word line and rlb contacts, pfet row, its gate routes. The rl contacts
     # sit under the track and li takes them up to it, so the switch row only
     # has to clear the track with its contacts and the q and qb metal1.
+    # Both switch rows hang from one top edge, so the wider one sets it.
+    set w_switch_n [expr {max($w_sna, $w_snb)}]
     set rl_y [expr {[foot 0] + $half + $rule(mcon_m1) + $rule(m1_space) + 115}]
-    set lift [expr {5 * ($w_sw_n / 10)}]
+    set lift [expr {5 * ($w_switch_n / 10)}]
     set switch_bottom [expr {max($rl_y + $cut + $rule(li_over) + $rule(li_space) - $lift,
         $rl_y + 115 + $rule(m1_space) + $half + $rule(mcon_m1_long) - $lift,
         $rule(pc_poly) + $rule(poly_space) / 2 + $cut + $rule(pc_diff))}]
     set rl_y0 [expr {$switch_bottom - $rule(pc_diff) - $cut}]
-    set switch_top [expr {$switch_bottom + $w_sw_n}]
+    set switch_top [expr {$switch_bottom + $w_switch_n}]
 
     # Each pair of gate routes takes two levels. The contact on the nb or pb
     # gate is pushed right, so that its pad clears the other level's pad in x
@@ -75,7 +78,7 @@ proc lowrad::ratf2 {sizing} {
     # the pfet row starts beside the tie block, so its psdm keeps clear of the p-tap's
     set clear [expr {$rule(implant_space) + 2 * $rule(implant) - $rule(tap_down)}]
     set p_bottom [expr {max($n_top + $rule(diff_well) + max($clear, $rule(pdiff_well)), $rlb_y0 + $cut + $rule(pc_pdiff))}]
-    set p_top [expr {$p_bottom + max($w_sw_p, $w_inv_p)}]
+    set p_top [expr {$p_bottom + max($w_spa, $w_spb, $w_inv_p)}]
     set xpa_y0 [expr {$p_top + $rule(pc_pdiff)}]
     set xpb_y0 [expr {$xpa_y0 + $p_step}]
     set top_end [expr {$xpb_long eq "x" ? $rule(pc_poly) : $rule(pc_poly_long)}]
@@ -100,12 +103,11 @@ proc lowrad::ratf2 {sizing} {
     }
 
     # rl: one poly line under both nfet switches, contacted at both ends
-    lassign $placed(snb) - - left_gate left_length bottom
-    lassign $placed(sna) - - right_gate right_length
     set reach [expr {$half + $rule(pc_poly_long)}]
     rect poly [expr {$cx(1) - $reach}] [expr {$rl_y0 - $rule(pc_poly)}] \
         [expr {$cx(5) + $reach}] [expr {$rl_y0 + $cut + $rule(pc_poly)}]
-    foreach {x length} [list $left_gate $left_length $right_gate $right_length] {
+    foreach device {snb sna} {
+        lassign $placed($device) - - x length bottom
         rect poly $x [expr {$rl_y0 + $cut}] [expr {$x + $length}] $bottom
     }
     foreach column {1 5} {

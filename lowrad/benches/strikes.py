@@ -8,6 +8,7 @@ worker parses the models once and then runs case after case.
 
 import argparse
 import csv
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,6 +39,12 @@ STRIKES = {
     "late": RL_RISE - 1e-9 - strike.WINDOW,
     "high": WRITES["early"] + WL_FALL + 1e-9,
 }
+# Supply ripple: 100 mV peak to peak at 100 MHz with 100 ps edges
+RIPPLE = 0.1
+RIPPLE_PERIOD = 10e-9
+RIPPLE_EDGE = 100e-12
+EDGES = {"rising": 1, "falling": -1}
+
 READ_DELAY = 10e-9
 READ_SENSE = 50e-3
 NO_READ = 10e-6
@@ -54,6 +61,9 @@ class Case:
     bitlines: str = "vdd"
     read: bool = False
     delay: float = 0.0
+    second: object = None   # a strike.Site
+    share: tuple = (1, 0)
+    edge: str = None
 
     @property
     def cell(self):
@@ -75,9 +85,22 @@ class Case:
     def judged_at(self):
         return self.stop - SETTLE
 
+    def charges(self, total):
+        """Charge of each struck site, in fC."""
+        first, second = self.share
+        if self.second is None:
+            return {self.site: total}
+        return {self.site: total * first / (first + second),
+                self.second: total * second / (first + second)}
+
     def label(self):
-        text = (f"{self.cell} {self.site} q={self.value} write={self.write} "
+        where = str(self.site)
+        if self.second is not None:
+            where += f" + {self.second} at {self.share[0]}:{self.share[1]}"
+        text = (f"{self.cell} {where} q={self.value} write={self.write} "
                 f"strike={self.strike} bitlines={self.bitlines}")
+        if self.edge:
+            text += f" supply={self.edge}"
         return text + (f" delay={self.delay * 1e9:g}ns" if self.delay else "")
 
 
@@ -88,15 +111,61 @@ def rl_low_cases(sites, read=False):
             for when in ("early", "late") for bitlines in ("vdd", "opposite")]
 
 
+def ripple_cases(sites):
+    """The cases of strike_rl_low, each with the strike on a rising and on a falling supply edge."""
+    return [Case(case.site, case.value, case.write, case.strike, case.bitlines, edge=edge)
+            for case in rl_low_cases(sites) for edge in EDGES]
+
+
+SHARES = ((1, 1), (2, 1), (1, 2))
+
+
+def double_cases(sites):
+    """Every pair of sites on two different nodes, at each charge ratio, with the RL-low timings.
+
+    The order only sets how many runs the least-first search takes. Pairs of
+    gate nodes, late writes and late strikes come first, because two gate
+    nodes struck just before the refresh leave both data nodes floating when
+    the switches close, and the search then starts near the least.
+    """
+    data = {"q", "qb"}
+    pairs = [(first, second) for index, first in enumerate(sites) for second in sites[index + 1:]
+             if first.node != second.node]
+    pairs.sort(key=lambda pair: sum(site.node in data for site in pair))
+    return [Case(first, value, write, when, bitlines, second=second, share=share)
+            for write in ("late", "early") for when in ("late", "early")
+            for first, second in pairs for value in (1, 0) for share in SHARES
+            for bitlines in ("vdd", "opposite")]
+
+
 def zero_key(case):
     """Runs with no charge differ only in their stimulus, not in the site or strike time."""
-    return (case.cell, case.value, case.write, case.bitlines, case.strike == "high", case.read)
+    return (case.cell, case.value, case.write, case.bitlines, case.strike == "high", case.read,
+            case.edge, case.strike if case.edge else None)
 
 
 # Deck
 
 def _number(value):
     return f"{value:.6g}"
+
+
+def ripple_delay(time):
+    """Delay of the ripple source that puts the 50 % point of its first edge kind at time."""
+    return (time - RIPPLE_EDGE / 2) % RIPPLE_PERIOD
+
+
+def supply(ripple=False):
+    if not ripple:
+        return "Vdd vdd 0 {vdd}"
+    half, edge, period = RIPPLE / 2, RIPPLE_EDGE, RIPPLE_PERIOD
+    return "\n".join([
+        "* 100 mV square ripple at 100 MHz, 100 ps edges; the first edge is rising for",
+        "* rsign = 1 and falling for rsign = -1, and starts at tripple",
+        ".param rsign=1 tripple=0",
+        f"Vdd vdd 0 pulse({{vdd-rsign*{half:g}}} {{vdd+rsign*{half:g}}} {{tripple}} {edge:g} {edge:g} "
+        f"{period / 2 - edge:g} {period:g})",
+    ])
 
 
 def parameters(case, charge, sites):
@@ -107,8 +176,12 @@ def parameters(case, charge, sites):
         "ts": _number(case.strike_time),
         "tr": _number(case.read_time),
     }
+    struck = case.charges(charge)
     for site in sites:
-        values[site.parameter] = _number(charge if site == case.site else 0.0)
+        values[site.parameter] = _number(struck.get(site, 0.0))
+    if case.edge:
+        values["rsign"] = EDGES[case.edge]
+        values["tripple"] = _number(ripple_delay(case.strike_time))
     return values
 
 
@@ -168,7 +241,7 @@ def control(case, charge, wrappers):
     return "\n".join(lines)
 
 
-def render(settings, wrappers, case, charge, module):
+def render(settings, wrappers, case, charge, module, ripple=False, options=""):
     """The deck text, with case at charge (fC) as its own case."""
     sites = [site for wrapper in wrappers.values() for site in wrapper.sites]
     values = parameters(case, charge, sites)
@@ -184,8 +257,11 @@ def render(settings, wrappers, case, charge, module):
         value=values["value"], tw=values["tw"], hold=values["hold"],
         ts=values["ts"], tr=values["tr"],
         charges=charges,
+        supply=supply(ripple),
+        options=options,
         pace=strike.pace_line(),
         instances="\n".join(instance(cell, wrapper) for cell, wrapper in wrappers.items()),
+        start="\n".join(f".ic v(x{cell}.q)={{vdd/2}} v(x{cell}.qb)={{vdd/2}}" for cell in wrappers),
         control=control(case, charge, wrappers),
     )
 
@@ -217,6 +293,9 @@ class Outcome:
     read: float = None      # bl - blb in the stored sense, at the end of the read
     read_wrong: bool = None
     low_end_off: bool = None
+    ripple_pp: float = None
+    ripple_period: float = None
+    unwritten: bool = None  # the value was not there just before the strike
 
 
 @dataclass(frozen=True)
@@ -236,29 +315,64 @@ def lost(q, qb, value, vdd):
     return abs(q - vdd * value) > band or abs(qb - vdd * (1 - value)) > band
 
 
+def ripple_of(time, supply_trace, start, stop):
+    """Peak-to-peak and period of the supply between start and stop.
+
+    The period is the mean spacing of the rising crossings of the middle level.
+    """
+    inside = (time >= start) & (time <= stop)
+    values, times = supply_trace[inside], time[inside]
+    if values.size < 3:
+        raise engine.EngineError("too few supply points to measure the ripple")
+    middle = (values.max() + values.min()) / 2
+    above = values >= middle
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    if rising.size < 2:
+        raise engine.EngineError("fewer than two rising supply edges to measure the ripple period")
+    crossings = [times[i] + (middle - values[i]) * (times[i + 1] - times[i])
+                 / (values[i + 1] - values[i]) for i in rising]
+    return float(values.max() - values.min()), float(np.mean(np.diff(crossings)))
+
+
 def measure(worker, task):
     case, vdd = task.case, task.vdd
-    vectors = [node_vector(case, "q"), node_vector(case, "qb"), current_vector(case)]
+    struck = case.charges(task.charge)
+    vectors = [node_vector(case, "q"), node_vector(case, "qb")]
+    vectors += [current_of(site) for site in struck]
     if case.read:
         vectors += ["v(bl)", "v(blb)"]
+    if case.edge:
+        vectors.append("v(vdd)")
     saved = tuple(current_of(site) for site in task.sites)
     found = worker.run(parameters(case, task.charge, task.sites),
                        analysis(case.stop), case.stop, vectors, saved)
     time = found["time"]
-    delivered = strike.charge_of(time, found[current_vector(case)])
-    try:
-        strike.check_charge(delivered, task.charge * 1e-15)
-    except strike.StrikeError as error:
-        raise engine.EngineError(f"{case.label()}: {error}") from None
+    delivered = 0.0
+    for site, charge in struck.items():
+        part = strike.charge_of(time, found[current_of(site)])
+        try:
+            strike.check_charge(part, charge * 1e-15)
+        except strike.StrikeError as error:
+            raise engine.EngineError(f"{case.label()}: {site}: {error}") from None
+        delivered += part
 
     q, qb = found[node_vector(case, "q")], found[node_vector(case, "qb")]
     at = case.judged_at
     q_end, qb_end = float(np.interp(at, time, q)), float(np.interp(at, time, qb))
+    def rail(moment):
+        return float(np.interp(moment, time, found["v(vdd)"])) if case.edge else vdd
+
     sense = 1 if case.value else -1
     after = time >= case.strike_time
     outcome = Outcome(case, task.charge, delivered * 1e15, q_end, qb_end,
-                      lost(q_end, qb_end, case.value, vdd),
+                      lost(q_end, qb_end, case.value, rail(at)),
                       float(np.min((q[after] - qb[after]) * sense)))
+    before = case.strike_time - SETTLE
+    outcome.unwritten = lost(float(np.interp(before, time, q)), float(np.interp(before, time, qb)),
+                             case.value, rail(before))
+    if case.edge:
+        outcome.ripple_pp, outcome.ripple_period = ripple_of(
+            time, found["v(vdd)"], RL_FALL - 100e-9, RL_FALL)
     if case.read:
         sensed = case.read_time + 2.05e-9
         difference = float(np.interp(sensed, time, found["v(bl)"])
@@ -277,7 +391,7 @@ class Bench:
     """A loaded deck in a pool of workers, for one bench at one corner."""
 
     def __init__(self, settings, cells, name, module, workers=None, charge=0.0, read=False,
-                 when="early"):
+                 when="early", ripple=False, measure=measure, options=""):
         self.settings = settings
         self.name = name
         wrappers = {}
@@ -289,8 +403,9 @@ class Bench:
         self.wrappers = wrappers
         self.sites = tuple(site for wrapper in wrappers.values() for site in wrapper.sites)
         # the deck as written runs the first site's case alone
-        first = Case(self.sites[0], 1, strike=when, read=read)
-        text = render(settings, wrappers, first, charge, module)
+        first = Case(self.sites[0], 1, strike=when, read=read,
+                      edge="falling" if ripple else None)
+        text = render(settings, wrappers, first, charge, module, ripple, options)
         settings.workdir.mkdir(parents=True, exist_ok=True)
         (settings.workdir / f"{name}.sp").write_text(text)
         self.pool = engine.Pool(text, settings.workdir / "run", measure, workers, name=name)
@@ -312,10 +427,16 @@ class Bench:
         self.close()
 
 
+def pair_columns(case):
+    if case.second is None:
+        return ["", ""]
+    return [str(case.second), f"{case.share[0]}:{case.share[1]}"]
+
+
 def write_table(path, outcomes):
     fields = ["cell", "node", "kind", "value", "write", "strike", "bitlines", "delay_ns",
-              "charge_fc", "delivered_fc", "q_end", "qb_end", "lost", "closest",
-              "read", "read_wrong", "low_end_off"]
+              "second", "share", "supply", "charge_fc", "delivered_fc", "q_end", "qb_end", "lost",
+              "closest", "unwritten", "read", "read_wrong", "low_end_off"]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(fields)
@@ -323,9 +444,10 @@ def write_table(path, outcomes):
             case = outcome.case
             writer.writerow([case.cell, case.site.node, case.site.kind, case.value, case.write,
                              case.strike, case.bitlines, f"{case.delay * 1e9:g}",
+                             *pair_columns(case), case.edge or "",
                              f"{outcome.charge:.4f}", f"{outcome.delivered:.4f}",
                              f"{outcome.q:.4f}", f"{outcome.qb:.4f}", int(outcome.lost),
-                             f"{outcome.closest:.4f}",
+                             f"{outcome.closest:.4f}", int(bool(outcome.unwritten)),
                              "" if outcome.read is None else f"{outcome.read:.4f}",
                              "" if outcome.read_wrong is None else int(outcome.read_wrong),
                              "" if outcome.low_end_off is None else int(outcome.low_end_off)])
@@ -333,7 +455,7 @@ def write_table(path, outcomes):
 
 def write_search(path, *searches):
     fields = ["cell", "node", "kind", "value", "write", "strike", "bitlines", "delay_ns",
-              "bound", "charge_fc", "safe_fc", "upset_fc", "runs"]
+              "second", "share", "supply", "bound", "charge_fc", "safe_fc", "upset_fc", "runs"]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(fields)
@@ -342,7 +464,8 @@ def write_search(path, *searches):
                 case = found.case
                 writer.writerow([case.cell, case.site.node, case.site.kind, case.value,
                                  case.write, case.strike, case.bitlines,
-                                 f"{case.delay * 1e9:g}", found.bound, f"{found.charge:.4f}",
+                                 f"{case.delay * 1e9:g}", *pair_columns(case), case.edge or "",
+                                 found.bound, f"{found.charge:.4f}",
                                  f"{found.safe:.4f}",
                                  "" if found.upset is None else f"{found.upset:.4f}",
                                  found.runs])
@@ -364,9 +487,16 @@ def parse(argv, prog, description, cell, bench):
     return args
 
 
-def main(run, argv, prog, description, cell, bench):
-    """Command-line frame: settings, the bench itself, and its exit status."""
+def main(run, argv, prog, description, cell, bench, temp=None):
+    """Command-line frame: settings, the bench itself, and its exit status.
+
+    temp, when given, replaces the corner's temperature unless --temp or
+    $SIGNOFF_TEMP sets one.
+    """
     args = parse(sys.argv[1:] if argv is None else argv, prog, description, cell, bench)
+    if temp is not None and args.temp is None and (args.kit or args.corner
+                                                   or not os.environ.get("SIGNOFF_TEMP")):
+        args.temp = temp
     try:
         settings = common.resolve(args, cell, bench)
         lines = run(settings, args.workers)

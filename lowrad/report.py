@@ -1,0 +1,80 @@
+"""Plots for the datasheet from the CSV files that the benches write."""
+
+import csv
+from pathlib import Path
+
+
+class ReportError(ValueError):
+    pass
+
+
+CURVE_FIELDS = ("corner", "first", "second", "value", "write", "strike", "bitlines", "share",
+                "bound", "total_fc", "first_fc", "second_fc")
+
+
+def read_curve(path):
+    """Rows of a double_node_curve.csv, checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"curve file not found: {path}")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in CURVE_FIELDS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise ReportError(f"{path}: not a double-node curve (no {', '.join(missing)})")
+        rows = list(reader)
+    if not rows:
+        raise ReportError(f"{path}: no points")
+    for number, row in enumerate(rows, 2):
+        if row["bound"] not in ("bisected", "above", "zero"):
+            raise ReportError(f"{path}:{number}: unknown bound {row['bound']!r}")
+        try:
+            for name in ("total_fc", "first_fc", "second_fc"):
+                row[name] = float(row[name])
+        except ValueError:
+            raise ReportError(f"{path}:{number}: {name} is not a number: {row[name]!r}") from None
+    pairs = {(row["first"], row["second"]) for row in rows}
+    if len(pairs) != 1:
+        raise ReportError(f"{path}: more than one node pair")
+    return rows
+
+
+def double_node(path, out):
+    """The critical curve of the worst pair: charge on one node against the other."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows = read_curve(path)
+    first, second = rows[0]["first"], rows[0]["second"]
+    found = sorted((row for row in rows if row["bound"] != "above"), key=lambda row: row["first_fc"])
+    above = [row for row in rows if row["bound"] == "above"]
+
+    figure, axes = plt.subplots(figsize=(5.5, 4.5))
+    if found:
+        axes.plot([row["first_fc"] for row in found], [row["second_fc"] for row in found],
+                  "o-", color="tab:red", label="least upsetting split (bisected)")
+        least = min(found, key=lambda row: row["total_fc"])
+        reach = max(max(row["first_fc"], row["second_fc"]) for row in found) * 1.6
+        axes.plot([0, least["total_fc"]], [least["total_fc"], 0], "--", color="grey",
+                  label=f"least total {least['total_fc']:.2f} fC")
+        axes.set_xlim(0, reach)
+        axes.set_ylim(0, reach)
+    for row in above:
+        axes.annotate(f"{row['share']}: no upset up to {row['total_fc']:g} fC",
+                      xy=(0.98, 0.95 - 0.07 * above.index(row)), xycoords="axes fraction",
+                      ha="right", fontsize=8)
+    condition = (f"q={rows[0]['value']}, {rows[0]['write']} write, {rows[0]['strike']} strike, "
+                 f"bit lines {rows[0]['bitlines']}")
+    axes.set_title(f"ratf2 double-node strike, RL low, {rows[0]['corner']}\n{condition}",
+                   fontsize=9)
+    axes.set_xlabel(f"charge on {first} (fC)")
+    axes.set_ylabel(f"charge on {second} (fC)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="center right", fontsize=8)
+    figure.tight_layout()
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+    return out

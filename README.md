@@ -13,6 +13,12 @@ The central cell is the 10-transistor RATF2 cell. Each inverter has its PMOS and
 
 Each cell has one kit-neutral netlist with the device names nlv and plv and every width and length as a parameter in um. `lowrad netlist --kit sky130` renders it with the sizes of sizing/sky130/CELL.json into cells/sky130/CELL.spice. The renderer takes each device's junction area and perimeter (ad, as, pd, ps) from the diffusion that the layout generator draws (`tclsh layout/sky130/CELL.tcl --geometry SIZING`), so schematic runs see the same junctions as the layout. The rendered netlists are generated files, committed, and held equal to a fresh render by sign-off.
 
+Every device takes the width and length of its role (w_sw_p for both PMOS switches, for example). One device can be given its own size in the sizing file's optional "devices" object, keyed by the kit-neutral device name without the leading M, with "w" and "l" in um:
+
+    "devices": {"spa": {"w": 0.64}}
+
+Both the renderer and the layout generator honour it, and the RATF2 generator draws the four switches (sna, snb, spa, spb) this way. Any other device name, a key other than w and l, or a size that is not a positive number fails the render, and so does a size below the kit's least size with a model (0.42 um wide, 0.15 um long on SKY130). The committed sizing files carry no overrides.
+
 The layouts are Magic Tcl scripts (layout/sky130/CELL.tcl) that read the sizing file and paint an array tile that abuts its mirror image. Both tiles carry their well and substrate ties as one identical strip, so lowrad prints the area ratio with and without it.
 
 ## Use
@@ -29,10 +35,12 @@ Other commands:
 | Command | What it does |
 |---|---|
 | `make views KIT=sky130` | renders every netlist into build/sky130/netlist/ and builds every layout into build/sky130/ (GDS and .mag) |
+| `make shrink-sweep` | runs the retention testbench with one switch narrowed step by step to the kit minimum, each width on its own extracted layout, and writes tests/cases/shrunk_switch/sweep_sky130.csv |
 | `make render` | renders the committed netlists cells/sky130/ after a sizing change |
 | `lowrad netlist --kit sky130 [CELL ...]` | the renderer |
 | `lowrad bench hold-snm --kit sky130 --corner tt --netlist cells/sky130/ratf2.spice [--plot butterfly.png]` | one run of the hold noise-margin testbench |
-| `lowrad bench strike-rl-low --kit sky130 --corner fast_hot [--workers N]` | one strike testbench at one corner on the committed netlists (also strike-read, strike-margin, qcrit-rl-high) |
+| `lowrad bench strike-rl-low --kit sky130 --corner fast_hot [--workers N]` | one strike testbench at one corner on the committed netlists (also strike-read, strike-margin, qcrit-rl-high, retention, ripple, double-node, write) |
+| `lowrad report double-node build/double_node/double_node_curve.csv --out curve.png` | the critical curve of the worst node pair, from the CSV that the double-node bench wrote |
 
 ## Testbenches
 
@@ -45,8 +53,12 @@ Every testbench is a lowrad command that prints `name = value` lines. Under sign
 | strike_read | wrong_reads | the same 128 cases with a read 10 ns after the strike on bit lines precharged on 20 fF and left floating; a case counts when the read is under 50 mV in the stored sense or a data node is off its rail when RL rises |
 | strike_margin | qcrit_min_fc, transients | the least critical charge over the same cases, searched up to 1000 fC |
 | qcrit_rl_high | qcrit_ratf2_fc, qcrit_sram6t_fc, ratio_to_6t, transients | the least critical charge of ratf2 and of the own 6T over every node, kind and value, with the strike 1 ns after WL falls in the RL-high phase that wrote the cell |
+| retention | upsets, drift_max_mv, drift_NODE_mv | each value written early and late, then held for three RL periods (3 us) at 100 C with WL low and the bit lines at the opposite data; an upset is a data node off its rail at the end of any RL-low phase or a read under 50 mV 10 ns before the last one ends; the drift of each gate node over one RL-low phase, from 5 ns after RL falls to 0.2 ns before it rises |
+| ripple | upsets, unwritten, ripple_pp_min_mv, ripple_period_ns | the 256 cases of strike_rl_low twice, with VDD rippling 100 mV peak to peak at 100 MHz (100 ps edges) and the strike on a rising or on a falling supply edge; RL and RLB come from inverters on the same supply, while WL and the bit lines keep the nominal level |
+| double_node | min_total_fc, transients | the least total charge that upsets ratf2 while RL is low, over every pair of storage nodes on two different nets, both values, the splits 1:1, 2:1 and 1:2, both write and strike timings and both bit-line levels (1248 cases), searched least first up to 1000 fC; then the critical curve of the worst pair from all charge on one node to all on the other |
+| write | delay_ratf2_ps, delay_sram6t_ps, delay_CELL_held_ps, ratio_after_write_to_6t, ratio_to_6t | with RL high and each cell on its own word line and bit lines (kit-inverter drivers, 20 fF), the time from WL at VDD/2 to the crossing of q and qb; the first write flips a cell settled by the operating point, the second a cell written 15 ns before, and ratio_to_6t takes the slower of the two |
 
-The four strike benches share one deck, lowrad/benches/strike.sp. Python fills it in with the cells, each copied into a wrapper subcircuit that carries a strike source on every storage node, and with one case as its .param values. The deck that a bench wrote (for example build/strike_rl_low/strike_rl_low.sp) runs that case alone with `ngspice -b`. RL comes from an XSPICE d_pwm at 1 MHz and 20 % duty through a dac_bridge and two kit inverters. Every case starts by writing the opposite value and then the value under test through the bit lines with RL high.
+The strike, retention, ripple and double-node benches share one deck, lowrad/benches/strike.sp. Python fills it in with the cells, each copied into a wrapper subcircuit that carries a strike source on every storage node, and with one case as its .param values. The deck that a bench wrote (for example build/strike_rl_low/strike_rl_low.sp) runs that case alone with `ngspice -b`. RL comes from an XSPICE d_pwm at 1 MHz and 20 % duty through a dac_bridge and two kit inverters. Every case starts by writing the opposite value and then the value under test through the bit lines with RL high.
 
 A strike of charge Q is Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) with tf = 164 ps and tr = 50 ps, an ngspice exp() source. An n+ strike draws the current from the node to vss, a p+ strike drives it from vdd into the node. A PWL source with a corner every 10 ps holds the step at 10 ps or less for 1 ns from the start of the strike, and every run integrates its strike current and fails if the charge is more than 2 % off.
 
