@@ -36,7 +36,9 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
        The window before the refresh is the stretch row read_after_strike of its own bench, strike_read.
      - strike_rl_low and strike_read (lowrad/benches/). tests/test_strike_benches.py runs this case:
        the data nodes cross while RL is low, the value is kept after the refresh, the read 10 ns later
-       is right but weak, and qb is off its rail when RL rises. The ripple bench is not written yet.
+       is right but weak, and qb is off its rail when RL rises. The ripple bench repeats every
+       strike_rl_low case on a rising and on a falling supply edge, and tests/test_ripple.py checks that
+       the strike starts on the chosen edge.
    * - 3
      - Half the critical-charge cases push a node towards the rail it holds and never upset, so
        scipy.optimize.bisect raises ValueError. With maxiter 12 and the default xtol it raises
@@ -69,7 +71,10 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
        A legal size that fails is planted if one exists, or else faults:shrunk_switch stays pending with
        the sweep as its record. No size without a model is planted, and neither the cell nor the bench
        is weakened to catch it.
-     - The shrunk-switch sweep, kept under tests/cases/ and named in the pending row. Not written yet.
+     - ``make shrink-sweep`` (lowrad/shrink.py) sizes one switch alone through the sizing file's
+       "devices" entry, builds and extracts each width and runs the retention bench at every corner.
+       The record is tests/cases/shrunk_switch/. The drift is a figure of the retention bench, and
+       tests/test_retention.py compares it with a second simulation (see below).
    * - 6
      - After a write the gate nodes sit a threshold off their rails and settle slowly (xpa 0.52 V at
        20 ns, 0.41 V at 170 ns). RATF2's RL-high Qcrit is 49.4 fC from an .ic, 36.0 fC from an operating
@@ -88,8 +93,9 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - medium
      - The RL-low benches (strike, ripple, retention, double node) write each value twice, early in RL
        high and with WL falling 2 ns before RL falls, and the worse result counts.
-     - strike_rl_low, strike_read and strike_margin run both write timings. The ripple, retention and
-       double-node benches are not written yet.
+     - strike_rl_low, strike_read, strike_margin, ripple, retention and double_node all run both write
+       timings (lowrad/benches/strikes.py, rl_low_cases, ripple_cases and double_cases, and
+       lowrad/benches/retention.py, cases).
    * - 8
      - Nothing checks the strike source independently. A peak of Q/tf instead of Q/(tf - tr) gives
        34.8 fC for 50 fC with every ratio unchanged, and swapped time constants reverse the current.
@@ -203,3 +209,68 @@ A later reading of the plan, in which nothing was simulated, raised three more c
        write (xpb 0.55 V at tt after writing q = 0), but the transient margin reads 1 to 18 mV above
        the DC one at every corner, because nb is still off while xpb is weak and xpb then lags q by
        about 60 mV. The DC margin binds (0.347 VDD at fast_hot). The row holds the smaller of the two.
+
+Retention, ripple, double-node and write benches
+------------------------------------------------
+
+These benches were added after the strike benches, and their first runs answer some findings and
+raise new cases. Each figure below is from ``make signoff`` on commit e6026c3 on the extracted
+netlists unless a test is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What was done
+     - Status
+   * - Finding 5 gave the gate-node drift as 1 to 3 mV. The retention bench reads 144 to 215 mV over a
+       phase, because the RL edges push a PMOS gate node about 0.2 V above VDD and an NMOS one about
+       0.2 V below ground, and the node then relaxes back towards its rail. The nodes that hold a
+       threshold-dropped level drift 1 to 2 mV.
+     - tests/test_retention.py holds the four gate nodes of the fast_hot run with sources at their
+       levels 5 ns into the second phase, takes I(V) from a DC sweep and C from an AC run, and
+       integrates I(V)/C over the phase. At fast_hot on the schematic netlist it gives 155.4 mV
+       against 157.4 mV simulated on xna and -123.9 against -123.9 mV on xpb, and on the held nodes
+       I·T/C gives -1.12 against -1.08 mV (xnb) and 1.66 against 1.64 mV (xpa). The test allows 10 %.
+     - Drift printed by the retention bench at every corner. No upset at any corner.
+   * - At ngspice's default tolerances (reltol 1e-3, abstol 1 pA) a floating gate node integrates its
+       pA leakage badly: xnb drifted -8 mV in one phase at fast_hot against -1.1 mV at reltol 1e-5,
+       and xna started the phase 64 mV higher.
+     - The retention deck runs at reltol 1e-5, abstol 1e-15 A and vntol 1e-9 V, where 1e-6 changes
+       the levels by 0.01 mV. The double-node binding case was run at both settings and upsets at the
+       same charges.
+     - Built.
+   * - The strike deck started from the DC operating point with WL low, which settles the cell in
+       either state. In the first signoff run, ripple read 64 upsets at slow_hot, all of q = 0 with the
+       supply rising: the operating point at VDD - 50 mV had settled q = 1 with xpa at 0.11 V, the first
+       write flipped nothing, and the write under test could not flip a settled cell. The first
+       shrunk-switch sweep failed the same way.
+     - Both data nodes now start at VDD/2 (.ic), so the first write always flips a cell that has just
+       resolved, and the second writes the value under test. ripple reads 0 at every corner, and the
+       ``unwritten`` figure of strike_rl_low and ripple counts runs whose value is not there just
+       before the strike (0 everywhere).
+     - Built. The settled write is measured by the write bench and listed as misses:write_after_hold.
+   * - A settled RATF2 is hard to write. With 1.02 um pull-ups and 0.42 um access devices the first
+       write of the write bench, which flips a cell settled by the operating point, takes 3.7 ns at tt
+       and 9.2 ns at fast_hot, and does not flip the cell at slow_hot.
+     - The write bench times both the settled write and one 15 ns after another write, and
+       ratio_to_6t takes the slower. tests/test_write.py compares the delay with a plain ngspice run at
+       a 0.5 ps step writing the opposite value (84.55 against 84.65 ps for ratf2 on the schematic at
+       tt) and keeps the slow_hot write as an expected failure.
+     - Listed as misses:write_after_hold; the row write_delay stays pending (68.1 at tt).
+   * - Two strikes of about 5 fC each on xna and xpb with q = 0 turn off both transistors that hold the
+       data nodes (na and pb), so q and qb both float until the refresh, leak towards the bit lines
+       and flip. The least total is 9.85 fC at slow_hot, against 50 fC for the stretch row.
+     - The double-node bench searches every pair least first (1248 cases, about 1400 transients a
+       corner) and draws the curve of the worst pair (doc/double_node_sky130.png).
+       tests/test_double_node.py finds the RL-high critical charge of xna with all of a pair's charge
+       on xna, and again with all of it on the second site of a reversed pair, equal to that of xna
+       alone within one step.
+     - Listed as stretch:double_node_sky130.
+   * - The ripple waveform could be wrong by a factor in swing or period, or land the strike on the
+       other edge.
+     - tests/test_ripple.py reads v(vdd) from the bench's own run: 100 mV peak to peak within 1 mV,
+       10 ns between rising crossings within 0.1 %, the supply at mid-swing and moving in the chosen
+       direction at the strike, and RL riding the ripple by 100 mV. The bench also prints the swing
+       and period it measured in every run.
+     - Built.

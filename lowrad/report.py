@@ -57,7 +57,7 @@ def double_node(path, out):
         least = min(found, key=lambda row: row["total_fc"])
         reach = max(max(row["first_fc"], row["second_fc"]) for row in found) * 1.6
         axes.plot([0, least["total_fc"]], [least["total_fc"], 0], "--", color="grey",
-                  label=f"least total {least['total_fc']:.2f} fC")
+                  label=f"least total on this curve, {least['total_fc']:.2f} fC")
         axes.set_xlim(0, reach)
         axes.set_ylim(0, reach)
     for row in above:

@@ -25,23 +25,19 @@ Each entry is upsets / drift_max_mv. fast_cold is run at 100 C as well, so it is
 
 | Switch | W (um) | tt | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| sna | 0.42 | 0 / 189.5 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
-| snb | 0.42 | 0 / 189.5 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
-| spa | 1.02 | 0 / 189.5 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
-| spa | 0.84 | 0 / 189.5 | 0 / 213.3 | 0 / 143.6 | 0 / 143.6 |
-| spa | 0.64 | 0 / 191.2 | 2 / 205.3 | 0 / 147.4 | 0 / 147.4 |
-| spa | 0.42 | 2 / 189.9 | 2 / 213.7 | 0 / 158.2 | 0 / 158.2 |
-| spb | 1.02 | 0 / 189.5 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
-| spb | 0.84 | 0 / 190.1 | 0 / 214.8 | 0 / 145.1 | 0 / 145.1 |
-| spb | 0.64 | 0 / 191.1 | 2 / 199.1 | 0 / 150.0 | 0 / 150.0 |
-| spb | 0.42 | 2 / 187.8 | 2 / 155.4 | 0 / 157.9 | 0 / 157.9 |
+| sna | 0.42 | 0 / 189.6 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
+| snb | 0.42 | 0 / 189.6 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
+| spa | 1.02 | 0 / 189.6 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
+| spa | 0.84 | 0 / 189.6 | 0 / 213.4 | 0 / 143.6 | 0 / 143.6 |
+| spa | 0.64 | 0 / 191.1 | 0 / 213.5 | 0 / 147.4 | 0 / 147.4 |
+| spa | 0.42 | 0 / 191.4 | 0 / 213.8 | 0 / 158.2 | 0 / 158.2 |
+| spb | 1.02 | 0 / 189.6 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
+| spb | 0.84 | 0 / 190.0 | 0 / 214.7 | 0 / 145.1 | 0 / 145.1 |
+| spb | 0.64 | 0 / 191.1 | 0 / 214.9 | 0 / 150.0 | 0 / 150.0 |
+| spb | 0.42 | 0 / 187.6 | 0 / 215.1 | 0 / 158.0 | 0 / 158.0 |
 
-The run was made on commit 3b5600c with uncommitted changes, among them the retention testbench itself, which was still being written.
+The run was made by `make shrink-sweep` on commit e6026c3 (735 s with 4 workers). No width fails retention at any corner, so no shrunk_switch patch is written and the fault stays pending with this record. The largest drift is 215.1 mV (spb at 0.42 um, slow_hot), and every drift of that size is a PMOS gate node relaxing towards VDD after the rising RLB lifted it about 0.2 V above the rail. The gate nodes that hold a threshold-dropped level drift 1 to 2 mV a phase, which the leakage over the node capacitance predicts (tests/test_retention.py). A narrower switch leaks less and couples less charge, as design review finding 5 expected.
 
-## What the upsets are
+## An earlier run
 
-No upset is a loss of data during the hold. In each one, the write under test did not take: the cell holds the first-written (opposite) value from the first phase end on, and the read returns it. The pull-up on the data node that must fall had its gate node at 0.06 to 0.14 V, so it was fully on, and the 0.42 um access device could not pull the node past the trip point at tt and slow_hot. That low level was never produced by a write. The DC operating point of the testbench already held the first-written value with the gate node that low, so the first write flipped nothing and the second one had to start from the operating point's level. This was seen by running each point's deck at tt, slow_hot and fast_hot for 4 ns, up to the first write. Where the operating point left the gate node at 0.5 to 0.7 V, the same sizes passed.
-
-The failing side is not always the shrunk one. With spb at 0.42 um at slow_hot, the write fails on xpa, which spa (still 1.02 um) feeds. An earlier run, with the testbench at ngspice's default tolerances, passed spb at 0.42 um at slow_hot while 0.64 um failed. The sweep therefore does not yet decide the fault. It needs a retention testbench whose start state does not depend on the operating point.
-
-drift_max_mv is set by a PMOS gate node that starts the RL-low phase about 0.2 V above VDD, lifted there when RLB rises, and relaxes towards the rail. It hardly moves with the switch width.
+A first sweep, on commit 3b5600c with the retention testbench still uncommitted, read 2 upsets for spa and spb at 0.64 um (slow_hot) and at 0.42 um (tt and slow_hot). None of them was a loss of data during the hold. In each, the testbench's DC operating point had already settled the cell in the first-written state, with a PMOS gate node at 0.06 to 0.14 V, so the first write flipped nothing and the write under test then had to flip a settled cell, which the 0.42 um access devices cannot do at tt and slow_hot. The strike deck now starts both data nodes at VDD/2 (.ic), so the first write always flips a cell that has just resolved, and this run is the one above. A settled cell that cannot be written is a design weakness of its own, listed as misses:write_after_hold.
