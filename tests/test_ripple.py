@@ -60,6 +60,18 @@ def test_ripple_cases_repeat_those_of_strike_rl_low_on_both_edges():
     assert strikes.zero_key(cases[0]) != strikes.zero_key(cases[1])
 
 
+def made(closest, lost=False, unwritten=False):
+    case = strikes.Case(strike.Site("ratf2", "q", "n+"), 1, edge="rising")
+    return strikes.Outcome(case, 50.0, 50.0, 1.8, 0.0, lost, closest, unwritten=unwritten)
+
+
+def test_figures_count_upsets_and_take_the_closest_either_way():
+    runs = [made(0.4), made(-0.7, lost=True, unwritten=True), made(0.1)]
+    for order in (runs, runs[::-1]):
+        lines = dict(strikes.upset_lines("ripple", order))
+        assert lines == {"upsets": 1, "runs": 3, "unwritten": 1, "closest_v": "-0.7000"}
+
+
 # The supply as simulated (second measure of the same waveform)
 
 @pytest.fixture(scope="module")

@@ -359,6 +359,7 @@ def measure(worker, task):
     q, qb = found[node_vector(case, "q")], found[node_vector(case, "qb")]
     at = case.judged_at
     q_end, qb_end = float(np.interp(at, time, q)), float(np.interp(at, time, qb))
+
     def rail(moment):
         return float(np.interp(moment, time, found["v(vdd)"])) if case.edge else vdd
 
@@ -473,6 +474,22 @@ def write_search(path, *searches):
 
 def note(name, text):
     print(f"{name}: {text}", file=sys.stderr, flush=True)
+
+
+def upset_lines(name, outcomes):
+    """Upsets, unwritten runs and the closest run, noted and as figures."""
+    upsets = [outcome for outcome in outcomes if outcome.lost]
+    for outcome in upsets:
+        note(name, f"upset: {outcome.case.label()} "
+             f"(q {outcome.q:.3f} V, qb {outcome.qb:.3f} V at the end)")
+    unwritten = [outcome for outcome in outcomes if outcome.unwritten]
+    for outcome in unwritten:
+        note(name, f"not written before the strike: {outcome.case.label()}")
+    closest = min(outcomes, key=lambda outcome: outcome.closest)
+    note(name, f"closest: {closest.case.label()}, data nodes "
+         f"{closest.closest:.3f} V apart in the stored sense at the least")
+    return [("upsets", len(upsets)), ("runs", len(outcomes)), ("unwritten", len(unwritten)),
+            ("closest_v", f"{closest.closest:.4f}")]
 
 
 def parse(argv, prog, description, cell, bench):
