@@ -6,7 +6,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install views netlists layouts render size test pytest signoff pending shrink-sweep clean
+.PHONY: all install views netlists layouts arrays render size test pytest signoff pending shrink-sweep clean
 
 all: views
 
@@ -20,10 +20,11 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # Views from source
-views: netlists layouts
+views: netlists layouts arrays
 
 netlists: install
 	$(PYTHON) -m lowrad netlist --kit $(KIT) --out-dir build/$(KIT)/netlist $(CELLS)
+	$(PYTHON) -m lowrad array --kit $(KIT) --out-dir build/$(KIT)/netlist $(CELLS)
 
 layouts:
 	mkdir -p build/$(KIT)
@@ -34,9 +35,19 @@ layouts:
 	    || { tail -20 build/$(KIT)/$$cell.magic.log; exit 1; }; \
 	done
 
+# Mirrored 2x2 arrays of the built tiles, named as in cells/$(KIT)/CELL_2x2.spice
+arrays: layouts
+	for cell in $(CELLS); do \
+	  LOWRAD_CELL=$$cell LOWRAD_OUT=build/$(KIT) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(KIT)/array.tcl \
+	    > build/$(KIT)/$${cell}_2x2.magic.log 2>&1 \
+	    || { tail -20 build/$(KIT)/$${cell}_2x2.magic.log; exit 1; }; \
+	done
+
 # Committed netlists, rendered again after a sizing change
 render: install
 	$(PYTHON) -m lowrad netlist --kit $(KIT) $(CELLS)
+	$(PYTHON) -m lowrad array --kit $(KIT) $(CELLS)
 
 # Main job: until the sizing search exists, figures of the committed sizing
 size: install render

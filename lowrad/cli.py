@@ -1,11 +1,11 @@
-"""Command line: lowrad netlist, lowrad bench, lowrad size."""
+"""Command line: lowrad netlist, lowrad array, lowrad bench, lowrad floor, lowrad size."""
 
 import argparse
 import importlib
 import sys
 from pathlib import Path
 
-from lowrad import area, kits, netlist, report
+from lowrad import area, array, floor, kits, netlist, report
 
 BENCHES = {
     "hold-snm": "lowrad.benches.hold_snm",
@@ -21,13 +21,22 @@ BENCHES = {
 CELLS = ("ratf2", "sram6t")
 
 
+def write_netlist(args, name, text):
+    out = Path(args.out_dir or netlist.ROOT / "cells" / args.kit) / f"{name}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {netlist.relative(out)}")
+
+
 def command_netlist(args):
     for cell in args.cells:
-        text = netlist.render_cell(args.kit, cell, args.sizing)
-        out = Path(args.out_dir or netlist.ROOT / "cells" / args.kit) / f"{cell}.spice"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
-        print(f"wrote {netlist.relative(out)}")
+        write_netlist(args, cell, netlist.render_cell(args.kit, cell, args.sizing))
+    return 0
+
+
+def command_array(args):
+    for tile in args.tiles:
+        write_netlist(args, array.array_name(tile), array.render(args.kit, tile))
     return 0
 
 
@@ -45,7 +54,7 @@ def command_size(args):
     for cell in CELLS:
         sizing = netlist.ROOT / "sizing" / kit.name / f"{cell}.json"
         shapes = netlist.geometry(kit, cell, sizing)
-        areas[cell] = (shapes["width_um"] * shapes["height_um"], shapes["tie_strip_um2"])
+        areas[cell] = (shapes["width_um"] * shapes["height_um"], shapes["ties_um2"])
         print(f"{cell}.area_um2 = {areas[cell][0]:.4f}")
     ratio, tie_free = area.ratios(*areas["ratf2"], *areas["sram6t"])
     print(f"area_ratio = {ratio:.4f}")
@@ -60,6 +69,21 @@ def command_size(args):
             options = [word for cell in cells for word in ("--netlist", rendered[cell])]
             status |= module.main(["--kit", kit.name, "--corner", corner.name] + options)
     return status
+
+
+def command_floor(args):
+    rows = floor.report(args.kit)
+    print(f"{'cell':8} {'floor um':>13} {'tie-free um':>13} {'floor um2':>9} {'tie-free um2':>12} "
+          f"{'excess':>7} {'drawn um':>13} {'um2':>7}")
+    for cell, row in rows.items():
+        print(f"{cell:8} {row['floor_width_um']:5.3f} x {row['floor_height_um']:5.3f} "
+              f"{row['tie_free_width_um']:5.3f} x {row['tie_free_height_um']:5.3f} "
+              f"{row['floor_um2']:9.4f} {row['tie_free_um2']:12.4f} {row['excess']:7.2%} "
+              f"{row['width_um']:5.3f} x {row['height_um']:5.3f} {row['area_um2']:7.4f}")
+    fair = floor.equal_terms(rows["sram6t"]["excess"], rows["ratf2"]["excess"])
+    print("equal terms: " + ("sram6t is drawn no looser than ratf2" if fair
+                             else "sram6t is drawn looser than ratf2"))
+    return 0 if fair else 1
 
 
 def command_report(args):
@@ -78,12 +102,20 @@ def main(argv=None):
     render.add_argument("--sizing", help="sizing file (default sizing/KIT/CELL.json)")
     render.add_argument("--out-dir", help="folder for the rendered netlists (default cells/KIT)")
 
+    tiled = commands.add_parser("array", help="type out the mirrored 2x2 array netlist of each tile")
+    tiled.add_argument("tiles", nargs="*", default=list(CELLS))
+    tiled.add_argument("--kit", required=True)
+    tiled.add_argument("--out-dir", help="folder for the array netlists (default cells/KIT)")
+
     bench = commands.add_parser("bench", help="run one testbench, printing name = value lines")
     bench.add_argument("bench", choices=sorted(BENCHES))
 
     size = commands.add_parser("size", help="size a cell (for now: report the committed sizing)")
     size.add_argument("cell", nargs="?", default="ratf2", choices=["ratf2"])
     size.add_argument("--kit", default="sky130")
+
+    tiles = commands.add_parser("floor", help="tile floors from doc/layout.rst beside the drawn tiles")
+    tiles.add_argument("--kit", default="sky130")
 
     plot = commands.add_parser("report", help="draw a datasheet plot from a bench's CSV")
     plot.add_argument("plot", choices=["double-node"])
@@ -100,9 +132,13 @@ def main(argv=None):
             if args.sizing and len(args.cells) != 1:
                 parser.error("--sizing takes one cell")
             return command_netlist(args)
+        if args.command == "array":
+            return command_array(args)
         if args.command == "report":
             return command_report(args)
+        if args.command == "floor":
+            return command_floor(args)
         return command_size(args)
-    except (netlist.NetlistError, kits.KitError, report.ReportError) as error:
+    except (netlist.NetlistError, kits.KitError, report.ReportError, floor.FloorError) as error:
         print(f"lowrad: error: {error}", file=sys.stderr)
         return 2

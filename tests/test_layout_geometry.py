@@ -37,16 +37,22 @@ def test_every_device_has_junctions(cell_name):
     cell = netlist.read_cell(ROOT / "cells" / f"{cell_name}.spice")
     assert shapes["cell"] == cell_name
     assert shapes["width_um"] > 0 and shapes["height_um"] > 0
-    assert 0 < shapes["tie_strip_um2"] < shapes["width_um"] * shapes["height_um"]
+    area = shapes["width_um"] * shapes["height_um"]
+    tie_free = shapes["tie_free_width_um"] * shapes["tie_free_height_um"]
+    assert 0 < tie_free <= area
+    assert shapes["ties_um2"] == pytest.approx(area - tie_free, abs=1e-4)
     assert set(shapes["devices"]) == {device.name for device in cell.devices}
     for name, values in shapes["devices"].items():
         for key in ("ad", "as", "pd", "ps"):
             assert values[key] > 0, f"{name}.{key}"
 
 
-def test_tie_strip_is_the_same_in_both_cells():
-    strips = {cell: geometry(cell, SIZING / f"{cell}.json")["tie_strip_um2"] for cell in CELLS}
-    assert strips["ratf2"] == strips["sram6t"]
+def test_ties_add_no_area():
+    # both tiles fold their taps into bands they need anyway
+    for cell in CELLS:
+        shapes = geometry(cell, SIZING / f"{cell}.json")
+        assert shapes["ties_um2"] == 0, cell
+        assert shapes["tie_free_width_um"] == shapes["width_um"]
 
 
 ROLES = {

@@ -26,7 +26,7 @@ if {[catch {
 } result]} {
     build_fail $result
 }
-lassign $result width height strip
+lassign $result width height
 
 # paint
 drc off
@@ -42,20 +42,8 @@ if {[catch {
 }
 
 # full rules, as at sign-off
-drc on
-drc style drc(full)
-select top cell
-drc check
-drc catchup
-set count 0
-set errors [drc listall why]
-foreach {why boxes} $errors {
-    incr count [llength $boxes]
-    puts stderr "DRC: $why ([llength $boxes])"
-    foreach item [lrange $boxes 0 3] {
-        puts stderr "    at [lmap value $item {expr {$value * 0.005}}] um"
-    }
-}
+source [file join $here drc.tcl]
+set count [full_drc]
 if {$count > 0} {
     build_fail "$cell has $count DRC errors"
 }

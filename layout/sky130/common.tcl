@@ -32,14 +32,12 @@ namespace eval lowrad {
         via 260
         via_m 30
         rail_half 115
-        tap_w 250
-        tap_h 410
-        nwell_tap 180
-        tap_up 300
-        tap_down 315
-        mcon_space 190
         implant 125
         implant_space 380
+        tap_licon 120
+        ntap_end 125
+        licon_side 60
+        ntap_well 180
     }
 
     variable rects {}
@@ -344,9 +342,11 @@ proc lowrad::place_columns {x_start rows} {
     }
 }
 
-# Draw one diffusion row. Diffusion grows up from base (n rows) or down
-# from base (p rows). Junction pieces go to the shared-region tally.
-proc lowrad::row {kind base direction row} {
+# Draw one diffusion row. Diffusion grows up or down from base. Contacts
+# sit in the middle of the narrower neighbour, or with at base as near the
+# base edge as the enclosure allows. Junction pieces go to the shared-region
+# tally.
+proc lowrad::row {kind base direction row {at middle}} {
     variable rule
     variable cx
     variable gl
@@ -412,6 +412,10 @@ proc lowrad::row {kind base direction row} {
         }
         lassign $narrow y0 y1
         set y [expr {5 * int(round(($y0 + $y1) / 10.0))}]
+        if {$at eq "base"} {
+            set inset [expr {$rule(licon_side) + $rule(cut) / 2}]
+            set y [expr {$direction eq "up" ? $base + $inset : $base - $inset}]
+        }
         contact $cut $x $y
         share $net $neighbours $pieces $channels
         set contacts($column) $y
@@ -501,41 +505,33 @@ proc lowrad::share {net neighbours pieces channels} {
     }
 }
 
-# Well ties: one block at the left edge, a p-tap under the n-well edge and
-# an n-tap inside it, strapped on li to mcon feet on both rails.
-# The block is the same in every cell whatever its height. The n-tap sits
-# 0.3 um into the well, so that its nsdm stays 0.38 um from the nsdm of the
-# nfet row; nearer, Magic bridges the two and leaves slivers (nsdm.2). The
-# p-tap keeps 0.315 um under the well edge for the same reason, so that a
-# pfet row starting beside the block can sit 0.315 um into the well (psdm.2).
-proc lowrad::tie_strip {height well} {
+# Isolated tap around one licon at x0 y0, with the tap's enclosure of the
+# cut on each side (left right below above) and the li pad long in x or y
+proc lowrad::tap {kind x0 y0 enclosure long} {
     variable rule
-    set x0 $rule(nwell_tap)
-    set x1 [expr {$x0 + $rule(tap_w)}]
-    set xc [expr {($x0 + $x1) / 2}]
-    set half [expr {$rule(cut) / 2}]
-    set p_top [expr {$well - $rule(tap_down)}]
-    set n_bottom [expr {$well + $rule(tap_up)}]
-    foreach {diff cut y0 rail} [list psd psc [expr {$p_top - $rule(tap_h)}] 0 nsd nsc $n_bottom $height] {
-        set foot [foot $rail]
-        set y1 [expr {$y0 + $rule(tap_h)}]
-        set yc [expr {($y0 + $y1) / 2}]
-        rect $diff $x0 $y0 $x1 $y1
-        rect $cut [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
-        if {$foot < $yc} {
-            rect li [expr {$xc - $half}] [expr {$foot - $half}] [expr {$xc + $half}] [expr {$yc + $half + $rule(li_over)}]
-        } else {
-            rect li [expr {$xc - $half}] [expr {$yc - $half - $rule(li_over)}] [expr {$xc + $half}] [expr {$foot + $half}]
-        }
-        rail_strap $xc $foot $rail
+    lassign $enclosure left right below above
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cut [expr {$kind eq "p" ? "psc" : "nsc"}]
+    set x1 [expr {$x0 + $rule(cut)}]
+    set y1 [expr {$y0 + $rule(cut)}]
+    rect $diff [expr {$x0 - $left}] [expr {$y0 - $below}] [expr {$x1 + $right}] [expr {$y1 + $above}]
+    rect $cut $x0 $y0 $x1 $y1
+    if {$long eq "x"} {
+        rect li [expr {$x0 - $rule(li_over)}] $y0 [expr {$x1 + $rule(li_over)}] $y1
+    } else {
+        rect li $x0 [expr {$y0 - $rule(li_over)}] $x1 [expr {$y1 + $rule(li_over)}]
     }
-    return [list [strip_width] [strip_height]]
 }
 
-# Tie strip, well, bit lines and port labels in port order
+# Well, bit lines and port labels in port order
 proc lowrad::frame {width height well bit_lines tracks} {
-    tie_strip $height $well
-    rect nwell 0 $well $width $height
+    variable rule
+    # The well reaches past the tile's edges, under the vdd rail's overhang
+    # and 0.045 um to the sides, so that a pfet row or tap as near an edge as
+    # the diffusion spacing allows is enclosed in a lone tile too. Mirrored
+    # tiles share it.
+    set reach [well_reach]
+    rect nwell -$reach $well [expr {$width + $reach}] [expr {$height + $rule(rail_half)}]
 
     set middle [expr {5 * ($height / 10)}]
     set port 0
@@ -550,19 +546,14 @@ proc lowrad::frame {width height well bit_lines tracks} {
     label vss m1 0 0 $width 115 [incr port]
 }
 
-proc lowrad::strip_height {} {
+# How far the well reaches past the side edges
+proc lowrad::well_reach {} {
     variable rule
-    expr {2 * $rule(tap_h) + $rule(tap_down) + $rule(tap_up)}
+    expr {$rule(pdiff_well) - $rule(diff_space) / 2}
 }
 
-# mcon beside a rail, inside the tile, and its metal1 strap to the rail.
-# The strap takes the longer mcon overlap in x, to keep the foot low.
-proc lowrad::foot {rail} {
-    variable rule
-    set inset [expr {$rule(mcon_space) / 2 + $rule(cut) / 2}]
-    expr {$rail == 0 ? $inset : $rail - $inset}
-}
-
+# mcon at x y and its metal1 strap to a rail. The strap takes the longer
+# mcon overlap in x.
 proc lowrad::rail_strap {x y rail} {
     variable rule
     set half [expr {$rule(cut) / 2}]
@@ -588,11 +579,6 @@ proc lowrad::sink {x contact_y track_y} {
     rail_strap $x $y 0
 }
 
-proc lowrad::strip_width {} {
-    variable rule
-    expr {$rule(nwell_tap) + $rule(tap_w) + $rule(diff_space) / 2}
-}
-
 # Supply rails centred on the bottom and top edges
 proc lowrad::rails {width height} {
     variable rule
@@ -606,7 +592,7 @@ proc lowrad::um {value {scale 1e-3}} {
     expr {double(round($value * $scale * 1e4)) / 1e4}
 }
 
-proc lowrad::geometry_json {cell width height} {
+proc lowrad::geometry_json {cell width height tie_free_width tie_free_height} {
     variable netlist
     variable junction
     set entries {}
@@ -621,8 +607,9 @@ proc lowrad::geometry_json {cell width height} {
         lappend entries [format {"%s": {"ad": %s, "as": %s, "pd": %s, "ps": %s}} $name \
             [um $ad 1e-6] [um $as 1e-6] [um $pd] [um $ps]]
     }
-    return [format {{"cell": "%s", "width_um": %s, "height_um": %s, "tie_strip_um2": %s, "devices": {%s}}} \
-        $cell [um $width] [um $height] [um [expr {[strip_width] * [strip_height]}] 1e-6] [join $entries {, }]]
+    set ties [expr {$width * $height - $tie_free_width * $tie_free_height}]
+    return [format {{"cell": "%s", "width_um": %s, "height_um": %s, "tie_free_width_um": %s, "tie_free_height_um": %s, "ties_um2": %s, "devices": {%s}}} \
+        $cell [um $width] [um $height] [um $tie_free_width] [um $tie_free_height] [um $ties 1e-6] [join $entries {, }]]
 }
 
 # Magic

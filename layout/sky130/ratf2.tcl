@@ -22,19 +22,22 @@ proc lowrad::ratf2 {sizing} {
         {col 4 qb} [list gate 4 spa $w_spa $l_spa] {col 5 xpa}]
     set left_switch [list {col 1 xnb} [list gate 1 snb $w_snb $l_snb] {col 2 q}]
     set right_switch [list {col 4 qb} [list gate 4 sna $w_sna $l_sna] {col 5 xna}]
-    place_columns [expr {[strip_width] + $rule(diff_space) / 2}] [list $nrow $prow $left_switch $right_switch]
-    set width [expr {$cx(5) + $rule(diff_end) + $rule(pdiff_well)}]
+    place_columns [expr {$rule(diff_space) / 2}] [list $nrow $prow $left_switch $right_switch]
+    set width [expr {$cx(5) + $rule(diff_end) + $rule(diff_space) / 2}]
     set cut $rule(cut)
     set half [expr {$cut / 2}]
 
     # Heights, bottom up: rl, nfet switches, their gate routes, nfet row,
-    # word line and rlb contacts, pfet row, its gate routes. The rl contacts
-    # sit under the track and li takes them up to it, so the switch row only
-    # has to clear the track with its contacts and the q and qb metal1.
-    # Both switch rows hang from one top edge, so the wider one sets it.
+    # word line and rlb contacts, pfet row, its gate routes. The rl
+    # track only has to clear the vss rail, because vss reaches the rail on
+    # li and an mcon centred on the edge. The rl contacts sit under the
+    # switches and li takes them up to the track. The switch contacts sit at
+    # the top of their rows, so that their li and the q and qb metal1 clear
+    # the rl strap and track. Both switch rows hang from one top edge, so the
+    # wider one sets it.
     set w_switch_n [expr {max($w_sna, $w_snb)}]
-    set rl_y [expr {[foot 0] + $half + $rule(mcon_m1) + $rule(m1_space) + 115}]
-    set lift [expr {5 * ($w_switch_n / 10)}]
+    set rl_y [expr {$rule(rail_half) + $rule(m1_space) + 115}]
+    set lift [expr {$w_switch_n - $rule(licon_side) - $half}]
     set switch_bottom [expr {max($rl_y + $cut + $rule(li_over) + $rule(li_space) - $lift,
         $rl_y + 115 + $rule(m1_space) + $half + $rule(mcon_m1_long) - $lift,
         $rule(pc_poly) + $rule(poly_space) / 2 + $cut + $rule(pc_diff))}]
@@ -74,10 +77,11 @@ proc lowrad::ratf2 {sizing} {
     set n_top [expr {$n_bottom + max($w_access, $w_inv_n)}]
     # the word line contacts sit just over the access devices, as in sram6t
     set wl_y0 [expr {$n_bottom + $w_access + $rule(pc_diff)}]
+    # The rlb contacts take a level of their own above the word-line
+    # contacts. A poly line joining the spb and spa gates between the rows
+    # would pass under the pa and pb gate ends, which costs more.
     set rlb_y0 [expr {$wl_y0 + $cut + 2 * $rule(pc_poly) + $rule(poly_space)}]
-    # the pfet row starts beside the tie block, so its psdm keeps clear of the p-tap's
-    set clear [expr {$rule(implant_space) + 2 * $rule(implant) - $rule(tap_down)}]
-    set p_bottom [expr {max($n_top + $rule(diff_well) + max($clear, $rule(pdiff_well)), $rlb_y0 + $cut + $rule(pc_pdiff))}]
+    set p_bottom [expr {max($n_top + $rule(diff_well) + $rule(pdiff_well), $rlb_y0 + $cut + $rule(pc_pdiff))}]
     set p_top [expr {$p_bottom + max($w_spa, $w_spb, $w_inv_p)}]
     set xpa_y0 [expr {$p_top + $rule(pc_pdiff)}]
     set xpb_y0 [expr {$xpa_y0 + $p_step}]
@@ -87,8 +91,8 @@ proc lowrad::ratf2 {sizing} {
     # rows
     array set ncut [row n $n_bottom up $nrow]
     array set pcut [row p $p_top down $prow]
-    array set lcut [row n $switch_top down $left_switch]
-    array set rcut [row n $switch_top down $right_switch]
+    array set lcut [row n $switch_top down $left_switch base]
+    array set rcut [row n $switch_top down $right_switch base]
 
     # inverter gates: nfet gates contacted below the nfet row, pfet gates above the pfet row
     foreach {device y0 column contact x0} [list na $xna_y0 5 $rcut(5) $xna_x0 nb $xnb_y0 1 $lcut(1) $xnb_x0] {
@@ -102,16 +106,23 @@ proc lowrad::ratf2 {sizing} {
         rect poly $x $p_top [expr {$x + $length}] $y0
     }
 
-    # rl: one poly line under both nfet switches, contacted at both ends
+    # Poly contacts over the end columns move in just far enough that their
+    # pads keep the poly space to the next tile's
     set reach [expr {$half + $rule(pc_poly_long)}]
-    rect poly [expr {$cx(1) - $reach}] [expr {$rl_y0 - $rule(pc_poly)}] \
-        [expr {$cx(5) + $reach}] [expr {$rl_y0 + $cut + $rule(pc_poly)}]
-    foreach device {snb sna} {
+    set end(1) [expr {max($cx(1), $reach + $rule(poly_space) / 2)}]
+    set end(5) [expr {min($cx(5), $width - $reach - $rule(poly_space) / 2)}]
+
+    # rl: a poly stub under each nfet switch, contacted over the end column.
+    # The middle stays free for the p-tap.
+    foreach device {snb sna} column {1 5} {
         lassign $placed($device) - - x length bottom
+        set x0 [expr {min($end($column) - $reach, $x)}]
+        set x1 [expr {max($end($column) + $reach, $x + $length)}]
+        rect poly $x0 [expr {$rl_y0 - $rule(pc_poly)}] $x1 [expr {$rl_y0 + $cut + $rule(pc_poly)}]
         rect poly $x [expr {$rl_y0 + $cut}] [expr {$x + $length}] $bottom
     }
     foreach column {1 5} {
-        set x $cx($column)
+        set x $end($column)
         rect pc [expr {$x - $half}] $rl_y0 [expr {$x + $half}] [expr {$rl_y0 + $cut}]
         rect li [expr {$x - $half - $rule(li_over)}] $rl_y0 [expr {$x + $half + $rule(li_over)}] [expr {$rl_y0 + $cut}]
         rect li [expr {$x - $half}] [expr {min($rl_y0, $rl_y - $half)}] [expr {$x + $half}] [expr {max($rl_y0 + $cut, $rl_y + $half)}]
@@ -135,16 +146,18 @@ proc lowrad::ratf2 {sizing} {
     # word line and rlb: poly contacts beside the outer gates, over the end columns
     foreach {lower upper column} {al spb 1 ar spa 5} {
         lassign $placed($lower) - - x length - top
-        set wl_y [branch_contact $cx($column) $x $length $wl_y0]
+        set wl_y [branch_contact $end($column) $x $length $wl_y0]
         rect poly $x $top [expr {$x + $length}] $wl_y0
         lassign $placed($upper) - - x length bottom
-        set rlb_y [branch_contact $cx($column) $x $length $rlb_y0]
+        set rlb_y [branch_contact $end($column) $x $length $rlb_y0]
         rect poly $x [expr {$rlb_y0 + $cut}] [expr {$x + $length}] $bottom
     }
     track $width $wl_y
     track $width $rlb_y
 
-    # supplies: vss on metal1 past the gate routes, then on li under rl
+    # supplies: vss on metal1 past the gate routes, then on li under rl to
+    # the p-tap, whose licon and mcon are centred on the bottom edge so that
+    # they are their own mirror image
     rails $width $height
     set drop [expr {$xnb_y0 - $rule(li_space) - $half}]
     mcon $cx(3) $drop
@@ -153,13 +166,20 @@ proc lowrad::ratf2 {sizing} {
         [expr {$cx(3) + $half + $rule(mcon_m1)}] [expr {$sink + $half + $rule(mcon_m1_long)}]
     mcon $cx(3) $sink
     rect li [expr {$cx(3) - $half}] [expr {$sink - $half}] [expr {$cx(3) + $half}] $ncut(3)
-    set foot [foot 0]
-    rail_strap $cx(3) $foot 0
-    rect li [expr {$cx(3) - $half}] [expr {$foot - $half}] [expr {$cx(3) + $half}] [expr {$drop + $half}]
+    set above [expr {$switch_bottom - $rule(diff_space) - $half}]
+    tap p [expr {$cx(3) - $half}] -$half [list $rule(tap_licon) $rule(tap_licon) [expr {$rule(rail_half) - $half - 5}] $above] x
+    mcon $cx(3) 0
+    rect li [expr {$cx(3) - $half}] -$half [expr {$cx(3) + $half}] [expr {$drop + $half}]
     rail_strap $cx(3) $pcut(3) $height
+
+    # n-tap right of the xpb contact, on its level; 0.02 um ends give it
+    # its minimum area (nsd.10b)
+    set x0 [expr {$xpb_x0 + $cut + 2 * $rule(li_over) + $rule(li_space)}]
+    tap n $x0 $xpb_y0 [list $rule(tap_licon) $rule(tap_licon) 20 20] x
+    rail_strap [expr {$x0 + $half}] [expr {$xpb_y0 + $half}] $height
     set well [expr {$n_top + $rule(diff_well)}]
 
-    # ties, bit lines and ports
+    # bit lines and ports
     frame $width $height $well [list bl $cx(1) $ncut(1) blb $cx(5) $ncut(5)] \
         [list wl $wl_y rl $rl_y rlb $rlb_y]
 
@@ -174,7 +194,7 @@ proc lowrad::ratf2 {sizing} {
     label xnb li $x $xnb_y0 [expr {$x + 50}] [expr {$xnb_y0 + $cut}]
     label xpb li $x $xpb_y0 [expr {$x + 50}] [expr {$xpb_y0 + $cut}]
 
-    return [list $width $height]
+    return [list $width $height $width $height]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

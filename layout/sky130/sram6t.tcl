@@ -18,9 +18,12 @@ proc lowrad::sram6t {sizing} {
         {col 4 qb} [list gate 4 ar $w_access $l_access] {col 5 blb}]
     set prow [list {col 2 q} [list gate 2 pa $w_inv_p $l_inv_p] {col 3 vdd} \
         [list gate 3 pb $w_inv_p $l_inv_p] {col 4 qb}]
-    place_columns [expr {[strip_width] + $rule(diff_space) / 2}] [list $nrow $prow]
-    set width [expr {$cx(5) + $rule(diff_end) + $rule(diff_space) / 2}]
+    place_columns [expr {$rule(diff_space) / 2}] [list $nrow $prow]
     set cut $rule(cut)
+    # the n-tap beside the pfet row widens the tile only where the well's reach cannot hold it
+    set tie_free_width [expr {$cx(5) + $rule(diff_end) + $rule(diff_space) / 2}]
+    set ntap_x0 [expr {$cx(4) + $rule(diff_end) + $rule(diff_space)}]
+    set width [expr {max($tie_free_width, $ntap_x0 + $cut + $rule(ntap_well) - [well_reach])}]
     set half [expr {$cut / 2}]
 
     # Heights, bottom up: q onto the nb/pb gate, nfet row, word line
@@ -104,7 +107,20 @@ proc lowrad::sram6t {sizing} {
     rail_strap $cx(3) $pcut(3) $height
     set well [expr {$n_top + $rule(diff_well)}]
 
-    # ties, bit lines and ports
+    # The p-tap sits right of the q contact under the nfet row, its licon
+    # and mcon centred on the bottom edge so that they are their own mirror
+    # image. The n-tap sits beside the end of the pfet row, high enough that
+    # its nsdm keeps 0.38 um from the nfet row's. Its 0.125 um ends give the
+    # 0.17 um wide n-tap its minimum area (nsd.10b).
+    set x0 [expr {$q_x0 + $cut + max(2 * $rule(li_over) + $rule(li_space), $rule(pc_pdiff) + $rule(tap_licon))}]
+    set above [expr {$n_bottom - $rule(diff_space) - $half}]
+    tap p $x0 -$half [list $rule(tap_licon) $rule(tap_licon) [expr {$rule(rail_half) - $half - 5}] $above] x
+    mcon [expr {$x0 + $half}] 0
+    set y0 [expr {$n_top + 2 * $rule(implant) + $rule(implant_space) + $rule(ntap_end)}]
+    tap n $ntap_x0 $y0 [list 0 0 $rule(ntap_end) $rule(ntap_end)] y
+    rail_strap [expr {$ntap_x0 + $half}] [expr {$y0 + $half}] $height
+
+    # bit lines and ports
     frame $width $height $well [list bl $cx(1) $ncut(1) blb $cx(5) $ncut(5)] \
         [list wl $wl_y]
 
@@ -113,7 +129,7 @@ proc lowrad::sram6t {sizing} {
     label q li [expr {$cx(2) - $half}] $between [expr {$cx(2) + $half}] [expr {$between + 50}]
     label qb li [expr {$cx(4) - $half}] $between [expr {$cx(4) + $half}] [expr {$between + 50}]
 
-    return [list $width $height]
+    return [list $width $height $tie_free_width $height]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,140 @@
+SKY130 bitcell tiles
+====================
+
+Both tiles are drawn by Magic Tcl generators (layout/sky130/ratf2.tcl and sram6t.tcl, with the shared helpers in common.tcl) from the sizing file of the cell. They are drawn under the logic rules of the SKY130 periphery rule table, with no SRAM rule and no kit cell. Every tile abuts its own mirror image on all four sides, so an array is built by mirroring columns in x and rows in y. The vss rail runs along the bottom edge and the vdd rail along the top, both on metal1 and centred on the edge. The bit lines are metal2 lines over the full height, and the word line (in ratf2 also rl and rlb) is a metal1 track across the full width.
+
+Transistors sit in diffusion rows with vertical poly gates. A row is a chain of contact columns and gates that share diffusion wherever the circuit allows it, and both tiles use the same five contact columns:
+
+.. csv-table:: Rows
+   :header: Row, sram6t, ratf2
+
+   nfet row, bl al q na vss nb qb ar blb, bl al q na vss nb qb ar blb
+   pfet row, q pa vdd pb qb, xpb spb q pa vdd pb qb spa xpa
+   nfet switch rows, (none), xnb snb q and qb sna xna
+
+Where an access device (0.42 um) shares a column with a pull-down (0.84 um), the wide diffusion runs 0.25 um past the pull-down gate before it steps down, so those columns are 0.05 um wider than a plain contacted pitch. The gates that leave a row are contacted in bands of their own, one level per gate net, and li takes each contact to its column.
+
+In sram6t the na and pa gates, and the nb and pb gates, run through from row to row. The q contact on the nb gate sits under the nfet row and the qb contact of the na gate sits over the pfet row, where the pa gate bends over the top of the row to a contact beside it. These contacts cannot go between the rows, because the q and qb li straps pass there within 0.07 um of the na and pb gate contacts. The word line is contacted over the bit-line columns just above the access devices, inside the height of the nfet row.
+
+In ratf2 the nfet gates are contacted under the nfet row and the pfet gates over the pfet row, two levels each, because each route crosses the other. q and qb come up from the switch rows on metal1, over the li of the gate routes. The word line and rlb are contacted over the bit-line columns between the rows, the rlb contacts a poly space above the word-line ones. rl is a poly stub under each nfet switch, contacted under the switch's outer contact and taken up on li to the rl track. vss comes down the middle on metal1, then on li under the rl track to the bottom edge, so the rl track only has to keep the metal1 space from the vss rail. The switch contacts sit at the top of their rows, as near the edge as licon.5c allows, so that their li and the q and qb metal1 clear the rl strap and track without raising the rows. Contacts over the end columns move inwards where their poly pads would come nearer than the poly space to the next tile's.
+
+We tried one rlb poly line between the rows, joining the spb and spa gates with a single contact over the vss column. It has to pass under the ends of the pa and pb gates, and poly.8 with poly.2 then pushes the pfet row up by more than the second contact level costs, so it was dropped.
+
+Ties
+----
+
+Each tile carries its own ties, folded into bands that the tile needs anyway, so the ties add no area to either tile. The p-tap sits in the band under the rows, with its licon and mcon centred on the bottom edge, so that they are their own mirror image and merge with the next tile's. In sram6t it is right of the q contact, in ratf2 under the vss column between the switch rows, where the rl poly is cut into a stub under each switch. The n-tap of ratf2 sits on the upper level of its pfet gate routes, right of the xpb contact. The n-tap of sram6t sits beside the end of the pfet row, one licon wide and difftap.3 from it, high enough that its nsdm keeps n/psd.2 from the nfet row's.
+
+The n-well reaches 0.045 um past the left and right edges and runs on under the vdd rail's overhang at the top. The pfet row of ratf2 and the n-tap of sram6t then keep difftap.8 and difftap.10 inside the well in a lone tile, while the tiles stay at the half diffusion space from their edges. Mirrored tiles share the well.
+
+Floors
+------
+
+The floor of a tile is the hand calculation below: the rule values along the cut line that sets the width and along the one that sets the height, for the arrangement described above. The ties are folded in and need no entry. The floor is not a bound over every arrangement. In ratf2, for one, the rlb contacts sit on a level of their own above the word-line contacts, which makes the gap between the rows 0.135 um taller than the well spacing needs. Values are the kit's rule values in um. A size entry takes its value from the sizing file. grid is the 5 nm that keeps a stepped contact centred on the grid. A count of 0.5 is half of a space shared with the next tile, or half of a device width where a contact is centred in its row.
+
+.. csv-table:: Rules
+   :header: Rule, Meaning, Value (um)
+
+   difftap.3, "spacing of diff to diff, tap to tap", 0.27
+   difftap.8, enclosure of p+ diffusion by n-well, 0.18
+   difftap.9, spacing of n+ diffusion to n-well, 0.34
+   difftap.10, enclosure of n+ tap by n-well, 0.18
+   poly.1a, width of poly, 0.15
+   poly.2, spacing of poly to poly, 0.21
+   poly.4, spacing of poly on field to diff, 0.075
+   poly.7, extension of diff beyond poly, 0.25
+   licon.1, width of licon, 0.17
+   licon.5a, enclosure of licon by diff, 0.04
+   licon.8, enclosure of poly licon by poly, 0.05
+   licon.9, spacing of poly licon to psdm, 0.11
+   licon.11, spacing of licon on diff to poly on diff, 0.055
+   licon.14, spacing of poly licon to diff or tap, 0.19
+   n/psd.5a, enclosure of diff by psdm, 0.125
+   li.1, width of li, 0.17
+   li.3, spacing of li to li, 0.17
+   li.5, enclosure of licon by li on one of two adjacent sides, 0.08
+
+The width of sram6t is set by the nfet row, its height by a cut through the q contact, both rows and the qb route.
+
+.. csv-table:: sram6t floor
+   :header: Dimension, Rule, Used for, Value (um), Count
+
+   width, difftap.3, diffusion to the next tile's at both edges, 0.27, 1
+   width, licon.5a, diffusion beyond the bl and blb contacts, 0.04, 2
+   width, licon.1, "bl, vss and blb contacts", 0.17, 3
+   width, licon.11, "contact to gate at bl, vss and blb", 0.055, 4
+   width, poly.1a, "al, na, nb and ar gates", 0.15, 4
+   width, poly.7, pull-down drain past its gate before the step to the access width, 0.25, 2
+   width, poly.4, access gate end to the pull-down drain, 0.075, 2
+   width, grid, stepped q and qb contacts, 0.005, 2
+   height, poly.2, q contact pad to the next tile's, 0.21, 0.5
+   height, licon.8, poly under the q contact, 0.05, 1
+   height, licon.1, q contact on the nb gate, 0.17, 1
+   height, licon.14, q contact to the nfet row, 0.19, 1
+   height, size w_inv_n, nfet row (pull-down width), 0.84, 1
+   height, difftap.9, nfet row to the n-well, 0.34, 1
+   height, difftap.8, n-well to the pfet row, 0.18, 1
+   height, size w_inv_p, pfet row to its contact centres, 0.42, 0.5
+   height, licon.1, pfet contact above its centre, 0.17, 0.5
+   height, li.5, li over the pfet contact, 0.08, 1
+   height, li.3, to the qb route, 0.17, 1
+   height, li.1, qb route, 0.17, 1
+   height, li.3, qb route to the next tile's, 0.17, 0.5
+
+The width of ratf2 is set by its rows exactly as in sram6t. Its height is a cut through an rl contact under a switch, both nfet gate routes, the nfet row, the word-line and rlb contacts, the pfet row and both pfet gate routes.
+
+.. csv-table:: ratf2 floor
+   :header: Dimension, Rule, Used for, Value (um), Count
+
+   width, difftap.3, diffusion to the next tile's at both edges, 0.27, 1
+   width, licon.5a, diffusion beyond the end contacts, 0.04, 2
+   width, licon.1, "end and vss contacts", 0.17, 3
+   width, licon.11, "contact to gate at the ends and at vss", 0.055, 4
+   width, poly.1a, gates of a row, 0.15, 4
+   width, poly.7, pull-down drain past its gate before the step to the access width, 0.25, 2
+   width, poly.4, access gate end to the pull-down drain, 0.075, 2
+   width, grid, stepped q and qb contacts, 0.005, 2
+   height, poly.2, rl contact pad to the next tile's, 0.21, 0.5
+   height, licon.8, poly under the rl contact, 0.05, 1
+   height, licon.1, rl contact, 0.17, 1
+   height, licon.14, rl contact to the switch row, 0.19, 1
+   height, size w_sw_n, nfet switch row, 0.42, 1
+   height, licon.14, switch row to the xnb contact, 0.19, 1
+   height, licon.1, xnb contact, 0.17, 1
+   height, li.3, xnb route to the xna route, 0.17, 1
+   height, licon.1, xna contact, 0.17, 1
+   height, licon.14, xna contact to the nfet row, 0.19, 1
+   height, size w_access, access devices at the foot of the nfet row, 0.42, 1
+   height, licon.14, access diffusion to the word-line contact, 0.19, 1
+   height, licon.1, word-line contact, 0.17, 1
+   height, licon.8, poly over the word-line contact, 0.05, 1
+   height, poly.2, word-line pad to the rlb pad, 0.21, 1
+   height, licon.8, poly under the rlb contact, 0.05, 1
+   height, licon.1, rlb contact, 0.17, 1
+   height, licon.9, rlb contact to the pfet row's psdm, 0.11, 1
+   height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
+   height, size w_inv_p, pfet row (pull-up and pfet switch width), 1.02, 1
+   height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
+   height, licon.9, pfet row's psdm to the xpa contact, 0.11, 1
+   height, licon.1, xpa contact, 0.17, 1
+   height, li.3, xpa route to the xpb route, 0.17, 1
+   height, licon.1, xpb contact, 0.17, 1
+   height, licon.8, poly over the xpb contact, 0.05, 1
+   height, poly.2, xpb pad to the next tile's, 0.21, 0.5
+
+The pfet row of ratf2 is as wide as its widest pfet, which is w_inv_p and w_sw_p alike in the committed sizing. `python -m lowrad floor` sums both tables, checks every value against the Rules table and the sizing file, and prints them beside the drawn tiles.
+
+Drawn tiles
+-----------
+
+Both tiles are drawn at their floors. The pitch is the tile's FIXED_BBOX, which is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the overhangs of the rails (0.115 um at each edge), of the p-tap's implant (0.12 um more at the bottom) and of the well (0.045 um at each side). For example, sram6t gives (2.34 + 0.09) x (2.675 + 0.35) = 7.3508 um², which is signoff's figure.
+
+.. csv-table:: Tiles, from ``lowrad floor`` and ``make signoff`` on the commit that brought this document
+   :header: Tile, Floor (um), Pitch (um), Pitch area (um²), Added by ties (um²), Excess over floor, signoff area (um²)
+
+   sram6t, 2.340 x 2.675, 2.340 x 2.675, 6.2595, 0, 0 %, 7.3507
+   ratf2, 2.340 x 5.240, 2.340 x 5.240, 12.2616, 0, 0 %, 13.5837
+   sram6t_2x2, , 4.680 x 5.350, 25.038, 0, , 27.761
+   ratf2_2x2, , 4.680 x 10.480, 49.046, 0, , 52.231
+
+The area ratio of ratf2 to sram6t is 1.959 on pitch and 1.848 on signoff's figures, against the goal of at most 2.0. Before this drawing, sram6t was 2.905 x 2.675 um (6.960 um² without its tie strip) with its cross-coupling contacts as now but an empty column above the tie strip, and ratf2 was 2.950 x 5.485 um. signoff read 8.439 and 16.859 um² (ratio 1.998), 2.082 on pitch. The extracted wiring capacitance fell from 3.36 to 3.21 fF in sram6t and from 7.60 to 6.93 fF in ratf2. The rendered netlists did not change, because no diffusion moved relative to its gates.

@@ -19,7 +19,9 @@ Every device takes the width and length of its role (w_sw_p for both PMOS switch
 
 Both the renderer and the layout generator honour it, and the RATF2 generator draws the four switches (sna, snb, spa, spb) this way. Any other device name, a key other than w and l, or a size that is not a positive number fails the render, and so does a size below the kit's least size with a model (0.42 um wide, 0.15 um long on SKY130). The committed sizing files carry no overrides.
 
-The layouts are Magic Tcl scripts (layout/sky130/CELL.tcl) that read the sizing file and paint an array tile that abuts its mirror image. Both tiles carry their well and substrate ties as one identical strip, so lowrad prints the area ratio with and without it.
+The layouts are Magic Tcl scripts (layout/sky130/CELL.tcl) that read the sizing file and paint an array tile that abuts its mirror image. Both tiles are drawn to the same logic rules, with shared diffusion and their ties folded into bands they need anyway, so the ties add no area. doc/layout.rst explains the drawing and builds each tile's floor from the kit's rule values, and `lowrad floor` prints each tile beside its floor.
+
+Each tile is also signed off as a 2x2 array (ratf2_2x2, sram6t_2x2), in which column 1 is mirrored in x and row 1 in y. layout/sky130/array.tcl places the built tile four times with abutting FIXED_BBOXes, and its netlist names the tile's subcircuit in cells/sky130/CELL.spice instead of repeating it.
 
 ## Use
 
@@ -34,10 +36,13 @@ Other commands:
 
 | Command | What it does |
 |---|---|
-| `make views KIT=sky130` | renders every netlist into build/sky130/netlist/ and builds every layout into build/sky130/ (GDS and .mag) |
+| `make views KIT=sky130` | renders every netlist into build/sky130/netlist/ and builds every layout into build/sky130/ (GDS and .mag), the arrays included |
+| `make arrays` | builds the tiles, then places each as a mirrored 2x2 array (build/sky130/CELL_2x2.mag and .gds) and checks it flat with Magic's full DRC |
 | `make shrink-sweep` | runs the retention testbench with one switch narrowed step by step to the kit minimum, each width on its own extracted layout, and writes tests/cases/shrunk_switch/sweep_sky130.csv |
 | `make render` | renders the committed netlists cells/sky130/ after a sizing change |
 | `lowrad netlist --kit sky130 [CELL ...]` | the renderer |
+| `lowrad array --kit sky130 [CELL ...]` | types out the 2x2 array netlists cells/sky130/CELL_2x2.spice |
+| `lowrad floor` | sums the floor tables of doc/layout.rst and prints each tile's floor, drawn size and excess |
 | `lowrad bench hold-snm --kit sky130 --corner tt --netlist cells/sky130/ratf2.spice [--plot butterfly.png]` | one run of the hold noise-margin testbench |
 | `lowrad bench strike-rl-low --kit sky130 --corner fast_hot [--workers N]` | one strike testbench at one corner on the committed netlists (also strike-read, strike-margin, qcrit-rl-high, retention, ripple, double-node, write) |
 | `lowrad report double-node build/double_node/double_node_curve.csv --out curve.png` | the critical curve of the worst node pair, from the CSV that the double-node bench wrote |
