@@ -143,7 +143,11 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - medium
      - Until the array signs off tapless tiles with a shared strap, each tile carries its ties as one
        strip identical in both cells, and lowrad reports the tie-free ratio beside the goal.
-     - ``lowrad size`` prints area_ratio and area_ratio_tie_free. The locked pending row
+     - Both tiles now fold their ties into bands they need anyway, so the ties add no area, and
+       doc/layout.rst builds each tile's floor from the kit's rule values (both tiles are at their
+       floors). The ratio is 1.959 on tile pitch and 1.848 on signoff's figures, which carry the
+       overhangs of rails, implant and well (``make signoff`` on commit 43a2d3c). ``lowrad size``
+       prints area_ratio and area_ratio_tie_free, which now agree. The locked pending row
        area:tapless_sky130 stays until the array signs off tapless tiles.
 
 No failing case turned up for the hold noise margin, because the threshold drops on the gate nodes

@@ -127,9 +127,9 @@ The pfet row of ratf2 is as wide as its widest pfet, which is w_inv_p and w_sw_p
 Drawn tiles
 -----------
 
-Both tiles are drawn at their floors. The pitch is the tile's FIXED_BBOX, which is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the overhangs of the rails (0.115 um at each edge), of the p-tap's implant (0.12 um more at the bottom) and of the well (0.045 um at each side). For example, sram6t gives (2.34 + 0.09) x (2.675 + 0.35) = 7.3508 um², which is signoff's figure.
+Both tiles are drawn at their floors. The pitch is the tile's FIXED_BBOX, which is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the overhangs of the rails (0.115 um at each edge), of the p-tap's implant (0.12 um more at the bottom) and of the well (0.045 um at each side). For example, sram6t gives (2.34 + 0.09) x (2.675 + 0.35) = 7.35075 um², which is signoff's figure.
 
-.. csv-table:: Tiles, from ``lowrad floor`` and ``make signoff`` on the commit that brought this document
+.. csv-table:: Tiles, from ``lowrad floor`` and ``make signoff`` on commit 43a2d3c
    :header: Tile, Floor (um), Pitch (um), Pitch area (um²), Added by ties (um²), Excess over floor, signoff area (um²)
 
    sram6t, 2.340 x 2.675, 2.340 x 2.675, 6.2595, 0, 0 %, 7.3507

@@ -86,24 +86,27 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Run it as `
 
 Every binding row holds at four corners (tt, slow_hot, fast_cold, fast_hot) on the extracted netlists. signoff runs a row that carries mismatch samples (hold_snm, 30 samples) at tt alone, so signoff/bitcell_sky130.toml adds its own row, hold_snm_corners, which holds the same figure at every corner with nominal devices. What is not met or not built yet is listed, one row each with its reason, in signoff/pending. The findings of the design review of the plan, with the test or run that covers each, are in doc/design_review.rst.
 
-The rows on the extracted netlists, from `make signoff` on commit e6026c3 (retention at 100 C at every corner, so its fast_cold column is a fast_hot run):
+The rows on the extracted netlists, from `make signoff` on commit 43a2d3c (retention at 100 C at every corner, so its fast_cold column is a fast_hot run):
 
 | Figure | tt | slow_hot | fast_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
 | strike_rl_low.upsets (seu_rl_low) | 0 | 0 | 0 | 0 | at most 0, met |
-| qcrit_rl_high.qcrit_ratf2_fc | 34.08 | 33.94 | 34.72 | 52.59 | |
+| hold_snm.snm_per_vdd (hold_snm_corners) | 0.392 | 0.401 | 0.374 | 0.345 | at least 0.2, met; least of 30 samples at tt 0.370 |
+| qcrit_rl_high.qcrit_ratf2_fc | 34.14 | 33.96 | 34.75 | 52.58 | |
 | qcrit_rl_high.qcrit_sram6t_fc | 22.41 | 16.75 | 30.32 | 31.69 | |
-| qcrit_rl_high.ratio_to_6t (qcrit_ratio) | 1.521 | 2.027 | 1.145 | 1.660 | at least 1.3, missed at fast_cold |
+| qcrit_rl_high.ratio_to_6t (qcrit_ratio) | 1.523 | 2.028 | 1.146 | 1.659 | at least 1.3, missed at fast_cold |
 | retention.upsets (retention) | 0 | 0 | 0 | 0 | at most 0, met |
-| retention.drift_max_mv | 189.6 | 214.7 | 143.6 | 143.6 | |
+| retention.drift_max_mv | 189.4 | 214.8 | 143.2 | 143.2 | |
 | ripple.upsets (ripple_seu) | 0 | 0 | 0 | 0 | at most 0, met |
 | strike_margin.qcrit_min_fc (stretch) | 1000 | 1000 | 1000 | 1000 | at least 100, met (nothing upsets at 1000 fC) |
-| strike_read.wrong_reads (stretch) | 22 | 18 | 34 | 8 | at most 0, missed |
-| double_node.min_total_fc (stretch) | 10.50 | 9.85 | 11.47 | 11.91 | at least 50, missed |
-| write.delay_ratf2_ps, after a write | 112.9 | no value | 62.4 | 467.0 | |
-| write.delay_ratf2_held_ps, settled cell | 3706 | not written | 103.3 | 9181 | |
-| write.delay_sram6t_ps | 54.4 | | 35.8 | 45.4 | |
-| write.ratio_to_6t (stretch) | 68.1 | no value | 2.88 | 202 | at most 1.5, missed |
+| strike_read.wrong_reads (stretch) | 23 | 20 | 34 | 8 | at most 0, missed |
+| double_node.min_total_fc (stretch) | 10.50 | 9.85 | 11.47 | 12.10 | at least 50, missed |
+| write.delay_ratf2_ps, after a write | 111.8 | no value | 61.8 | 459.0 | |
+| write.delay_ratf2_held_ps, settled cell | 3599 | not written | 102.3 | 9103 | |
+| write.delay_sram6t_ps | 54.2 | | 35.6 | 45.2 | |
+| write.ratio_to_6t (stretch) | 66.4 | no value | 2.87 | 201 | at most 1.5, missed |
+
+The area goal (ratf2 at most 2.0 times sram6t) is met: signoff reads 13.58 and 7.351 um², a ratio of 1.848, and the ratio on tile pitch is 1.959 (doc/layout.rst).
 
 Every wrong_reads case is a data node off its rail when RL rises after an n+ strike on q, qb, xna or xnb; every read returned the stored value, by 110 mV or more. The sizes tried for qcrit_ratio are in doc/qcrit_sizing_sky130.md. The planted faults swap_rl_rlb (caught by seu_rl_low, 16 to 36 upsets) and strike_peak_over_tf (caught by tests/test_strike.py) were caught in the same run. shrunk_switch is not planted, because no switch narrowed to the 0.42 um minimum fails retention (tests/cases/shrunk_switch/).
 

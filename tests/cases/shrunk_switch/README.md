@@ -25,18 +25,18 @@ Each entry is upsets / drift_max_mv. fast_cold is run at 100 C as well, so it is
 
 | Switch | W (um) | tt | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| sna | 0.42 | 0 / 189.6 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
-| snb | 0.42 | 0 / 189.6 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
-| spa | 1.02 | 0 / 189.6 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
-| spa | 0.84 | 0 / 189.6 | 0 / 213.4 | 0 / 143.6 | 0 / 143.6 |
-| spa | 0.64 | 0 / 191.1 | 0 / 213.5 | 0 / 147.4 | 0 / 147.4 |
-| spa | 0.42 | 0 / 191.4 | 0 / 213.8 | 0 / 158.2 | 0 / 158.2 |
-| spb | 1.02 | 0 / 189.6 | 0 / 214.7 | 0 / 143.6 | 0 / 143.6 |
-| spb | 0.84 | 0 / 190.0 | 0 / 214.7 | 0 / 145.1 | 0 / 145.1 |
-| spb | 0.64 | 0 / 191.1 | 0 / 214.9 | 0 / 150.0 | 0 / 150.0 |
-| spb | 0.42 | 0 / 187.6 | 0 / 215.1 | 0 / 158.0 | 0 / 158.0 |
+| sna | 0.42 | 0 / 189.4 | 0 / 214.8 | 0 / 143.2 | 0 / 143.2 |
+| snb | 0.42 | 0 / 189.4 | 0 / 214.8 | 0 / 143.2 | 0 / 143.2 |
+| spa | 1.02 | 0 / 189.4 | 0 / 214.8 | 0 / 143.2 | 0 / 143.2 |
+| spa | 0.84 | 0 / 189.5 | 0 / 213.9 | 0 / 143.1 | 0 / 143.1 |
+| spa | 0.64 | 0 / 191.5 | 0 / 213.9 | 0 / 147.8 | 0 / 147.8 |
+| spa | 0.42 | 0 / 191.2 | 0 / 214.3 | 0 / 158.6 | 0 / 158.6 |
+| spb | 1.02 | 0 / 189.4 | 0 / 214.8 | 0 / 143.2 | 0 / 143.2 |
+| spb | 0.84 | 0 / 190.2 | 0 / 215.0 | 0 / 144.8 | 0 / 144.8 |
+| spb | 0.64 | 0 / 191.4 | 0 / 215.1 | 0 / 149.9 | 0 / 149.9 |
+| spb | 0.42 | 0 / 188.1 | 0 / 215.4 | 0 / 158.2 | 0 / 158.2 |
 
-The run was made by `make shrink-sweep` on commit e6026c3 (735 s with 4 workers). No width fails retention at any corner, so no shrunk_switch patch is written and the fault stays pending with this record. The largest drift is 215.1 mV (spb at 0.42 um, slow_hot), and every drift of that size is a PMOS gate node relaxing towards VDD after the rising RLB lifted it about 0.2 V above the rail. The gate nodes that hold a threshold-dropped level drift 1 to 2 mV a phase, which the leakage over the node capacitance predicts (tests/test_retention.py). A narrower switch leaks less and couples less charge, as design review finding 5 expected.
+The run was made by `make shrink-sweep` on commit 43a2d3c (429 s with 4 workers), on the tiles as drawn in doc/layout.rst. A run on commit e6026c3, before the tiles were redrawn, gave the same verdict with drifts within 1 mV of these. No width fails retention at any corner, so no shrunk_switch patch is written and the fault stays pending with this record. The largest drift is 215.4 mV (spb at 0.42 um, slow_hot), and every drift of that size is a PMOS gate node relaxing towards VDD after the rising RLB lifted it about 0.2 V above the rail. The gate nodes that hold a threshold-dropped level drift 1 to 2 mV a phase, which the leakage over the node capacitance predicts (tests/test_retention.py). A narrower switch leaks less and couples less charge, as design review finding 5 expected.
 
 ## An earlier run
 
