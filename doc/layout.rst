@@ -14,7 +14,7 @@ Transistors sit in diffusion rows with vertical poly gates. A row is a chain of 
 
 Where an access device (0.42 um) shares a column with a pull-down (0.84 um), the wide diffusion runs 0.25 um past the pull-down gate before it steps down, so those columns are 0.05 um wider than a plain contacted pitch. The gates that leave a row are contacted in bands of their own, one level per gate net, and li takes each contact to its column.
 
-In sram6t the na and pa gates, and the nb and pb gates, run through from row to row. The q contact on the nb gate sits under the nfet row and the qb contact of the na gate sits over the pfet row, where the pa gate bends over the top of the row to a contact beside it. These contacts cannot go between the rows, because the q and qb li straps pass there within 0.07 um of the na and pb gate contacts. The word line is contacted over the bit-line columns just above the access devices, inside the height of the nfet row.
+In sram6t the na and pa gates, and the nb and pb gates, run through from row to row. The q contact on the nb gate sits under the nfet row and the qb contact of the na gate sits over the pfet row, where the pa gate bends over the top of the row to a contact beside it. These contacts cannot go between the rows, because the q and qb li straps pass there 0.07 um from where a contact on either gate line would sit. The word line is contacted over the bit-line columns just above the access devices, inside the height of the nfet row.
 
 In ratf2 the nfet gates are contacted under the nfet row and the pfet gates over the pfet row, two levels each, because each route crosses the other. q and qb come up from the switch rows on metal1, over the li of the gate routes. The word line and rlb are contacted over the bit-line columns between the rows, the rlb contacts a poly space above the word-line ones. rl is a poly stub under each nfet switch, contacted under the switch's outer contact and taken up on li to the rl track. vss comes down the middle on metal1, then on li under the rl track to the bottom edge, so the rl track only has to keep the metal1 space from the vss rail. The switch contacts sit at the top of their rows, as near the edge as licon.5c allows, so that their li and the q and qb metal1 clear the rl strap and track without raising the rows. Contacts over the end columns move inwards where their poly pads would come nearer than the poly space to the next tile's.
 
