@@ -193,11 +193,15 @@ A later reading of the plan, in which nothing was simulated, raised three more c
    * - No binding row checks that a read leaves the stored value intact. In SG13G2 at tt, just after
        q = 0 is written, a read with RL high, with RL low or across the rise of RL can flip the cell,
        because na holds q against al with only a threshold-dropped gate.
-     - A read-stability bench will read with RL high, with RL low and across the rise of RL, and judge
-       the bit-line result and the stored value after the next refresh. It joins the bench list in the
-       architecture (section "How each figure is measured") once the strike benches and the engine
-       exist.
-     - Not built yet. Listed as the pending row misses:read_stability.
+     - The read bench (lowrad/benches/read.py) writes each value through the bit lines with RL high,
+       then reads it with RL high, with RL low and with WL rising 1 ns before RL rises, on bit lines
+       released 1 ns before WL rises and on bit lines held at VDD through the read. The cell is judged
+       just before RL next falls. The rows are read_stability (every corner) and
+       read_stability_samples (30 mismatch samples at tt), with read_delay_ratio as a stretch row.
+     - Built for SKY130 and met. No read upsets ratf2 at any corner or in any of the 30 samples on the
+       extracted netlists. The low data node rises by at most 381 mV at the corners and 502 mV in the
+       samples, in both cases across the rise of RL on clamped bit lines. The SG13G2 cell, where the
+       case was raised, is not built yet (bitcell_sg13g2:*).
    * - The binding strike benches leave the bit-line levels undefined, and keeping them where the write
        left them hides upsets. At fast_hot with q = 1, qb floats after a strike on q, and blb, still at
        0 V from the write, holds it low.

@@ -17,6 +17,7 @@ BENCHES = {
     "ripple": "lowrad.benches.ripple",
     "double-node": "lowrad.benches.double_node",
     "write": "lowrad.benches.write",
+    "read": "lowrad.benches.read",
 }
 CELLS = ("ratf2", "sram6t")
 
@@ -87,7 +88,8 @@ def command_floor(args):
 
 
 def command_report(args):
-    out = report.double_node(args.csv, args.out)
+    draw = report.double_node if args.plot == "double-node" else report.read
+    out = draw(args.csv, args.out)
     print(f"wrote {out}")
     return 0
 
@@ -118,8 +120,9 @@ def main(argv=None):
     tiles.add_argument("--kit", default="sky130")
 
     plot = commands.add_parser("report", help="draw a datasheet plot from a bench's CSV")
-    plot.add_argument("plot", choices=["double-node"])
-    plot.add_argument("csv", help="double_node_curve.csv written by the double-node bench")
+    plot.add_argument("plot", choices=["double-node", "read"])
+    plot.add_argument("csv", help="double_node_curve.csv of the double-node bench, or "
+                                  "read_hardest.csv of the read bench")
     plot.add_argument("--out", required=True, help="PNG to write")
 
     args, rest = parser.parse_known_args(argv)

@@ -8,6 +8,17 @@ class ReportError(ValueError):
     pass
 
 
+def save(figure, out):
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+    return out
+
+
 CURVE_FIELDS = ("corner", "first", "second", "value", "write", "strike", "bitlines", "share",
                 "bound", "total_fc", "first_fc", "second_fc")
 
@@ -72,9 +83,54 @@ def double_node(path, out):
     axes.set_ylabel(f"charge on {second} (fC)")
     axes.grid(True, alpha=0.3)
     axes.legend(loc="center right", fontsize=8)
-    figure.tight_layout()
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
-    return out
+    return save(figure, out)
+
+
+def read_waveform(path):
+    """Title and columns of a read_hardest.csv, checked."""
+    from lowrad.benches.read import WAVEFORM_FIELDS
+
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"waveform file not found: {path}")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if len(lines) < 3 or not lines[0] or not lines[0][0].startswith("# "):
+        raise ReportError(f"{path}: not a read waveform (no title line and points)")
+    if tuple(lines[1]) != WAVEFORM_FIELDS:
+        raise ReportError(f"{path}: columns are {', '.join(lines[1])}, not "
+                          f"{', '.join(WAVEFORM_FIELDS)}")
+    columns = {name: [] for name in WAVEFORM_FIELDS}
+    for number, row in enumerate(lines[2:], 3):
+        if len(row) != len(WAVEFORM_FIELDS):
+            raise ReportError(f"{path}:{number}: {len(row)} values, not {len(WAVEFORM_FIELDS)}")
+        try:
+            for name, value in zip(WAVEFORM_FIELDS, row):
+                columns[name].append(float(value))
+        except ValueError:
+            raise ReportError(f"{path}:{number}: {name} is not a number: {value!r}") from None
+    return lines[0][0][2:], columns
+
+
+def read(path, out):
+    """The hardest read: WL, RL and the bit lines above, the data nodes below."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    title, columns = read_waveform(path)
+    time = columns["time_ns"]
+    figure, (lines, nodes) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for name, colour in (("wl", "tab:blue"), ("rl", "tab:grey"), ("bl", "tab:green"),
+                         ("blb", "tab:olive")):
+        lines.plot(time, columns[name], color=colour, label=name)
+    for name, colour in (("q", "tab:red"), ("qb", "tab:purple")):
+        nodes.plot(time, columns[name], color=colour, label=name)
+    lines.set_ylabel("V")
+    nodes.set_ylabel("V")
+    nodes.set_xlabel("time (ns)")
+    lines.set_title(f"read with the highest low-node bump\n{title}", fontsize=9)
+    for axes in (lines, nodes):
+        axes.grid(True, alpha=0.3)
+        axes.legend(loc="center right", fontsize=8)
+    return save(figure, out)

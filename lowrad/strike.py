@@ -77,13 +77,13 @@ def source_line(site, vdd="vdd", vss="vss", start="ts"):
             f"exp(0 {peak} {{{start}}} {TR:g} {{{start}}} {TF:g})")
 
 
-def pace_line(start="ts", name="Vpace"):
-    """A source with a corner every 10 ps over the strike window.
+def pace_line(start="ts", name="Vpace", window=WINDOW):
+    """A source with a corner every 10 ps over the window from start.
 
     Every PWL corner is a breakpoint, so the transient cannot step across the
     strike even with a large maximum step elsewhere.
     """
-    points = round(WINDOW / PACE_STEP)
+    points = round(window / PACE_STEP)
     corners = ["0 0"] + [f"{{{start}+{index * PACE_STEP:g}}} 0" for index in range(points + 1)]
     return f"{name} pace 0 pwl({' '.join(corners)})\nRpace pace 0 1k"
 

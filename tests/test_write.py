@@ -187,12 +187,12 @@ def test_crossing_is_searched_inside_its_window():
 
 # Failures through the command line
 
-def run_bench(tmp_path, *netlists):
+def run_bench(tmp_path, *netlists, bench="write"):
     environment = {name: value for name, value in os.environ.items()
                    if not name.startswith("SIGNOFF_")}
     options = [word for path in netlists for word in ("--netlist", str(path))]
     return subprocess.run(
-        [sys.executable, "-m", "lowrad", "bench", "write", "--kit", "sky130", "--workers", "2",
+        [sys.executable, "-m", "lowrad", "bench", bench, "--kit", "sky130", "--workers", "2",
          "--workdir", str(tmp_path)] + options,
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
 

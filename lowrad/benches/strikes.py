@@ -185,6 +185,21 @@ def parameters(case, charge, sites):
     return values
 
 
+def refresh(vdd):
+    """RL and RLB from the XSPICE d_pwm, each through a kit buffer: high 0 to 200 ns of every 1 us."""
+    return "\n".join([
+        ".model refresh d_pwm(cntl_array=[0 1] dc_array=[0.2 0.2] frequency=1e6 init_phase=288)",
+        ".model invert d_inverter(rise_delay=1e-11 fall_delay=1e-11)",
+        f".model bridge dac_bridge(out_low=0 out_high={vdd:g} t_rise=1e-10 t_fall=1e-10)",
+        "Vduty duty 0 0.5",
+        "Arefresh duty rl_digital refresh",
+        "Ainvert rl_digital rlb_digital invert",
+        "Abridge [rl_digital rlb_digital] [rl_bridge rlb_bridge] bridge",
+        "Xrl rl_bridge rl vdd 0 line_driver",
+        "Xrlb rlb_bridge rlb vdd 0 line_driver",
+    ])
+
+
 def driver(kit):
     n, p = kit.devices["nlv"], kit.devices["plv"]
     size = kit.size
@@ -258,6 +273,7 @@ def render(settings, wrappers, case, charge, module, ripple=False, options=""):
         ts=values["ts"], tr=values["tr"],
         charges=charges,
         supply=supply(ripple),
+        refresh=refresh(settings.vdd),
         options=options,
         pace=strike.pace_line(),
         instances="\n".join(instance(cell, wrapper) for cell, wrapper in wrappers.items()),

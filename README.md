@@ -44,7 +44,7 @@ Other commands:
 | `lowrad array --kit sky130 [CELL ...]` | types out the 2x2 array netlists cells/sky130/CELL_2x2.spice |
 | `lowrad floor` | sums the floor tables of doc/layout.rst and prints each tile's floor, drawn size and excess |
 | `lowrad bench hold-snm --kit sky130 --corner tt --netlist cells/sky130/ratf2.spice [--plot butterfly.png]` | one run of the hold noise-margin testbench |
-| `lowrad bench strike-rl-low --kit sky130 --corner fast_hot [--workers N]` | one strike testbench at one corner on the committed netlists (also strike-read, strike-margin, qcrit-rl-high, retention, ripple, double-node, write) |
+| `lowrad bench strike-rl-low --kit sky130 --corner fast_hot [--workers N]` | one strike testbench at one corner on the committed netlists (also strike-read, strike-margin, qcrit-rl-high, retention, ripple, double-node, write, read) |
 | `lowrad report double-node build/double_node/double_node_curve.csv --out curve.png` | the critical curve of the worst node pair, from the CSV that the double-node bench wrote |
 
 ## Testbenches
@@ -62,8 +62,11 @@ Every testbench is a lowrad command that prints `name = value` lines. Under sign
 | ripple | upsets, unwritten, ripple_pp_min_mv, ripple_period_ns | the 256 cases of strike_rl_low twice, with VDD rippling 100 mV peak to peak at 100 MHz (100 ps edges) and the strike on a rising or on a falling supply edge; RL and RLB come from inverters on the same supply, while WL and the bit lines keep the nominal level |
 | double_node | min_total_fc, transients | the least total charge that upsets ratf2 while RL is low, over every pair of storage nodes on two different nets, both values, the splits 1:1, 2:1 and 1:2, both write and strike timings and both bit-line levels (1248 cases), searched least first up to 1000 fC; then the critical curve of the worst pair from all charge on one node to all on the other |
 | write | delay_ratf2_ps, delay_sram6t_ps, delay_CELL_held_ps, ratio_after_write_to_6t, ratio_to_6t | with RL high and each cell on its own word line and bit lines (kit-inverter drivers, 20 fF), the time from WL at VDD/2 to the crossing of q and qb; the first write flips a cell settled by the operating point, the second a cell written 15 ns before, and ratio_to_6t takes the slower of the two |
+| read | upsets, wrong_reads (ratf2), upsets_sram6t, wrong_reads_sram6t, delay_CELL_ps, delay_ratio, current_CELL_ua, leakage_CELL_nw, leakage_ratio, disturb_CELL_mv | ratf2 and sram6t side by side, each with its own supply, word-line driver and bit lines on 20 fF, written through the bit lines with RL high and then read for 5 ns with RL high (at 60 ns), with RL low (at 300 ns) and across RL's rise (WL up 1 ns before RL), on bit lines released 1 ns before WL rises or clamped at VDD through the read (12 runs). An upset is the value lost, or a data node outside 10 % of its rail, just before RL next falls. A wrong read is under 100 mV in the stored sense 2 ns after WL rises, the delay runs from WL at VDD/2 to 100 mV, and the current is that into the clamped bit line on the low side at the same moment. The leakage is the cell's own supply current times VDD, averaged over 150 to 190 ns (RL high) and 900 to 990 ns (RL low) |
 
 The strike, retention, ripple and double-node benches share one deck, lowrad/benches/strike.sp. Python fills it in with the cells, each copied into a wrapper subcircuit that carries a strike source on every storage node, and with one case as its .param values. The deck that a bench wrote (for example build/strike_rl_low/strike_rl_low.sp) runs that case alone with `ngspice -b`. RL comes from an XSPICE d_pwm at 1 MHz and 20 % duty through a dac_bridge and two kit inverters. Every case starts by writing the opposite value and then the value under test through the bit lines with RL high.
+
+The write and read benches have decks of their own, lowrad/benches/write.sp and lowrad/benches/read.sp, with ratf2 and sram6t side by side. The read deck takes RL from the same d_pwm and integrates with gear, because the trapezoidal rule rings on the supply currents by microamperes from one step to the next, which buries a leakage of picoamperes.
 
 A strike of charge Q is Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)) with tf = 164 ps and tr = 50 ps, an ngspice exp() source. An n+ strike draws the current from the node to vss, a p+ strike drives it from vdd into the node. A PWL source with a corner every 10 ps holds the step at 10 ps or less for 1 ns from the start of the strike, and every run integrates its strike current and fails if the charge is more than 2 % off.
 
