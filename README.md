@@ -108,8 +108,24 @@ The rows on the extracted netlists, from `make signoff` on commit 43a2d3c (reten
 | write.delay_ratf2_held_ps, settled cell | 3599 | not written | 102.3 | 9103 | |
 | write.delay_sram6t_ps | 54.2 | | 35.6 | 45.2 | |
 | write.ratio_to_6t (stretch) | 66.4 | no value | 2.87 | 201 | at most 1.5, missed |
+| read.upsets (read_stability) | 0 | 0 | 0 | 0 | at most 0, met; 0 in each of 30 samples at tt (read_stability_samples) |
+| read.upsets_sram6t | 0 | 0 | 0 | 0 | |
+| read.wrong_reads, ratf2 and sram6t | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| read.disturb_ratf2_mv | 381.3 | 373.9 | 373.5 | 309.6 | |
+| read.disturb_sram6t_mv | 163.9 | 139.2 | 181.4 | 221.6 | |
+| read.delay_ratf2_ps | 27.00 | 54.48 | 15.45 | 17.39 | |
+| read.delay_sram6t_ps | 22.61 | 40.11 | 13.73 | 16.05 | |
+| read.delay_ratio (read_delay_ratio, stretch) | 1.194 | 1.358 | 1.125 | 1.083 | at most 1.5, met |
+| read.current_ratf2_ua | 96.38 | 39.81 | 189.1 | 176.7 | |
+| read.current_sram6t_ua | 144.6 | 77.22 | 245.3 | 195.8 | |
+| read.leakage_ratf2_nw, RL high | 2.773 | 5.147 | 2.187 | 186.8 | |
+| read.leakage_ratf2_nw, RL low | 0.0356 | 2.449 | 0.0226 | 183.8 | |
+| read.leakage_sram6t_nw | 0.0327 | 0.2125 | 0.0172 | 13.10 | |
+| read.leakage_ratio | 84.67 | 24.22 | 127.3 | 14.26 | |
 
 The area goal (ratf2 at most 2.0 times sram6t) is met: signoff reads 13.58 and 7.351 um², a ratio of 1.848, and the ratio on tile pitch is 1.959 (doc/layout.rst).
+
+The read rows come from the signoff run of CI on commit 83de494. No read upsets ratf2, at any corner or in any of the 30 samples. The read that disturbs it most is always the one across RL's rise on clamped bit lines: the low data node rises while WL is up (qb to about 0.37 V at tt with q = 1), and q dips by about 0.14 V when RL rises under it. doc/read_sky130.png shows that read at tt, drawn by `lowrad report read` from the read_hardest.csv of the same run. ratf2 reads slower than the 6T because its pull-down gate node takes its high level through an NMOS switch, a threshold below VDD, so its read current is 67 % of the 6T's at tt and 52 % at slow_hot. Its hold power with RL high is taken 115 ns after the write, while its gate nodes are still settling through the switches: on the schematic netlist at tt, a DC operating point of the same deck gives 0.53 nW against 2.23 nW over the window (tests/test_read.py compares the 6T, which has settled). With RL low ratf2 draws about what the 6T draws, except at slow_hot and fast_hot.
 
 Every wrong_reads case is a data node off its rail when RL rises after an n+ strike on q, qb, xna or xnb; every read returned the stored value, by 110 mV or more. The sizes tried for qcrit_ratio are in doc/qcrit_sizing_sky130.md. The planted faults swap_rl_rlb (caught by seu_rl_low, 16 to 36 upsets) and strike_peak_over_tf (caught by tests/test_strike.py) were caught in the same run. shrunk_switch is not planted, because no switch narrowed to the 0.42 um minimum fails retention (tests/cases/shrunk_switch/).
 
