@@ -76,6 +76,36 @@ def test_small_deck_runs(tmp_path):
     assert found["v(b)"][-1] == pytest.approx(1.0)
 
 
+# A mismatch sample keeps its draw from one case to the next in a worker, as
+# the sample rows need: two devices of one size, one case run twice around another
+
+def mismatch_deck(seed):
+    models = KIT.root() / "sky130A" / "libs.tech" / "combined"
+    lines = ["* two nfets under the kit's mismatch models",
+             ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0",
+             ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {models / 'continuous' / name}.spice" for name in
+              ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
+               "models_fet")]
+    lines += [f".include {models / 'corners' / 'tt.spice'}", f".option seed={seed}",
+              ".param gate=0.9", "Vg g 0 {gate}", "Va a 0 0.1", "Vb b 0 0.1",
+              "X1 a g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+              "X2 b g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_mismatch_draw_holds_across_cases(tmp_path):
+    cases = [engine.Request((("gate", gate),), "tran 1n 10n", 10e-9, ("i(va)", "i(vb)"))
+             for gate in (0.9, 0.8, 0.9)]
+    with engine.Pool(mismatch_deck(1), tmp_path, engine.waveforms, workers=1) as pool:
+        first, other, again = (found for found in pool.map(cases, progress=False))
+    assert again["i(va)"][-1] == first["i(va)"][-1]
+    assert again["i(vb)"][-1] == first["i(vb)"][-1]
+    assert other["i(va)"][-1] != pytest.approx(first["i(va)"][-1], rel=0.05)
+    # the two devices differ, so mismatch is on at all
+    assert first["i(va)"][-1] != pytest.approx(first["i(vb)"][-1], rel=0.05)
+
+
 def test_unknown_parameter_fails(tmp_path):
     with pytest.raises(engine.EngineError, match="no parameter"):
         small_run(tmp_path, SMALL, engine.Request((("nosuch", 2),), "tran 1n 10n", 10e-9, ()))

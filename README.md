@@ -137,4 +137,6 @@ Two sized weaknesses show up in these rows. A pair of strikes of about 5 fC each
 
 The hold noise-margin testbench runs plain `ngspice -b`, the strike testbenches run libngspice in worker processes.
 
+Under signoff's mismatch samples, a worker keeps the sample's draw from case to case: alterparam and reset do not draw again (tests/test_engine.py, two devices under the kit's mismatch models), so every case of a sample runs on the same devices.
+
 A mismatch sample run outside signoff (`lowrad bench hold-snm` with signoff's header) read differently from the same sample under signoff (sample 18 at tt: DC margin 0.708 V outside, 0.664 V under signoff), while nominal figures agree. signoff runs ngspice with its own .spiceinit (ngbehavior=hsa), which is the likely cause; this has not been confirmed.
