@@ -97,7 +97,7 @@ def test_leakage_against_an_operating_point(bench):
     dc = operating_point(settings, 1)
     sram6t = float(rows[("sram6t", 1, "high", "clamped")]["leakage_rl_high_nw"]) * 1e-9
     ratf2 = float(rows[("ratf2", 1, "high", "clamped")]["leakage_rl_high_nw"]) * 1e-9
-    assert sram6t == pytest.approx(dc["sram6t"], rel=0.05)
+    assert sram6t == pytest.approx(dc["sram6t"], rel=0.05, abs=0)
     assert dc["ratf2"] > 0
     assert ratf2 > dc["ratf2"]
 
@@ -114,8 +114,7 @@ def test_rise_case_has_wl_ahead_of_rl(bench):
 STEP = 10e-12
 
 
-def made_run(case, differential=0.5, q_end=None, qb_end=None, cell="ratf2", drop=None,
-             vectors=None):
+def made_run(case, differential=0.5, q_end=None, qb_end=None, cell="ratf2", drop=None):
     """WL rising 100 ps after tr, the low bit line falling to differential 2 ns later."""
     time = np.arange(0, case.stop + STEP / 2, STEP)
     rise = case.read_time + 0.1e-9
