@@ -1,7 +1,6 @@
 """Tile floors from the rule tables in doc/layout.rst, against the drawn tiles."""
 
 import csv
-import json
 import math
 import re
 from pathlib import Path
@@ -146,7 +145,7 @@ def report(kit_name="sky130", cells=("ratf2", "sram6t"), doc=DOC):
     rows = {}
     for cell in cells:
         sizing = netlist.ROOT / "sizing" / kit.name / f"{cell}.json"
-        sizes = json.loads(sizing.read_text())["sizes"]
+        sizes = netlist.read_sizing(sizing, netlist.read_cell(netlist.ROOT / "cells" / f"{cell}.spice"))
         shapes = netlist.geometry(kit, cell, sizing)
         width, height = floor(tables, cell, sizes)
         drawn = shapes["tie_free_width_um"] * shapes["tie_free_height_um"]

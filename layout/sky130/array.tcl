@@ -96,30 +96,21 @@ for {set index [port first]} {$index > 0} {set index [port $index next]} {
     }
 }
 
-# Column and row origins. An odd column is mirrored in x and an odd row in
-# y, so each tile abuts its mirror image across every shared edge.
-proc place_x {column x} {
-    global x0 width
-    set left [expr {$x0 + $column * $width}]
-    if {$column % 2} {
-        return [expr {$left + $width - ($x - $x0)}]
+# Where a tile coordinate lands in column or row index. An odd index is
+# mirrored, so each tile abuts its mirror image across every shared edge.
+proc place {index origin size value} {
+    set start [expr {$origin + $index * $size}]
+    if {$index % 2} {
+        return [expr {$start + $size - ($value - $origin)}]
     }
-    expr {$left + $x - $x0}
-}
-
-proc place_y {row y} {
-    global y0 height
-    set bottom [expr {$y0 + $row * $height}]
-    if {$row % 2} {
-        return [expr {$bottom + $height - ($y - $y0)}]
-    }
-    expr {$bottom + $y - $y0}
+    expr {$start + $value - $origin}
 }
 
 proc place_box {row column rect} {
+    global x0 y0 width height
     lassign $rect left bottom right upper
-    set xs [list [place_x $column $left] [place_x $column $right]]
-    set ys [list [place_y $row $bottom] [place_y $row $upper]]
+    set xs [list [place $column $x0 $width $left] [place $column $x0 $width $right]]
+    set ys [list [place $row $y0 $height $bottom] [place $row $y0 $height $upper]]
     list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
         [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
 }
@@ -136,7 +127,8 @@ if {[catch {
             error "$name has [llength $nets] nets, $tile has [llength $tile_ports] ports"
         }
         set orient [lindex {{} h v 180} [expr {$column % 2 + 2 * ($row % 2)}]]
-        set use [getcell $tile {*}$orient child $x0 $y0 parent [place_x $column $x0] [place_y $row $y0]]
+        set parent [list [place $column $x0 $width $x0] [place $row $y0 $height $y0]]
+        set use [getcell $tile {*}$orient child $x0 $y0 parent {*}$parent]
         select cell $use
         identify $name
         select clear
