@@ -1,11 +1,11 @@
-"""Command line: lowrad netlist, lowrad array, lowrad bench, lowrad floor, lowrad size."""
+"""Command line: lowrad netlist, array, bench, floor, size, wiring and report."""
 
 import argparse
 import importlib
 import sys
 from pathlib import Path
 
-from lowrad import area, array, floor, kits, netlist, report
+from lowrad import array, engine, floor, kits, netlist, report, sizing, wiring
 
 BENCHES = {
     "hold-snm": "lowrad.benches.hold_snm",
@@ -47,29 +47,23 @@ def command_bench(args, rest):
 
 
 def command_size(args):
-    # No sizing search yet: report the committed sizing
-    kit = kits.get(args.kit)
-    print(f"lowrad size: the sizing search is not built yet; figures of the committed "
-          f"sizing/{kit.name}/ files follow")
-    areas = {}
-    for cell in CELLS:
-        sizing = netlist.ROOT / "sizing" / kit.name / f"{cell}.json"
-        shapes = netlist.geometry(kit, cell, sizing)
-        areas[cell] = (shapes["width_um"] * shapes["height_um"], shapes["ties_um2"])
-        print(f"{cell}.area_um2 = {areas[cell][0]:.4f}")
-    ratio, tie_free = area.ratios(*areas["ratf2"], *areas["sram6t"])
-    print(f"area_ratio = {ratio:.4f}")
-    print(f"area_ratio_tie_free = {tie_free:.4f}")
+    command = (f"lowrad size {args.cell} --kit {args.kit} --trials {args.trials} "
+               f"--seed {args.seed}" + (f" --workers {args.workers}" if args.workers else ""))
+    chosen = sizing.run(args.cell, args.kit, args.trials, args.workers, args.seed,
+                        args.storage, args.space, args.out_dir, command)
+    return 0 if chosen is not None else 1
 
-    rendered = {cell: str(netlist.ROOT / "cells" / kit.name / f"{cell}.spice") for cell in CELLS}
-    status = 0
-    for bench, cells in (("hold-snm", ["ratf2"]), ("qcrit-rl-high", ["ratf2", "sram6t"])):
-        module = importlib.import_module(BENCHES[bench])
-        for corner in kit.corners:
-            print(f"# {bench} at {corner.name} on the schematic netlists", flush=True)
-            options = [word for cell in cells for word in ("--netlist", rendered[cell])]
-            status |= module.main(["--kit", kit.name, "--corner", corner.name] + options)
-    return status
+
+def command_wiring(args):
+    kit = kits.get(args.kit)
+    for cell in args.cells:
+        source = Path(args.extracted) / f"{cell}.spice"
+        capacitors = wiring.extract(source, cell)
+        out = Path(args.out_dir or netlist.ROOT / "sizing" / kit.name) / f"{cell}.wiring.json"
+        wiring.write_record(out, cell, kit.name, netlist.relative(source), capacitors, args.run)
+        total = sum(value for _, _, value in capacitors)
+        print(f"wrote {netlist.relative(out)}: {len(capacitors)} capacitors, {total * 1e15:.3f} fF")
+    return 0
 
 
 def command_floor(args):
@@ -112,9 +106,28 @@ def main(argv=None):
     bench = commands.add_parser("bench", help="run one testbench, printing name = value lines")
     bench.add_argument("bench", choices=sorted(BENCHES))
 
-    size = commands.add_parser("size", help="size a cell (for now: report the committed sizing)")
-    size.add_argument("cell", nargs="?", default="ratf2", choices=["ratf2"])
-    size.add_argument("--kit", default="sky130")
+    size = commands.add_parser("size", help="sizing search of a cell on Optuna, soft-error "
+                                            "benches in the loop")
+    size.add_argument("cell", choices=["ratf2"])
+    size.add_argument("--kit", required=True)
+    size.add_argument("--trials", type=int, required=True, help="trials the study holds at the end")
+    size.add_argument("--workers", type=int,
+                      help="trials run at once (default: the CPUs this process may use)")
+    size.add_argument("--seed", type=int, required=True, help="seed of the sampler")
+    size.add_argument("--storage", help="Optuna storage URL (default an SQLite file under "
+                                        "build/sizing/)")
+    size.add_argument("--space", help="space file (default sizing/KIT/CELL.space.toml)")
+    size.add_argument("--out-dir", help="folder for the chosen sizing, the document and the plot "
+                                        "(default sizing/KIT/ and doc/)")
+
+    extracted = commands.add_parser("wiring", help="record the wiring capacitance of extracted "
+                                                   "cells for the sizing search")
+    extracted.add_argument("cells", nargs="*", default=list(CELLS))
+    extracted.add_argument("--kit", required=True)
+    extracted.add_argument("--extracted", required=True,
+                           help="folder of the extracted netlists (signoff's netlists/)")
+    extracted.add_argument("--run", required=True, help="the run that extracted them, for the record")
+    extracted.add_argument("--out-dir", help="folder for the records (default sizing/KIT)")
 
     tiles = commands.add_parser("floor", help="tile floors from doc/layout.rst beside the drawn tiles")
     tiles.add_argument("--kit", default="sky130")
@@ -141,7 +154,10 @@ def main(argv=None):
             return command_report(args)
         if args.command == "floor":
             return command_floor(args)
+        if args.command == "wiring":
+            return command_wiring(args)
         return command_size(args)
-    except (netlist.NetlistError, kits.KitError, report.ReportError, floor.FloorError) as error:
+    except (netlist.NetlistError, kits.KitError, report.ReportError, floor.FloorError,
+            sizing.SizingError, wiring.WiringError, engine.EngineError) as error:
         print(f"lowrad: error: {error}", file=sys.stderr)
         return 2

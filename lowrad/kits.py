@@ -26,6 +26,7 @@ class Kit:
     vdd: float
     min_width_um: float
     min_length_um: float
+    grid_um: float
     corners: tuple = field(default_factory=tuple)
 
     def root(self):
@@ -64,6 +65,7 @@ SKY130 = Kit(
     vdd=1.8,
     min_width_um=0.42,
     min_length_um=0.15,
+    grid_um=0.005,
     corners=(
         Corner("tt", "tt", 1.8, 25),
         Corner("slow_hot", "ss", 1.62, 100),

@@ -4,11 +4,12 @@ import subprocess
 import numpy as np
 import pytest
 
-from lowrad import report
+from lowrad import engine, report
 from lowrad.benches import common, read
 
 import test_write
 from test_engine import settings_at
+from test_strike_benches import QUIET, check_settled, operating_point as plain_op, start_vectors
 
 ROOT = common.ROOT
 RENDERED = ROOT / "cells" / "sky130"
@@ -75,7 +76,7 @@ def test_deck_alone_agrees_with_the_engine(bench):
 def operating_point(settings, value):
     """The bench's deck with a DC operating point in place of its transient."""
     text = (settings.workdir / "read.sp").read_text()
-    text = re.sub(r"^\.ic .*$", "", text, flags=re.MULTILINE)
+    text = re.sub(r"^\.nodeset .*$", "", text, flags=re.MULTILINE)
     low, high = (0, VDD) if value else (VDD, 0)
     nodes = " ".join(f"v(x{cell}.qb)={low} v(x{cell}.q)={high}" for cell in read.CELLS)
     currents = " ".join(f"i(vdd_{cell})" for cell in read.CELLS)
@@ -107,6 +108,27 @@ def test_rise_case_has_wl_ahead_of_rl(bench):
     for cell in read.CELLS:
         rise = float(rows[(cell, 1, "rise", "released")]["wl_ns"]) * 1e-9
         assert read.strikes.RL_RISE - 1e-9 < rise < read.strikes.RL_RISE - 0.8e-9
+
+
+def test_deck_starts_settled(tmp_path):
+    settings = settings_at(tmp_path)
+    settings.netlists.append(RENDERED / "sram6t.spice")
+    subckts = {cell: read.write.read_cell(settings, cell) for cell in read.CELLS}
+    (tmp_path / "read.sp").write_text(read.render(settings, subckts))
+    vectors = start_vectors(read.CELLS)
+    requests = [engine.Request(tuple(read.parameters(read.Case(value, "high", "released")).items()),
+                               f"tran 0.1n {QUIET:g} 0 0.1n", QUIET, tuple(vectors))
+                for value in (0, 1)]
+    # one worker, so both values run in one engine, the one not written first
+    with engine.Pool((tmp_path / "read.sp").read_text(), tmp_path / "run", engine.waveforms,
+                     workers=1) as pool:
+        found = pool.map(requests, progress=False)
+    for value, run in zip((0, 1), found):
+        start = {vector: run[vector][0] for vector in vectors}
+        check_settled(start, plain_op(tmp_path, "read.sp", value, vectors), value, read.CELLS,
+                      settings.vdd)
+        for vector in vectors:
+            assert run[vector][-1] == pytest.approx(start[vector], abs=1e-3), vector
 
 
 # Judging made-up waveforms

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from lowrad import search
+from lowrad import engine, search
 from lowrad.benches import common, qcrit_rl_high, strikes
 
 from test_engine import settings_at
@@ -140,6 +140,80 @@ def test_bisection_agrees_with_a_linear_sweep(high_bench, tmp_path):
     assert len(points) == int(top / step) + 1
     first = next(charge for charge, q, qb in points if strikes.lost(q, qb, 0, settings.vdd))
     assert abs(found.charge - first) <= step
+
+
+# Settled start
+
+GATES = ("xpa", "xpb", "xna", "xnb")
+QUIET = 4.9e-9      # WL of the first write rises at 5 ns
+
+
+def start_vectors(cells):
+    return [f"v(x{cell}.{node})" for cell in cells for node in ("q", "qb")] + \
+        [f"v(xratf2.{gate})" for gate in GATES]
+
+
+def operating_point(folder, deck, value, vectors):
+    """Plain ngspice -b: the DC operating point of a written deck at the given value."""
+    text = (folder / deck).read_text()
+    text, count = re.subn(r"^(\.param value=)\d", rf"\g<1>{value}", text, flags=re.MULTILINE)
+    assert count == 1
+    text = text[:text.index(".control")] + f".control\nop\nprint {' '.join(vectors)}\n.endc\n.end\n"
+    (folder / f"op_{value}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"op_{value}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stderr[-2000:]
+    found = dict(re.findall(r"^(\S+) = (\S+)", result.stdout, re.MULTILINE))
+    return {vector: float(found[vector]) for vector in vectors}
+
+
+def check_settled(start, reference, value, cells, vdd):
+    """q and qb on the rails of the opposite value, gate nodes at the operating point."""
+    held = 1 - value
+    for cell in cells:
+        assert start[f"v(x{cell}.q)"] == pytest.approx(vdd * held, abs=1e-3), cell
+        assert start[f"v(x{cell}.qb)"] == pytest.approx(vdd * value, abs=1e-3), cell
+    for vector, level in reference.items():
+        assert start[vector] == pytest.approx(level, abs=1e-3), vector
+
+    # with RL high, xpa and xna follow qb, and xpb and xnb follow q; the PMOS
+    # switch passes VDD whole and the NMOS switch passes 0 V whole
+    gate = {name: start[f"v(xratf2.{name})"] for name in GATES}
+    high_p, high_n, low_p, low_n = (("xpa", "xna", "xpb", "xnb") if value
+                                    else ("xpb", "xnb", "xpa", "xna"))
+    assert gate[high_p] == pytest.approx(vdd, abs=1e-3)
+    assert gate[high_n] > vdd / 2
+    assert gate[low_n] == pytest.approx(0, abs=1e-3)
+    assert gate[low_p] < vdd / 2
+
+
+@pytest.fixture(scope="module")
+def strike_start(tmp_path_factory):
+    settings = settings_at(tmp_path_factory.mktemp("settled"))
+    settings.netlists.append(ROOT / "cells" / "sky130" / "sram6t.spice")
+    cells = list(qcrit_rl_high.CELLS)
+    vectors = start_vectors(cells)
+    found = {}
+    # one worker, so both values run in one engine, the one not written first
+    with strikes.Bench(settings, cells, "settled", "strike_rl_low", workers=1) as bench:
+        for value in (0, 1):
+            case = strikes.Case(bench.sites[0], value)
+            request = engine.Request(tuple(strikes.parameters(case, 0.0, bench.sites).items()),
+                                     f"tran 0.1n {QUIET:g} 0 0.1n", QUIET, tuple(vectors))
+            found[value] = bench.pool.executor.submit(engine.run_request, request).result()
+    reference = {value: operating_point(settings.workdir, "settled.sp", value, vectors)
+                 for value in (0, 1)}
+    return settings, cells, found, reference
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_strike_deck_starts_settled(strike_start, value):
+    settings, cells, found, reference = strike_start
+    start = {vector: trace[0] for vector, trace in found[value].items() if vector != "time"}
+    check_settled(start, reference[value], value, cells, settings.vdd)
+    # a settled cell does not creep before the first write
+    for vector in start:
+        assert found[value][vector][-1] == pytest.approx(start[vector], abs=1e-3), vector
 
 
 # Failures

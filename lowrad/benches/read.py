@@ -163,7 +163,7 @@ def render(settings, subckts, case=None):
         refresh=strikes.refresh(settings.vdd),
         pace=strike.pace_line("tr", window=PACE),
         instances="\n\n".join(instance(cell, subckt) for cell, subckt in subckts.items()),
-        start="\n".join(f".ic v(x{cell}.q)={{vdd/2}} v(x{cell}.qb)={{vdd/2}}" for cell in subckts),
+        start=strikes.settled_start(subckts),
         control=control(case, subckts, settings.vdd),
     )
 

@@ -218,6 +218,12 @@ def instance(cell, wrapper):
     return f"X{cell} {' '.join(nets[port] for port in wrapper.ports)} {wrapper.name}"
 
 
+def settled_start(cells):
+    """Nodesets that hold each cell at the opposite of the value under test."""
+    return "\n".join(f".nodeset v(x{cell}.q)={{vdd*(1-value)}} v(x{cell}.qb)={{vdd*value}}"
+                     for cell in cells)
+
+
 def current_of(site):
     return f"@i.x{site.cell}.{site.source}[current]"
 
@@ -277,7 +283,7 @@ def render(settings, wrappers, case, charge, module, ripple=False, options=""):
         options=options,
         pace=strike.pace_line(),
         instances="\n".join(instance(cell, wrapper) for cell, wrapper in wrappers.items()),
-        start="\n".join(f".ic v(x{cell}.q)={{vdd/2}} v(x{cell}.qb)={{vdd/2}}" for cell in wrappers),
+        start=settled_start(wrappers),
         control=control(case, charge, wrappers),
     )
 

@@ -1,4 +1,4 @@
-"""Write delay of ratf2 and the own 6T with RL high, and its ratio."""
+"""Write delay, unwritten cells and least word-line level of ratf2 and the own 6T with RL high."""
 
 import csv
 import sys
@@ -28,6 +28,14 @@ MAX_STEP = 5e-12
 LEAD = 1e-9
 SETTLE = 0.2e-9
 BITLINE_LOAD = "20f"
+
+# WL levels searched for the least one that writes, as fractions of VDD,
+# and the width at which the search stops, V. Below half VDD the kit
+# inverters of the WL driver no longer bring WL to its level within the
+# pulse at slow_hot, so the search starts there.
+LEVEL_BOTTOM = 0.5
+LEVEL_TOP = 1.2
+RESOLUTION = 5e-3
 
 number = strikes._number
 
@@ -69,6 +77,12 @@ def read_cell(settings, cell):
     return subckt
 
 
+def read_cells(settings, cells):
+    if not cells:
+        raise common.BenchError("no cell to write")
+    return {cell: read_cell(settings, cell) for cell in cells}
+
+
 def node(cell, name):
     return f"v(x{cell}.{name})"
 
@@ -81,7 +95,7 @@ def instance(cell, subckt):
     nets = [NETS[port].format(cell=cell) for port in subckt.ports]
     return "\n".join([
         f"* {cell} with its own drivers and bit lines",
-        f"Xwl_{cell} wl_in wl_{cell} vdd 0 line_driver",
+        f"Xwl_{cell} wl_in wl_{cell} wl_supply 0 line_driver",
         f"Xbl_{cell} bl_in bl_{cell} vdd 0 line_driver",
         f"Xblb_{cell} blb_in blb_{cell} vdd 0 line_driver",
         f"Cbl_{cell} bl_{cell} 0 {BITLINE_LOAD}",
@@ -90,26 +104,40 @@ def instance(cell, subckt):
     ])
 
 
+def start(cell):
+    return (f".nodeset {node(cell, 'q')}={{vdd*value}} "
+            f"{node(cell, 'qb')}={{vdd*(1-value)}}")
+
+
 # Deck
 
 def analysis(step=MAX_STEP):
     return f"tran {number(step)} {number(STOP)} 0 {number(step)}"
 
 
-def control(cells, value, vdd, step=MAX_STEP):
-    lines = [f"* q = {value} written after q = {1 - value}", analysis(step)]
+def control(cells, value, level, step=MAX_STEP):
+    """Delays and data nodes of the case as written, for a run of the deck alone."""
+    lines = [f"* q = {value} held, then q = {1 - value} and q = {value} written, "
+             f"WL at {level:g} V", analysis(step)]
     for cell in cells:
         lines.append(f"let cross_{cell} = {node(cell, 'q')} - {node(cell, 'qb')}")
-        for after, start, _ in WRITES:
-            name = f"delay_{cell}" if after == "write" else f"delay_{cell}_held"
-            begin = number(start - LEAD)
-            lines.append(f"meas tran {name} trig {word_line(cell)} val={number(vdd / 2)} "
-                         f"td={begin} rise=1 targ cross_{cell} val=0 td={begin} cross=1")
+        lines += [f"meas tran q_start_{cell} find {node(cell, 'q')} at=0",
+                  f"meas tran qb_start_{cell} find {node(cell, 'qb')} at=0"]
+        for after, scheduled, judged in WRITES:
+            tag = f"{cell}_held" if after == "hold" else cell
+            begin = number(scheduled - LEAD)
+            lines += [
+                f"meas tran delay_{tag} trig {word_line(cell)} val={number(level / 2)} "
+                f"td={begin} rise=1 targ cross_{cell} val=0 td={begin} cross=1",
+                f"meas tran q_{tag} find {node(cell, 'q')} at={number(judged)}",
+                f"meas tran qb_{tag} find {node(cell, 'qb')} at={number(judged)}",
+            ]
     return "\n".join(lines)
 
 
-def render(settings, subckts, value=1, step=MAX_STEP):
-    """The deck text, running value alone at the given maximum step."""
+def render(settings, subckts, value=1, step=MAX_STEP, level=None):
+    """The deck text, running value alone with WL at level (default VDD) and the given maximum step."""
+    level = settings.vdd if level is None else level
     cells = "\n\n".join(f"* {cell} from {subckt.path}\n{subckt.text()}"
                         for cell, subckt in subckts.items())
     return Template(TEMPLATE.read_text()).substitute(
@@ -124,8 +152,10 @@ def render(settings, subckts, value=1, step=MAX_STEP):
         second_write=number(SECOND_WRITE),
         pulse=number(PULSE),
         setup=number(SETUP),
+        level=number(level),
+        start="\n".join(start(cell) for cell in subckts),
         instances="\n\n".join(instance(cell, subckt) for cell, subckt in subckts.items()),
-        control=control(subckts, value, settings.vdd, step),
+        control=control(subckts, value, level, step),
     )
 
 
@@ -136,14 +166,21 @@ class Write:
     cell: str
     value: int
     after: str              # hold or write
-    word_line: float        # WL through VDD/2, s
-    crossing: float         # q and qb cross, s
+    word_line: float        # WL through half its level, s
+    crossing: float         # q and qb cross, s, or None
     q_after: float
     qb_after: float
+    taken: bool = True
+    reason: str = ""        # why it did not take
 
     @property
     def delay(self):
+        if not self.taken:
+            return None
         return self.crossing - self.word_line
+
+    def label(self):
+        return f"{self.cell} q = {self.value} after a {self.after}"
 
 
 def rising_through(time, trace, level, after, before=np.inf):
@@ -158,35 +195,54 @@ def rising_through(time, trace, level, after, before=np.inf):
     return crossed if after <= crossed <= before else None
 
 
-def judge(cell, value, vdd, time, wl, q, qb):
-    """Both writes of one run, the first one of the opposite value; a failed write raises."""
+def judge(cell, value, vdd, time, wl, q, qb, level=None):
+    """Both writes of one run, the first one of the opposite value, each marked taken or not.
+
+    A run that cannot be judged raises: the operating point does not hold
+    the value, WL never rises, or q and qb cross before WL rises.
+    """
+    level = vdd if level is None else level
     time, wl, q, qb = (np.asarray(trace, dtype=float) for trace in (time, wl, q, qb))
 
-    def held(at, stored, source):
-        q_at, qb_at = float(np.interp(at, time, q)), float(np.interp(at, time, qb))
-        if strikes.lost(q_at, qb_at, stored, vdd):
-            raise common.BenchError(f"{cell}: q = {stored} not {source} (q {q_at:.3f} V, "
-                                    f"qb {qb_at:.3f} V at {at * 1e9:g} ns)")
-        return q_at, qb_at
+    def at(moment):
+        return float(np.interp(moment, time, q)), float(np.interp(moment, time, qb))
 
-    held(FIRST_WRITE - SETUP - SETTLE, value, "set by the operating point")
+    for moment in (time[0], FIRST_WRITE - SETUP - SETTLE):
+        q_at, qb_at = at(moment)
+        if strikes.lost(q_at, qb_at, value, vdd):
+            raise common.BenchError(f"{cell}: q = {value} not set by the operating point "
+                                    f"(q {q_at:.3f} V, qb {qb_at:.3f} V at {moment * 1e9:g} ns)")
+
     writes = []
-    for (after, start, judged), written in zip(WRITES, (1 - value, value)):
-        begin = start - LEAD
-        rise = rising_through(time, wl, vdd / 2, begin, judged)
+    for (after, scheduled, judged), written in zip(WRITES, (1 - value, value)):
+        begin = scheduled - LEAD
+        rise = rising_through(time, wl, level / 2, begin, judged)
         if rise is None:
-            raise common.BenchError(f"{cell}: WL never rises through VDD/2 between "
+            raise common.BenchError(f"{cell}: WL never rises through {level / 2:.3f} V between "
                                     f"{begin * 1e9:g} and {judged * 1e9:g} ns")
         difference = (q - qb) * (1 if written else -1)
+        q_after, qb_after = at(judged)
+
+        # a cell still holding the value that the write before should have
+        # replaced has nothing to flip, so this write did not take either
         if np.interp(rise, time, difference) >= 0:
-            raise common.BenchError(f"{cell}: q and qb crossed before WL reached VDD/2 at "
-                                    f"{rise * 1e9:.4g} ns")
+            if all(write.taken for write in writes):
+                raise common.BenchError(f"{cell}: q and qb crossed before WL reached "
+                                        f"{level / 2:.3f} V at {rise * 1e9:.4g} ns")
+            writes.append(Write(cell, written, after, rise, None, q_after, qb_after, False,
+                                "the write before it did not take"))
+            continue
+
         crossing = rising_through(time, difference, 0.0, rise, judged)
         if crossing is None:
-            raise common.BenchError(f"{cell}: q = {written} not written: q and qb never cross "
-                                    f"after WL rises at {rise * 1e9:.4g} ns")
-        q_after, qb_after = held(judged, written, f"held after its write at {start * 1e9:g} ns")
-        writes.append(Write(cell, written, after, rise, crossing, q_after, qb_after))
+            reason = "q and qb never cross"
+        elif strikes.lost(q_after, qb_after, written, vdd):
+            reason = (f"q and qb cross, but the value is not held at {judged * 1e9:g} ns "
+                      f"(q {q_after:.3f} V, qb {qb_after:.3f} V)")
+        else:
+            reason = ""
+        writes.append(Write(cell, written, after, rise, crossing, q_after, qb_after,
+                            not reason, reason))
     return writes
 
 
@@ -194,28 +250,42 @@ def judge(cell, value, vdd, time, wl, q, qb):
 class Task:
     value: int
     vdd: float
+    level: float
     cells: tuple
 
 
 def measure(worker, task):
     vectors = [name for cell in task.cells
                for name in (word_line(cell), node(cell, "q"), node(cell, "qb"))]
-    found = worker.run({"value": task.value}, analysis(), STOP, vectors)
+    found = worker.run({"value": task.value, "wl_level": number(task.level)}, analysis(), STOP,
+                       vectors)
     return [write for cell in task.cells
             for write in judge(cell, task.value, task.vdd, found["time"], found[word_line(cell)],
-                               found[node(cell, "q")], found[node(cell, "qb")])]
+                               found[node(cell, "q")], found[node(cell, "qb")], task.level)]
 
 
-# Figures
+def pool_for(settings, text, workers, tasks):
+    return engine.Pool(text, settings.workdir / "run", measure, workers, tasks=tasks,
+                       name="write")
+
+
+def unwritten(writes, cell):
+    return sum(1 for write in writes if write.cell == cell and not write.taken)
+
+
+# Delay figures
 
 def delays(writes, cell, after="write"):
-    """Delay of each written value of a cell, both values required."""
-    found = {write.value: write.delay for write in writes
+    """Delay of each written value of a cell, both values required and taken."""
+    found = {write.value: write for write in writes
              if write.cell == cell and write.after == after}
     if set(found) != {0, 1}:
         raise common.BenchError(f"{cell}: writes of q = 0 and q = 1 after a {after} are needed, "
                                 f"found {sorted(found)}")
-    return found
+    for write in found.values():
+        if not write.taken:
+            raise common.BenchError(f"{write.label()} did not take, so it has no delay")
+    return {value: write.delay for value, write in found.items()}
 
 
 def worst(writes, cell, after=None):
@@ -233,52 +303,219 @@ def ratio_to_6t(writes, after=None):
 
 
 def figures(writes):
-    lines = []
+    """Figure lines, and a note for each write that did not take naming the lines left out."""
+    kinds = [kind for kind, _, _ in WRITES]
+    table = {}
+    for write in writes:
+        table[write.cell, write.after, write.value] = write
+    for cell in CELLS:
+        for after in kinds:
+            absent = [value for value in (1, 0) if (cell, after, value) not in table]
+            if absent:
+                raise common.BenchError(f"{cell}: writes of q = 0 and q = 1 after a {after} are "
+                                        f"needed, missing q = {absent}")
+
+    wanted = []
     for after, tag in (("write", ""), ("hold", "_held")):
         for cell in CELLS:
-            found = delays(writes, cell, after)
             for value in (1, 0):
-                lines.append((f"delay_{cell}{tag}_q{value}_ps", f"{found[value] * 1e12:.2f}"))
-            lines.append((f"delay_{cell}{tag}_ps", f"{max(found.values()) * 1e12:.2f}"))
+                wanted.append((f"delay_{cell}{tag}_q{value}_ps", [(cell, after, value)],
+                               lambda cell=cell, after=after, value=value:
+                               f"{table[cell, after, value].delay * 1e12:.2f}"))
+            wanted.append((f"delay_{cell}{tag}_ps", [(cell, after, 1), (cell, after, 0)],
+                           lambda cell=cell, after=after:
+                           f"{worst(writes, cell, after) * 1e12:.2f}"))
     # a cell that has held its value is the slower write of ratf2, so it counts
-    lines.append(("ratio_after_write_to_6t", f"{ratio_to_6t(writes, 'write'):.4f}"))
-    lines.append(("ratio_to_6t", f"{ratio_to_6t(writes):.4f}"))
-    return lines
+    wanted.append(("ratio_after_write_to_6t",
+                   [(cell, "write", value) for cell in CELLS for value in (1, 0)],
+                   lambda: f"{ratio_to_6t(writes, 'write'):.4f}"))
+    wanted.append(("ratio_to_6t", list(table), lambda: f"{ratio_to_6t(writes):.4f}"))
+
+    lines, left_out = [], {}
+    for name, keys, value in wanted:
+        missing = [key for key in keys if not table[key].taken]
+        for key in missing:
+            left_out.setdefault(key, []).append(name)
+        if not missing:
+            lines.append((name, value()))
+    lines.append(("unwritten", unwritten(writes, "ratf2")))
+    lines.append(("unwritten_sram6t", unwritten(writes, "sram6t")))
+    notes = [f"{table[key].label()} not written ({table[key].reason}), "
+             f"so no {', '.join(names)}" for key, names in left_out.items()]
+    return lines, notes
 
 
 def write_table(path, writes):
     with open(path, "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow(["cell", "value", "after", "wl_ns", "crossing_ns", "delay_ps",
-                        "q_after", "qb_after"])
+        table.writerow(["cell", "value", "after", "taken", "wl_ns", "crossing_ns", "delay_ps",
+                        "q_after", "qb_after", "reason"])
         for write in writes:
-            table.writerow([write.cell, write.value, write.after,
-                            f"{write.word_line * 1e9:.5f}", f"{write.crossing * 1e9:.5f}",
-                            f"{write.delay * 1e12:.2f}", f"{write.q_after:.4f}",
-                            f"{write.qb_after:.4f}"])
+            table.writerow([write.cell, write.value, write.after, int(write.taken),
+                            f"{write.word_line * 1e9:.5f}",
+                            "" if write.crossing is None else f"{write.crossing * 1e9:.5f}",
+                            "" if write.delay is None else f"{write.delay * 1e12:.2f}",
+                            f"{write.q_after:.4f}", f"{write.qb_after:.4f}", write.reason])
+
+
+# Least WL level that writes
+
+@dataclass(frozen=True)
+class Bracket:
+    written: float          # lowest level tried that wrote, V, or None
+    unwritten: float        # highest level tried below it that did not, V, or None
+
+
+def bisect(trial, keys, bottom, top, resolution):
+    """Lowest level in [bottom, top] at which each key writes, all keys a step side by side.
+
+    trial takes a list of (key, level) pairs and returns a bool for each,
+    True when the key writes at that level.
+    """
+    if not 0 < resolution < top - bottom:
+        raise common.BenchError(f"no bisection of {bottom:g} to {top:g} V to {resolution:g} V")
+    keys = list(keys)
+
+    def run(pairs):
+        results = list(trial(pairs))
+        if len(results) != len(pairs):
+            raise common.BenchError(f"{len(results)} results for {len(pairs)} levels")
+        for (key, level), result in zip(pairs, results):
+            if not isinstance(result, bool):
+                raise common.BenchError(f"{key} at {level:.4f} V: {result!r} is not a bool")
+        return results
+
+    ends = run([(key, top) for key in keys] + [(key, bottom) for key in keys])
+    found, open_keys = {}, {}
+    for key, at_top, at_bottom in zip(keys, ends[:len(keys)], ends[len(keys):]):
+        if not at_top:
+            found[key] = Bracket(None, top)
+        elif at_bottom:
+            found[key] = Bracket(bottom, None)
+        else:
+            open_keys[key] = (bottom, top)
+
+    while open_keys:
+        pairs = [(key, (low + high) / 2) for key, (low, high) in open_keys.items()]
+        for (key, level), writes in zip(pairs, run(pairs)):
+            low, high = open_keys[key]
+            low, high = (low, level) if writes else (level, high)
+            if high - low <= resolution:
+                found[key] = Bracket(high, low)
+                del open_keys[key]
+            else:
+                open_keys[key] = (low, high)
+    return {key: found[key] for key in keys}
+
+
+def cell_levels(brackets, cells):
+    """The bracket of the value that needs the higher level, for each cell.
+
+    A cell with a value not written even at the top gets that value's bracket,
+    whose written level is None.
+    """
+    chosen = {}
+    for cell in cells:
+        found = [brackets[cell, value] for value in (1, 0)]
+        failed = [bracket for bracket in found if bracket.written is None]
+        chosen[cell] = failed[0] if failed else max(found, key=lambda bracket: bracket.written)
+    return chosen
+
+
+def search(pool, vdd, cells, log=None):
+    """Brackets of each cell and value, with each level tried one transient per cell and value."""
+    def trial(pairs):
+        tasks = [Task(value, vdd, level, (cell,)) for (cell, value), level in pairs]
+        results = []
+        for ((cell, value), level), found in zip(pairs, pool.map(tasks, progress=False)):
+            taken = all(write.taken for write in found)
+            if log is not None:
+                log.append((cell, value, level, taken))
+            results.append(taken)
+        return results
+
+    keys = [(cell, value) for cell in cells for value in (1, 0)]
+    return bisect(trial, keys, LEVEL_BOTTOM * vdd, LEVEL_TOP * vdd, RESOLUTION)
+
+
+def level_lines(levels):
+    """wl_min_v lines, and notes on a cell not written at the top or written at the bottom."""
+    lines, notes = [], []
+    for cell, bracket in levels.items():
+        name = "wl_min_v" if cell == "ratf2" else f"wl_min_v_{cell}"
+        if bracket.written is None:
+            notes.append(f"{cell} is not written even with WL at {bracket.unwritten:.3f} V, "
+                         f"so no {name}")
+            continue
+        if bracket.unwritten is None:
+            notes.append(f"{cell} is written with WL at the lowest level searched, so {name} "
+                         "is an upper bound")
+        lines.append((name, f"{bracket.written:.4f}"))
+    return lines, notes
+
+
+def write_levels(path, log):
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["cell", "value", "wl_level_v", "written"])
+        for cell, value, level, taken in log:
+            table.writerow([cell, value, f"{level:.5f}", int(taken)])
+
+
+# Calls for the sizing search
+
+def settled_writes(settings, cells, level, workers=None):
+    """Writes of each cell that did not take, over both values, with WL at level."""
+    cells = list(cells)
+    text = render(settings, read_cells(settings, cells), level=level)
+    tasks = [Task(value, settings.vdd, level, tuple(cells)) for value in (1, 0)]
+    with pool_for(settings, text, workers, len(tasks)) as pool:
+        writes = [write for found in pool.map(tasks, progress=False) for write in found]
+    return {cell: unwritten(writes, cell) for cell in cells}
+
+
+def lowest_levels(settings, cells, workers=None):
+    """Least WL level that writes each cell for both values, V, or None where the top does not."""
+    cells = list(cells)
+    text = render(settings, read_cells(settings, cells))
+    with pool_for(settings, text, workers, 4 * len(cells)) as pool:
+        levels = cell_levels(search(pool, settings.vdd, cells), cells)
+    for line in level_lines(levels)[1]:
+        strikes.note("write", line)
+    return {cell: bracket.written for cell, bracket in levels.items()}
 
 
 # Bench
 
 def run(settings, workers=None):
-    subckts = {cell: read_cell(settings, cell) for cell in CELLS}
+    subckts = read_cells(settings, CELLS)
     text = render(settings, subckts)
     settings.workdir.mkdir(parents=True, exist_ok=True)
     (settings.workdir / "write.sp").write_text(text)
 
-    tasks = [Task(value, settings.vdd, CELLS) for value in (1, 0)]
-    with engine.Pool(text, settings.workdir / "run", measure, workers, tasks=len(tasks),
-                     name="write") as pool:
-        strikes.note("write", f"{len(tasks)} transients on {pool.count} workers")
+    tasks = [Task(value, settings.vdd, settings.vdd, CELLS) for value in (1, 0)]
+    log = []
+    with pool_for(settings, text, workers, 4 * len(CELLS)) as pool:
+        strikes.note("write", f"{len(tasks)} transients on {pool.count} workers, then the "
+                     "WL level search")
         writes = [write for found in pool.map(tasks, progress=False) for write in found]
-    write_table(settings.workdir / "write.csv", writes)
-    return figures(writes)
+        write_table(settings.workdir / "write.csv", writes)
+        levels = cell_levels(search(pool, settings.vdd, CELLS, log), CELLS)
+    write_levels(settings.workdir / "write_levels.csv", log)
+
+    lines, notes = figures(writes)
+    found, more = level_lines(levels)
+    for line in notes + more:
+        strikes.note("write", line)
+    return lines + found
 
 
 def main(argv=None):
     return strikes.main(run, argv, "lowrad bench write",
-                        "Write delay of ratf2 and sram6t with RL high, from WL at VDD/2 to the "
-                        "crossing of q and qb, and the ratio of the slowest writes.",
+                        "Write delay of ratf2 and sram6t with RL high from the settled hold, "
+                        "from WL at half its level to the crossing of q and qb, the ratio of "
+                        "the slowest writes, the writes that did not take, and the least WL "
+                        "level that writes each cell.",
                         CELLS, "write")
 
 
