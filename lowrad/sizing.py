@@ -764,10 +764,14 @@ def plot(path, results, chosen, bounds, reference_area):
 # Command
 
 def starting_points(cell_name, kit):
-    """The committed sizing, and the design review's probe point: pull-ups 1.50 um, access
-    0.84 um and pull-downs 1.68 um, which wrote a settled cell at every corner."""
+    """The committed sizing, and the design review's probe direction held to the space.
+
+    The probe (pull-ups 1.50 um, access 0.84 um, pull-downs 1.68 um) lies
+    outside the space; its point here keeps the committed pull-ups at 0.84 um
+    and takes access and pull-downs to their widest, 0.90 and 1.02 um.
+    """
     committed = netlist.sizing_data(ROOT / "sizing" / kit.name / f"{cell_name}.json")["sizes"]
-    probe = dict(committed, w_inv_p=1.50, w_access=0.84, w_inv_n=1.68)
+    probe = dict(committed, w_inv_p=0.84, w_access=0.90, w_inv_n=1.02)
     return [committed, probe]
 
 

@@ -1,6 +1,7 @@
 """Write delay, unwritten cells and least word-line level of ratf2 and the own 6T with RL high."""
 
 import csv
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -487,7 +488,15 @@ def lowest_levels(settings, cells, workers=None):
 
 # Bench
 
-def run(settings, workers=None):
+def run(settings, workers=None, levels=None):
+    """Writes at VDD and, unless levels is False, the WL level search.
+
+    levels defaults to False in a mismatch sample of signoff ($SIGNOFF_SEED
+    set): the sample rows judge write.unwritten alone, and the level search
+    would add about 40 transients to each of the 30 samples.
+    """
+    if levels is None:
+        levels = not os.environ.get("SIGNOFF_SEED")
     subckts = read_cells(settings, CELLS)
     text = render(settings, subckts)
     settings.workdir.mkdir(parents=True, exist_ok=True)
@@ -496,18 +505,21 @@ def run(settings, workers=None):
     tasks = [Task(value, settings.vdd, settings.vdd, CELLS) for value in (1, 0)]
     log = []
     with pool_for(settings, text, workers, 4 * len(CELLS)) as pool:
-        strikes.note("write", f"{len(tasks)} transients on {pool.count} workers, then the "
-                     "WL level search")
+        strikes.note("write", f"{len(tasks)} transients on {pool.count} workers"
+                     + (", then the WL level search" if levels else
+                        "; mismatch sample, so no WL level search"))
         writes = [write for found in pool.map(tasks, progress=False) for write in found]
         write_table(settings.workdir / "write.csv", writes)
-        levels = cell_levels(search(pool, settings.vdd, CELLS, log), CELLS)
-    write_levels(settings.workdir / "write_levels.csv", log)
-
+        found_levels = cell_levels(search(pool, settings.vdd, CELLS, log), CELLS) if levels else {}
     lines, notes = figures(writes)
-    found, more = level_lines(levels)
+    more = []
+    if levels:
+        write_levels(settings.workdir / "write_levels.csv", log)
+        found, more = level_lines(found_levels)
+        lines += found
     for line in notes + more:
         strikes.note("write", line)
-    return lines + found
+    return lines
 
 
 def main(argv=None):
