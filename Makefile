@@ -49,9 +49,15 @@ render: install
 	$(PYTHON) -m lowrad netlist --kit $(KIT) $(CELLS)
 	$(PYTHON) -m lowrad array --kit $(KIT) $(CELLS)
 
-# Main job: until the sizing search exists, figures of the committed sizing
-size: install render
-	$(PYTHON) -m lowrad size ratf2 --kit $(KIT)
+# Sizing search of ratf2: about 20 minutes on 8 cores, resumed from
+# build/sizing/ when stopped, then the committed netlists from its choice
+SIZE_TRIALS ?= 250
+SIZE_SEED ?= 1
+SIZE_WORKERS ?= 8
+size: install
+	$(PYTHON) -m lowrad size ratf2 --kit $(KIT) --trials $(SIZE_TRIALS) --seed $(SIZE_SEED) \
+	  --workers $(SIZE_WORKERS)
+	$(MAKE) render
 
 # Test command
 test: views pytest signoff

@@ -548,8 +548,10 @@ def search_study(cell_name, kit, dimensions, trials, workers, seed, storage, fol
     counted = [trial for trial in study.get_trials(deepcopy=False)
                if not trial.user_attrs.get("interrupted")]
     todo = trials - len(counted)
-    print(f"lowrad size: study {study.study_name} in {storage} holds {len(counted)} trials; "
-          f"{max(todo, 0)} to run on {workers} workers", flush=True)
+    queued = sum(trial.state == TrialState.WAITING for trial in counted)
+    print(f"lowrad size: study {study.study_name} in {storage} holds {len(counted) - queued} "
+          f"trials and {queued} queued; {max(todo, 0)} more to run on {workers} workers",
+          flush=True)
 
     records = {name: wiring.read_record(wiring.record_path(kit.name, name), name)
                for name in (cell_name, REFERENCE)}
