@@ -385,9 +385,10 @@ def evaluate(context, number, sizes):
             value, runs = measure_retention(settings(corner, RETENTION_TEMP))
         result.transients += runs
         result.figures.setdefault(row, {})[corner or "all"] = value
-        if not met(bounds[row], value) and result.missed is None:
-            result.missed = (row, corner, value)
-            result.verdict = f"infeasible: {row}" + (f" at {corner}" if corner else "")
+        if not met(bounds[row], value):
+            if result.missed is None:
+                result.missed = (row, corner, value)
+                result.verdict = f"infeasible: {row}" + (f" at {corner}" if corner else "")
             if not context.full and row not in context.ignore:
                 break
     result.seconds = time.monotonic() - began
@@ -395,6 +396,11 @@ def evaluate(context, number, sizes):
 
 
 # Objectives and the choice
+
+def ran_every_row(result):
+    return all(row in result.figures for row in ROWS) and len(
+        result.figures["qcrit_ratio"]) == len(CORNERS)
+
 
 def worst(result, row):
     values = list(result.figures.get(row, {}).values())
@@ -547,8 +553,8 @@ def search_study(cell_name, kit, dimensions, trials, workers, seed, storage, fol
         study.tell(trial.number, state=TrialState.FAIL)
     counted = [trial for trial in study.get_trials(deepcopy=False)
                if not trial.user_attrs.get("interrupted")]
-    todo = trials - len(counted)
     queued = sum(trial.state == TrialState.WAITING for trial in counted)
+    todo = trials - (len(counted) - queued)
     print(f"lowrad size: study {study.study_name} in {storage} holds {len(counted) - queued} "
           f"trials and {queued} queued; {max(todo, 0)} more to run on {workers} workers",
           flush=True)
@@ -604,25 +610,42 @@ def search_study(cell_name, kit, dimensions, trials, workers, seed, storage, fol
     return study, results, context
 
 
-def full_evaluations(results, context, workers, count=4):
-    """With no feasible trial, the trials with the best critical-charge ratio run every row."""
+def full_evaluations(study, results, context, workers, count=None):
+    """With no feasible trial, the trials with the best critical-charge ratio run every row.
+
+    Most trials end at the first qcrit corner, so the best of them on that
+    corner may be worse at another. One trial runs on each worker (at least 4).
+    Each full evaluation is kept in the study, so a resumed run reuses it.
+    """
+    count = count or max(4, workers)
     bounds = limits(kits.get(context.kit_name))
     near = [result for result in results
             if result.missed and result.missed[0] == "qcrit_ratio"]
-    near.sort(key=lambda result: -(worst(result, "qcrit_ratio") or 0))
-    if not near:
-        return []
-    full = Context(**{**context.__dict__, "ignore": ("qcrit_ratio",)})
-    with executor(workers, context.folder) as pool:
-        found = list(pool.map(_evaluate, [full] * len(near[:count]),
-                              [result.number for result in near[:count]],
-                              [result.sizes for result in near[:count]]))
-    for result in found:
-        print(progress_line(result, None) + " (every row but qcrit_ratio ending nothing)",
-              flush=True)
-    return [result for result in found
-            if all(met(bounds[row], value) for row in ROWS if row != "qcrit_ratio"
-                   for value in result.figures.get(row, {}).values())]
+    near.sort(key=lambda result: (-(worst(result, "qcrit_ratio") or 0), result.number))
+    near = near[:count]
+    kept = study.user_attrs.get("full_evaluations", {})
+    found = [Result(**{**kept[str(result.number)], "missed": tuple(
+        kept[str(result.number)]["missed"]) if kept[str(result.number)]["missed"] else None})
+             for result in near if str(result.number) in kept]
+    todo = [result for result in near if str(result.number) not in kept]
+    if todo:
+        full = Context(**{**context.__dict__, "ignore": ("qcrit_ratio",)})
+        with executor(min(workers, len(todo)), context.folder) as pool:
+            for result in pool.map(_evaluate, [full] * len(todo),
+                                   [result.number for result in todo],
+                                   [result.sizes for result in todo]):
+                print(progress_line(result, None) + " (every row, qcrit_ratio ending nothing)",
+                      flush=True)
+                kept[str(result.number)] = json.loads(json.dumps(
+                    {key: getattr(result, key) for key in Result.__dataclass_fields__}))
+                study.set_user_attr("full_evaluations", kept)
+                found.append(result)
+    else:
+        print(f"lowrad size: {len(found)} full evaluations kept in the study", flush=True)
+    found.sort(key=lambda result: result.number)
+    return found, [result for result in found
+                   if all(met(bounds[row], value) for row in ROWS if row != "qcrit_ratio"
+                          for value in result.figures.get(row, {}).values())]
 
 
 # Outputs
@@ -639,7 +662,7 @@ def front(results):
 
     return sorted((result for result in feasible
                    if not any(beats(other, result) for other in feasible)),
-                  key=lambda result: result.area_um2)
+                  key=lambda result: (result.area_um2, result.number))
 
 
 def sizing_record(cell_name, kit, chosen, reason, command, study_name, storage, levels,
@@ -688,7 +711,9 @@ def document(cell_name, kit, results, chosen, reason, command, study_name, level
         "capacitance of the last extraction to every storage node, and runs the rows cheapest "
         "first: area ratio, settled write with WL at 0.9 VDD, hold noise margin, RL-high "
         "critical-charge ratio, 50 fC strikes with RL low, read stability, retention at 100 C "
-        "and supply ripple. The first row missed ends the trial.",
+        "and supply ripple. The first row missed ends the trial, so most trials that reach the "
+        "critical charge have it at fast_cold alone, and the plot shows each trial's least "
+        "ratio over the corners it ran.",
         "",
         f"{len(feasible)} trials met every row. The misses of the others, by the row that ended "
         "them: " + (", ".join(f"{row} {count}" for row, count in sorted(misses.items()))
@@ -714,6 +739,29 @@ def document(cell_name, kit, results, chosen, reason, command, study_name, level
                                     for corner in corners])
         lines += table(rows, ["row"] + corners)
         lines += ["", f"The least graded margin is {least_margin(chosen, bounds):.1%}.", ""]
+    evaluated = sorted((result for result in results if ran_every_row(result)),
+                       key=lambda result: (-(worst(result, "qcrit_ratio") or 0), result.number))
+    if evaluated and not feasible:
+        lines += ["Trials that ran every row", "-------------------------", "",
+                  "No trial met every row, so the trials with the best ratio at their first "
+                  "qcrit corner ran every row, a qcrit_ratio miss ending nothing. Their "
+                  "critical-charge ratio at each corner, hold leakage at the worst corner "
+                  "and sizes (W/L in um):", ""]
+        roles = sorted({name[2:] for name in evaluated[0].sizes})
+        header = (["trial", "area ratio"] + [f"qcrit {corner}" for corner in corners]
+                  + ["leakage nW", "other rows"] + roles)
+        rows = []
+        for result in evaluated:
+            ratios = result.figures["qcrit_ratio"]
+            others = [row for row in ROWS if row != "qcrit_ratio"
+                      and not all(met(bounds[row], value)
+                                  for value in result.figures[row].values())]
+            rows.append([result.number, f"{result.figure('area_ratio'):.4f}"]
+                        + [f"{ratios[corner]:.3f}" for corner in corners]
+                        + [f"{objectives(result)[2]:.3g}", ", ".join(others) or "met"]
+                        + [f"{result.sizes['w_' + role]:g}/{result.sizes['l_' + role]:g}"
+                           for role in roles])
+        lines += table(rows, header) + [""]
     lines += ["Front of the feasible trials", "----------------------------", ""]
     found = front(results)
     if found:
@@ -738,25 +786,27 @@ def plot(path, results, chosen, bounds, reference_area):
 
     figure, axes = plt.subplots(figsize=(7, 4.5))
     measured = [result for result in results if worst(result, "qcrit_ratio") is not None]
-    missed = [result for result in measured if not result.feasible]
+    missed = [result for result in measured if not result.feasible and not ran_every_row(result)]
     axes.scatter([result.area_um2 for result in missed],
                  [worst(result, "qcrit_ratio") for result in missed],
-                 facecolors="none", edgecolors="grey", label="missed a row")
-    feasible = [result for result in measured if result.feasible]
+                 facecolors="none", edgecolors="grey", label="ended at a missed row")
+    feasible = [result for result in measured if result.feasible or ran_every_row(result)]
     if feasible:
         leakage = [objectives(result)[2] for result in feasible]
+        label = "met every row" if any(result.feasible for result in feasible) else "ran every row"
         points = axes.scatter([result.area_um2 for result in feasible],
                               [worst(result, "qcrit_ratio") for result in feasible],
-                              c=leakage, cmap="viridis", norm=LogNorm(), label="met every row")
+                              c=leakage, cmap="viridis", norm=LogNorm(), label=label)
         figure.colorbar(points, label="hold leakage at the worst corner (nW)")
     if chosen is not None and worst(chosen, "qcrit_ratio") is not None:
         axes.scatter([chosen.area_um2], [worst(chosen, "qcrit_ratio")], marker="*", s=200,
                      facecolors="none", edgecolors="red", label=f"chosen, trial {chosen.number}")
-    axes.axhline(bounds["qcrit_ratio"].value, color="red", linestyle="--", linewidth=0.8)
+    axes.axhline(bounds["qcrit_ratio"].value, color="red", linestyle="--", linewidth=0.8,
+                 label="qcrit_ratio limit")
     axes.axvline(bounds["area_ratio"].value * reference_area, color="red", linestyle=":",
-                 linewidth=0.8)
+                 linewidth=0.8, label="area goal")
     axes.set_xlabel("tile area (um2)")
-    axes.set_ylabel("worst-corner RL-high critical-charge ratio")
+    axes.set_ylabel("least RL-high critical-charge ratio\nover the corners run")
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=120)
@@ -819,13 +869,16 @@ def run(cell_name, kit_name, trials, workers, seed, storage=None, space=None, ou
     if chosen is None:
         print("lowrad size: no trial met every row; the trials nearest on qcrit_ratio run "
               "every other row", flush=True)
-        candidates = full_evaluations(results, context, workers)
+        evaluated, candidates = full_evaluations(study, results, context, workers)
+        numbers = {result.number for result in evaluated}
+        results = [result for result in results if result.number not in numbers] + evaluated
         if candidates:
             chosen = max(candidates, key=lambda result: (worst(result, "qcrit_ratio"),
-                                                         -result.area_um2))
-            reason = ("no trial met qcrit_ratio, so of the trials that missed only it, the "
-                      "greatest worst-corner critical-charge ratio")
-            results = [result for result in results if result.number != chosen.number] + [chosen]
+                                                         -result.area_um2, -result.number))
+            reason = (f"no trial met qcrit_ratio, so of the {len(evaluated)} trials with the "
+                      "best ratio at their first qcrit corner, which then ran every row, the "
+                      "greatest worst-corner critical-charge ratio among those meeting every "
+                      "other row")
     if chosen is None:
         print(f"lowrad size: {reason}; nothing chosen", file=sys.stderr)
         return None
@@ -838,8 +891,11 @@ def run(cell_name, kit_name, trials, workers, seed, storage=None, space=None, ou
     plot_path = doc_path.with_suffix(".png")
     sizing_path.parent.mkdir(parents=True, exist_ok=True)
     doc_path.parent.mkdir(parents=True, exist_ok=True)
-    wiring_source = ", ".join(netlist.relative(wiring.record_path(kit.name, name))
-                              for name in (cell_name, REFERENCE))
+    wiring_source = {netlist.relative(wiring.record_path(kit.name, name)):
+                     json.loads(wiring.record_path(kit.name, name).read_text())["generated"]
+                     for name in (cell_name, REFERENCE)}
+    if storage.startswith("sqlite:///"):
+        storage = "sqlite:///" + netlist.relative(Path(storage[len("sqlite:///"):]))
     record_data = sizing_record(cell_name, kit, chosen, reason, command, study.study_name,
                                 storage, levels, context.reference, wiring_source)
     sizing_path.write_text(json.dumps(record_data, indent=2) + "\n")

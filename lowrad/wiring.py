@@ -15,7 +15,7 @@ class WiringError(ValueError):
 
 
 def farads(text, where):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fapn]?)[fF]?", text)
+    match = re.fullmatch(r"([-+0-9.eE]+)([fapn]?)f?", text, re.IGNORECASE)
     try:
         value = float(match.group(1)) * SCALE.get(match.group(2).lower(), 1.0)
     except (AttributeError, ValueError):
@@ -40,7 +40,7 @@ def extract(path, cell_name):
     nodes = set(storage_nodes(cell_name))
     found = []
     for number, line in enumerate(subckt.body, 1):
-        if line[:1] not in "Cc":
+        if not line.startswith(("C", "c")):
             continue
         match = CAPACITOR.match(line)
         if not match:
@@ -94,16 +94,18 @@ def record_path(kit_name, cell_name):
 def add(text, cell_name, capacitors, source):
     """A rendered netlist with the wiring capacitors inside its subcircuit."""
     lines = text.rstrip("\n").splitlines()
-    ends = [index for index, line in enumerate(lines)
-            if line.strip().lower().startswith(".ends")]
-    if len(ends) != 1:
-        raise WiringError(f"{cell_name}: expected one .ends in the rendered netlist")
-    nets = set()
-    for line in lines:
+    starts = [index for index, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", cell_name.lower()]]
+    if len(starts) != 1:
+        raise WiringError(f"{cell_name}: expected one .subckt {cell_name} in the rendered netlist")
+    ends = [index for index in range(starts[0] + 1, len(lines))
+            if lines[index].strip().lower().startswith(".ends")]
+    if not ends:
+        raise WiringError(f"{cell_name}: no .ends after .subckt {cell_name} in the rendered netlist")
+    nets = set(lines[starts[0]].split()[2:])
+    for line in lines[starts[0] + 1:ends[0]]:
         words = line.split()
-        if words and words[0].lower() == ".subckt":
-            nets.update(words[2:])
-        elif words and words[0][:1] in "XxMm":
+        if words and words[0][:1] in "XxMm":
             nets.update(words[1:5])
     added = [f"* wiring capacitance of the last extraction, from {source}"]
     for index, (first, second, value) in enumerate(capacitors):

@@ -508,3 +508,49 @@ def test_settled_ratf2_is_counted_unwritten_at_slow_hot(tmp_path):
     printed = measured(plain_ngspice(tmp_path, "write.sp"))
     assert not written_alone(printed, "ratf2", 1, 1.62)
     assert written_alone(printed, "sram6t", 1, 1.62)
+
+
+# The level search is left out of a signoff mismatch sample
+
+class MadeUpPool:
+    count = 2
+
+    def __init__(self, writes):
+        self.writes = writes
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        return False
+
+    def map(self, tasks, progress=True):
+        return [[found for found in self.writes if found.value == task.value] for task in tasks]
+
+
+@pytest.mark.parametrize("seed", ["3", ""])
+def test_level_search_only_outside_a_mismatch_sample(tmp_path, monkeypatch, capsys, seed):
+    searched = []
+
+    def search(pool, vdd, cells, log=None):
+        if seed:
+            raise AssertionError("level search in a mismatch sample")
+        searched.append(list(cells))
+        return {(cell, value): write.Bracket(1.2, 1.19) for cell in cells for value in (1, 0)}
+
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setattr(write, "search", search)
+    monkeypatch.setattr(write, "pool_for",
+                        lambda settings, text, workers, tasks: MadeUpPool(every_write()))
+    settings = settings_at(tmp_path)
+    settings.netlists.append(RENDERED / "sram6t.spice")
+    names = [name for name, _ in write.run(settings, workers=2)]
+
+    assert "unwritten" in names and "ratio_to_6t" in names
+    if seed:
+        assert not [name for name in names if name.startswith("wl_min_v")]
+        assert "mismatch sample, so no WL level search" in capsys.readouterr().err
+        assert not (tmp_path / "write_levels.csv").exists()
+    else:
+        assert searched == [list(write.CELLS)]
+        assert {"wl_min_v", "wl_min_v_sram6t"} <= set(names)

@@ -27,10 +27,28 @@ Each tile is also signed off as a 2x2 array (ratf2_2x2, sram6t_2x2), in which co
 
 On a fresh machine, from a clone:
 
-    make size     # main job: render the committed sizing and print the figures of the benches that exist
+    make size     # main job: the sizing search of ratf2, then the committed netlists from its choice
     make test     # test command: build every view, run pytest and the whole sign-off, print signoff/pending
 
-Both create the Python environment .venv themselves (numpy, scipy, matplotlib, pytest from PyPI). The sizing search itself is not built yet, so `make size` renders the committed sizing files and prints both cell areas, the area ratio, the hold noise margin and the RL-high critical charges with their ratio at the four corners on the schematic netlists.
+Both create the Python environment .venv themselves (numpy, scipy, matplotlib, optuna, pytest from PyPI).
+
+`make size` runs `lowrad size ratf2 --kit sky130 --trials 250 --seed 1 --workers 8` and then `make render`. Each trial renders ratf2 from the sizes of sizing/sky130/ratf2.space.toml with the junctions and tile area of the layout generator, adds the wiring capacitance of the last extraction (sizing/sky130/CELL.wiring.json, written by `lowrad wiring`) to every storage node, and runs the rows cheapest first on that netlist:
+
+| Step | Corners | Ends the trial when |
+|---|---|---|
+| area ratio over the own 6T | | over the area goal of 2.0 |
+| settled write with WL at 0.9 VDD (the write's 10 % margin) | slow_hot, fast_cold, fast_hot, tt | a write does not take |
+| hold_snm | fast_hot | under 0.2 VDD |
+| RL-high critical-charge ratio over the own 6T | fast_cold, tt, slow_hot, fast_hot | under 1.3 |
+| hold_snm | tt, slow_hot, fast_cold | under 0.2 VDD |
+| read stability, with the hold leakage | every corner | any upset |
+| retention at 100 C | every corner | any upset |
+| 50 fC strikes with RL low | slow_hot, fast_hot | any upset |
+| supply ripple | slow_hot | any upset |
+
+Feasible trials are ranked on least tile area, greatest worst-corner critical-charge ratio and least hold leakage by Optuna's TPE sampler with a fixed seed, each row's violation passed to it as a constraint. The choice is the least area that keeps at least 10 % margin on every graded row at every corner, else the largest least margin. Where no trial meets qcrit_ratio, the trials with the best ratio at their first corner run every row and the one with the greatest worst-corner ratio among those meeting every other row is chosen. The search writes sizing/sky130/ratf2.json (sizes, every figure at every corner, the least WL level that writes, and the command, study and trial), doc/sizing_sky130.rst and doc/sizing_sky130.png; each is generated, so edit the space file and run it again instead.
+
+A line is printed for every finished trial with its verdict, area, ratio, leakage, transients and time, and the best trial so far. The study is kept in build/sizing/ratf2_sky130.db (SQLite), so a search that was stopped continues where it stopped when run again with the same seed, and `--trials` counts every trial the study holds. `--storage` takes any Optuna storage URL instead, which lets several machines work on one study (a shared database server, each machine running `lowrad size` with the same seed and storage); only SQLite has been run here. Each worker runs its trial's benches one ngspice run at a time, and `--workers` is capped at the CPUs the process may use.
 
 Other commands:
 
@@ -40,6 +58,8 @@ Other commands:
 | `make arrays` | builds the tiles, then places each as a mirrored 2x2 array (build/sky130/CELL_2x2.mag and .gds) and checks it flat with Magic's full DRC |
 | `make shrink-sweep` | runs the retention testbench with one switch narrowed step by step to the kit minimum, each width on its own extracted layout, and writes tests/cases/shrunk_switch/sweep_sky130.csv |
 | `make render` | renders the committed netlists cells/sky130/ after a sizing change |
+| `lowrad size ratf2 --kit sky130 --trials N --seed S [--workers W] [--storage URL] [--out-dir DIR]` | the sizing search; --out-dir writes the sizing, document and plot elsewhere than the committed files |
+| `lowrad wiring ratf2 sram6t --kit sky130 --extracted build/signoff/bitcell_sky130/netlists --run TEXT` | records the capacitors that touch each storage node in the extracted netlists, for the next search |
 | `lowrad netlist --kit sky130 [CELL ...]` | the renderer |
 | `lowrad array --kit sky130 [CELL ...]` | types out the 2x2 array netlists cells/sky130/CELL_2x2.spice |
 | `lowrad floor` | sums the floor tables of doc/layout.rst and prints each tile's floor, drawn size and excess |
