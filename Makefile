@@ -6,7 +6,8 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install views netlists layouts arrays render size test pytest signoff pending shrink-sweep clean
+.PHONY: all install views netlists layouts arrays render size bench-size test pytest signoff \
+  pytest-extracted pending shrink-sweep clean
 
 all: views
 
@@ -59,11 +60,21 @@ size: install
 	  --workers $(SIZE_WORKERS)
 	$(MAKE) render
 
+# Benchmark of the sizing search, into build/bench_size/; it gates nothing
+BENCH_POINTS ?= 8
+BENCH_WORKERS ?= 8
+bench-size: install
+	$(PYTHON) -m lowrad.bench_size --kit $(KIT) --points $(BENCH_POINTS) --workers $(BENCH_WORKERS)
+
 # Test command
-test: views pytest signoff
+test: views pytest signoff pytest-extracted
 
 pytest: install
 	$(PYTHON) -m pytest -q
+
+# Tests on the netlists that signoff extracts, so after signoff
+pytest-extracted: install
+	$(PYTHON) -m pytest -q -m extracted
 
 # The pending list is printed whatever the verdict, then the verdict decides
 signoff:

@@ -20,6 +20,7 @@ from pathlib import Path
 import multiprocessing
 
 from lowrad import engine, kits, netlist, search, wiring
+from lowrad.benches import common
 
 ROOT = netlist.ROOT
 CELL = "ratf2"
@@ -368,21 +369,27 @@ def evaluate(context, number, sizes):
         return settings_for(kit, corner, [path], folder, temp)
 
     for row, corner in ORDER:
-        if row == "area_ratio":
-            value, runs = result.area_um2 / context.reference_area_um2, 0
-        elif row == "write_settled":
-            value, runs = measure_write(settings(corner))
-        elif row == "hold_snm":
-            value, runs = measure_snm(settings(corner))
-        elif row == "qcrit_ratio":
-            value, runs = measure_qcrit(settings(corner), context.reference)
-        elif row in ("seu_rl_low", "ripple_seu"):
-            value, runs = measure_strikes(settings(corner), ripple=row == "ripple_seu")
-        elif row == "read_stability":
-            value, runs, leakage = measure_read(settings(corner))
-            result.figures.setdefault("leakage_nw", {})[corner] = leakage * 1e9
-        else:
-            value, runs = measure_retention(settings(corner, RETENTION_TEMP))
+        try:
+            if row == "area_ratio":
+                value, runs = result.area_um2 / context.reference_area_um2, 0
+            elif row == "write_settled":
+                value, runs = measure_write(settings(corner))
+            elif row == "hold_snm":
+                value, runs = measure_snm(settings(corner))
+            elif row == "qcrit_ratio":
+                value, runs = measure_qcrit(settings(corner), context.reference)
+            elif row in ("seu_rl_low", "ripple_seu"):
+                value, runs = measure_strikes(settings(corner), ripple=row == "ripple_seu")
+            elif row == "read_stability":
+                value, runs, leakage = measure_read(settings(corner))
+                result.figures.setdefault("leakage_nw", {})[corner] = leakage * 1e9
+            else:
+                value, runs = measure_retention(settings(corner, RETENTION_TEMP))
+        except common.BenchError as error:
+            # A bench that cannot judge the cell (one a write at VDD leaves
+            # unwritten, say) gives no figure, and the row counts as missed.
+            value, runs = math.nan, 0
+            result.notes.append(f"{row} at {corner}: {error}")
         result.transients += runs
         result.figures.setdefault(row, {})[corner or "all"] = value
         if not met(bounds[row], value):
@@ -403,7 +410,10 @@ def ran_every_row(result):
 
 
 def worst(result, row):
+    """Least figure of a row over its corners; NaN (not measurable) wins."""
     values = list(result.figures.get(row, {}).values())
+    if any(math.isnan(value) for value in values):
+        return math.nan
     return min(values) if values else None
 
 
@@ -411,8 +421,9 @@ def objectives(result):
     """Tile area (least), worst-corner critical-charge ratio (greatest), hold leakage (least)."""
     ratio = worst(result, "qcrit_ratio")
     leakage = result.figures.get("leakage_nw", {})
-    return [result.area_um2, ratio if ratio is not None else 0.0,
-            max(leakage.values()) if leakage else UNKNOWN_LEAKAGE_NW]
+    leakages = [value for value in leakage.values() if not math.isnan(value)]
+    return [result.area_um2, ratio if ratio is not None and not math.isnan(ratio) else 0.0,
+            max(leakages) if leakages and len(leakages) == len(leakage) else UNKNOWN_LEAKAGE_NW]
 
 
 def violations(result, bounds):
@@ -420,7 +431,8 @@ def violations(result, bounds):
     found = []
     for row in ROWS:
         values = result.figures.get(row, {}).values()
-        found.append(max([-margin(bounds[row], value) for value in values], default=0.0))
+        found.append(max([1.0 if math.isnan(value) else -margin(bounds[row], value)
+                          for value in values], default=0.0))
     return found
 
 
@@ -433,8 +445,11 @@ def least_margin(result, bounds):
     margins = []
     for row in GRADED:
         for value in result.figures.get(row, {}).values():
-            margins.append(MARGIN if row == "write_settled" and value == 0
-                           else margin(bounds[row], value))
+            if math.isnan(value):
+                margins.append(-math.inf)
+            else:
+                margins.append(MARGIN if row == "write_settled" and value == 0
+                               else margin(bounds[row], value))
     return min(margins) if margins else -math.inf
 
 

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 from optuna.trial import TrialState
 
@@ -389,3 +391,38 @@ def test_a_new_study_runs_its_starts_first(tiny, tmp_path):
     assert len(study.trials) == 3 and len(results) == 3
     assert [study.trials[number].params for number in (0, 1)] == starts
     check_geometry_only(results)
+
+
+# A bench that cannot judge the cell
+
+def test_a_row_the_bench_cannot_judge_is_missed(tmp_path, monkeypatch, committed_area):
+    from lowrad.benches import common
+
+    figures = Figures().install(monkeypatch)
+
+    def unwritten(settings):
+        figures.calls.append(("hold_snm", settings.corner))
+        raise common.BenchError("write of q = 0 failed at 220 ns")
+
+    monkeypatch.setattr(sizing, "measure_snm", unwritten)
+    result = sizing.evaluate(context_for(tmp_path, committed_area), 6, COMMITTED)
+    assert result.verdict == "infeasible: hold_snm at fast_hot"
+    assert math.isnan(result.figures["hold_snm"]["fast_hot"])
+    assert "write of q = 0 failed" in result.notes[0]
+    assert "qcrit_ratio" not in result.figures
+
+    full = sizing.evaluate(context_for(tmp_path / "full", committed_area, full=True), 7,
+                           COMMITTED)
+    assert full.missed[0] == "hold_snm"
+    assert all(math.isnan(value) for value in full.figures["hold_snm"].values())
+    assert set(full.figures["ripple_seu"]) == {"slow_hot"}
+
+
+@pytest.mark.parametrize("values", [[math.nan, 1.4], [1.4, math.nan]])
+def test_a_figure_not_measured_is_the_worst_in_either_order(values):
+    result = sizing.Result(1, dict(COMMITTED), area_um2=14.0)
+    result.figures["qcrit_ratio"] = dict(zip(("tt", "fast_cold"), values))
+    assert math.isnan(sizing.worst(result, "qcrit_ratio"))
+    assert sizing.least_margin(result, BOUNDS) == -math.inf
+    assert sizing.violations(result, BOUNDS)[sizing.ROWS.index("qcrit_ratio")] == 1.0
+    assert sizing.objectives(result)[1] == 0.0

@@ -60,6 +60,8 @@ Other commands:
 | `make render` | renders the committed netlists cells/sky130/ after a sizing change |
 | `lowrad size ratf2 --kit sky130 --trials N --seed S [--workers W] [--storage URL] [--out-dir DIR]` | the sizing search; --out-dir writes the sizing, document and plot elsewhere than the committed files |
 | `lowrad wiring ratf2 sram6t --kit sky130 --extracted build/signoff/bitcell_sky130/netlists --run TEXT` | records the capacitors that touch each storage node in the extracted netlists, for the next search |
+| `make bench-size [BENCH_POINTS=8 BENCH_WORKERS=8]` | benchmark of the sizing search on fixed points under the area goal: transients with the rows cheapest first against every row, and trials per minute on many workers against one; report in build/bench_size/, gates nothing |
+| `make pytest-extracted` | the tests marked `extracted`, which need signoff's extracted netlists in build/signoff/ and so run after `make signoff` (the plain pytest run leaves them out) |
 | `lowrad netlist --kit sky130 [CELL ...]` | the renderer |
 | `lowrad array --kit sky130 [CELL ...]` | types out the 2x2 array netlists cells/sky130/CELL_2x2.spice |
 | `lowrad floor` | sums the floor tables of doc/layout.rst and prints each tile's floor, drawn size and excess |
