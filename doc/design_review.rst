@@ -135,8 +135,10 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
        sizing is set at fast_cold.
      - The qcrit_rl_high bench at all corners, run by signoff on the extracted netlists. The ratio
        binds at fast_cold as found: 0.89 at the first sizes and 1.15 after the pull-ups and PMOS
-       switches were widened to 1.02 um (doc/qcrit_sizing_sky130.md), against 1.3. The row stays
-       pending.
+       switches were widened to 1.02 um (doc/qcrit_sizing_sky130.md), against 1.3. The sizing
+       search (doc/sizing_sky130.rst, study ratf2-sky130-seed1, 250 trials) found no trial at 1.3
+       within the area goal, and its choice reads 1.143 at fast_cold on the extracted netlists
+       (make signoff on commit 61c2fd9). The row stays pending.
    * - 12
      - Ties in every tile compress the area ratio. A 6T core of 3.5 um² and a RATF2 core of 7.7 um²
        (ratio 2.2, a miss) read 1.89 when each carries 1.2 um² of ties, which passes.
@@ -253,22 +255,36 @@ netlists unless a test is named.
        supply rising: the operating point at VDD - 50 mV had settled q = 1 with xpa at 0.11 V, the first
        write flipped nothing, and the write under test could not flip a settled cell. The first
        shrunk-switch sweep failed the same way.
-     - Both data nodes now start at VDD/2 (.ic), so the first write always flips a cell that has just
-       resolved, and the second writes the value under test. ripple reads 0 at every corner, and the
-       ``unwritten`` figure of strike_rl_low and ripple counts runs whose value is not there just
-       before the strike (0 everywhere).
-     - Built. The settled write is measured by the write bench and listed as misses:write_after_hold.
+     - Both data nodes were then started at VDD/2 (.ic), so the first write always flipped a cell that
+       had just resolved. That hid the next case, so every strike, read and write deck now starts from
+       the operating point with the cell settled holding the value opposite to the one it writes
+       first (.nodeset on q and qb), and the ``unwritten`` figure of strike_rl_low and ripple counts
+       runs whose value is not there just before the strike.
+     - Built. With the searched sizing, ripple and strike_rl_low read 0 upsets and 0 unwritten runs
+       at every corner on the extracted netlists (make signoff on commit 61c2fd9).
    * - A settled RATF2 is hard to write. With 1.02 um pull-ups and 0.42 um access devices the first
-       write of the write bench, which flips a cell settled by the operating point, takes 3.7 ns at tt
-       and 9.2 ns at fast_hot, and does not flip the cell at slow_hot.
-     - The write bench times both the settled write and one 15 ns after another write, and
-       ratio_to_6t takes the slower. tests/test_write.py compares the delay with a plain ngspice run at
-       a 0.5 ps step writing the opposite value (84.55 against 84.65 ps for ratf2 on the schematic at
-       tt) and keeps the slow_hot write as an expected failure.
-     - Listed as misses:write_after_hold; the row write_delay stays pending (68.1 at tt).
+       write of the write bench, which flips a cell settled by the operating point, took 3.7 ns at tt
+       and 9.2 ns at fast_hot, and did not flip the cell at slow_hot. The gate nodes creep towards
+       their DC levels through the switches for tens of microseconds, so a bench that holds the cell
+       for under 2 us before writing, or starts both data nodes at VDD/2, never sees the miss. A
+       strike check that started from the operating point could not write a 1 into the extracted
+       cell at slow_hot in 7 of 16 cases.
+     - The row write_settled: the write bench writes ratf2 from its settled operating point (RL high,
+       bit lines at VDD) both ways and prints write.unwritten, at most 0 at every corner and over 30
+       mismatch samples at tt, and write.wl_min_v, the least WL level that still writes the settled
+       cell, bisected to 5 mV. The sizing search runs the same write with WL at 0.9 VDD at every
+       corner as its first bench, so a trial that needs the full word line to write is infeasible.
+       tests/test_write.py renders the earlier sizing and checks that the bench counts it unwritten
+       at slow_hot, and that plain ngspice on the deck it wrote agrees; it also checks wl_min_v
+       against a plain ngspice sweep of the WL level.
+     - Met with the searched sizing (access 0.9 um, pull-ups 0.9 um, pull-downs 1.02 um): write.unwritten
+       is 0 at every corner and in all 30 samples on the extracted netlists, wl_min_v is 1.435 V at
+       slow_hot (0.886 VDD), and the settled write takes 72 ps at tt. The earlier
+       misses:write_after_hold is dropped; write_delay stays pending (2.66 at slow_hot).
    * - Two strikes of about 5 fC each on xna and xpb with q = 0 turn off both transistors that hold the
        data nodes (na and pb), so q and qb both float until the refresh, leak towards the bit lines
-       and flip. The least total is 9.85 fC at slow_hot, against 50 fC for the stretch row.
+       and flip. The least total was 9.85 fC at slow_hot with the sizing before the search and is
+       10.7 fC with the searched one, against 50 fC for the stretch row.
      - The double-node bench searches every pair least first (1248 cases, about 1400 transients a
        corner) and draws the curve of the worst pair (doc/double_node_sky130.png).
        tests/test_double_node.py finds the RL-high critical charge of xna with all of a pair's charge

@@ -12,7 +12,7 @@ Transistors sit in diffusion rows with vertical poly gates. A row is a chain of 
    pfet row, q pa vdd pb qb, xpb spb q pa vdd pb qb spa xpa
    nfet switch rows, (none), xnb snb q and qb sna xna
 
-Where an access device (0.42 um) shares a column with a pull-down (0.84 um), the wide diffusion runs 0.25 um past the pull-down gate before it steps down, so those columns are 0.05 um wider than a plain contacted pitch. The gates that leave a row are contacted in bands of their own, one level per gate net, and li takes each contact to its column.
+Where an access device shares a column with a wider pull-down (0.42 and 0.84 um in sram6t, 0.9 and 1.02 um in ratf2), the wide diffusion runs 0.25 um past the pull-down gate before it steps down, so those columns are 0.05 um wider than a plain contacted pitch. The gates that leave a row are contacted in bands of their own, one level per gate net, and li takes each contact to its column.
 
 In sram6t the na and pa gates, and the nb and pb gates, run through from row to row. The q contact on the nb gate sits under the nfet row and the qb contact of the na gate sits over the pfet row, where the pa gate bends over the top of the row to a contact beside it. These contacts cannot go between the rows, because the q and qb li straps pass there 0.07 um from where a contact on either gate line would sit. The word line is contacted over the bit-line columns just above the access devices, inside the height of the nfet row.
 
@@ -104,7 +104,7 @@ The width of ratf2 is set by its rows exactly as in sram6t. Its height is a cut 
    height, li.3, xnb route to the xna route, 0.17, 1
    height, licon.1, xna contact, 0.17, 1
    height, licon.14, xna contact to the nfet row, 0.19, 1
-   height, size w_access, access devices at the foot of the nfet row, 0.42, 1
+   height, size w_access, access devices at the foot of the nfet row, 0.9, 1
    height, licon.14, access diffusion to the word-line contact, 0.19, 1
    height, licon.1, word-line contact, 0.17, 1
    height, licon.8, poly over the word-line contact, 0.05, 1
@@ -113,7 +113,7 @@ The width of ratf2 is set by its rows exactly as in sram6t. Its height is a cut 
    height, licon.1, rlb contact, 0.17, 1
    height, licon.9, rlb contact to the pfet row's psdm, 0.11, 1
    height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
-   height, size w_inv_p, pfet row (pull-up and pfet switch width), 1.02, 1
+   height, size w_inv_p, pfet row (pull-up and pfet switch width), 0.9, 1
    height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
    height, licon.9, pfet row's psdm to the xpa contact, 0.11, 1
    height, licon.1, xpa contact, 0.17, 1
@@ -129,12 +129,12 @@ Drawn tiles
 
 Both tiles are drawn at their floors. The pitch is the tile's FIXED_BBOX, which is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the overhangs of the rails (0.115 um at each edge), of the p-tap's implant (0.12 um more at the bottom) and of the well (0.045 um at each side). For example, sram6t gives (2.34 + 0.09) x (2.675 + 0.35) = 7.35075 um², which is signoff's figure.
 
-.. csv-table:: Tiles, from ``lowrad floor`` and ``make signoff`` on commit 43a2d3c
+.. csv-table:: Tiles, from ``lowrad floor`` and ``make signoff`` on commit 61c2fd9 (the sizing of study ratf2-sky130-seed1, trial 38)
    :header: Tile, Floor (um), Pitch (um), Pitch area (um²), Added by ties (um²), Excess over floor, signoff area (um²)
 
    sram6t, 2.340 x 2.675, 2.340 x 2.675, 6.2595, 0, 0 %, 7.3507
-   ratf2, 2.340 x 5.240, 2.340 x 5.240, 12.2616, 0, 0 %, 13.5837
+   ratf2, 2.340 x 5.600, 2.340 x 5.600, 13.1040, 0, 0 %, 14.459
    sram6t_2x2, , 4.680 x 5.350, 25.038, 0, , 27.761
-   ratf2_2x2, , 4.680 x 10.480, 49.046, 0, , 52.231
+   ratf2_2x2, , 4.680 x 11.200, 52.416, 0, , 55.666
 
-The area ratio of ratf2 to sram6t is 1.959 on pitch and 1.848 on signoff's figures, against the goal of at most 2.0. Before this drawing, sram6t was 2.905 x 2.675 um (6.960 um² without its tie strip) with its cross-coupling contacts as now but an empty column above the tie strip, and ratf2 was 2.950 x 5.485 um. signoff read 8.439 and 16.859 um² (ratio 1.998), 2.082 on pitch. The extracted wiring capacitance fell from 3.36 to 3.21 fF in sram6t and from 7.60 to 6.93 fF in ratf2. The rendered netlists did not change, because no diffusion moved relative to its gates.
+The area ratio of ratf2 to sram6t is 2.093 on pitch and 1.967 on signoff's figures, against the goal of at most 2.0, which is judged on signoff's figures. On pitch, which is what an array pays, ratf2 is over 2.0 (signoff/pending, area:tapless_sky130). The sizing before the search (1.02 um pull-ups, 0.42 um access, ratf2 2.340 x 5.240 um) gave 1.959 on pitch and 1.848 on signoff's figures. Before this drawing, sram6t was 2.905 x 2.675 um (6.960 um² without its tie strip) with its cross-coupling contacts as now but an empty column above the tie strip, and ratf2 was 2.950 x 5.485 um. signoff read 8.439 and 16.859 um² (ratio 1.998), 2.082 on pitch. The extracted wiring capacitance fell from 3.36 to 3.21 fF in sram6t and from 7.60 to 6.93 fF in ratf2. The rendered netlists did not change, because no diffusion moved relative to its gates.

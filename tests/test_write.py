@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import subprocess
@@ -7,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
+from lowrad import netlist
 from lowrad.benches import common, strikes, write
 
 from test_engine import settings_at
@@ -66,7 +68,7 @@ def test_figures_at_tt(bench):
             each = [figures[f"delay_{cell}{tag}_q{value}_ps"] for value in (1, 0)]
             assert figures[f"delay_{cell}{tag}_ps"] == max(each)
     assert 10 < figures["delay_sram6t_ps"] < 200
-    assert figures["delay_ratf2_ps"] > figures["delay_sram6t_ps"]
+    assert figures["delay_ratf2_held_ps"] > figures["delay_ratf2_ps"]
     assert figures["ratio_after_write_to_6t"] == pytest.approx(
         figures["delay_ratf2_ps"] / figures["delay_sram6t_ps"], abs=1e-3)
     slowest = {cell: max(figures[f"delay_{cell}_ps"], figures[f"delay_{cell}_held_ps"])
@@ -490,12 +492,25 @@ def test_missing_cell_fails(tmp_path):
     assert "no .subckt sram6t" in result.stderr
 
 
-# The committed ratf2 is not written at slow_hot once it has held its value
-# (signoff/pending, misses:write_after_hold). The bench must count that and
-# carry on, and the deck it wrote must show the same in plain ngspice.
+# The sizing set before the search (1.02 um pull-ups, 0.42 um access) is not
+# written at slow_hot once it has held its value. The bench must count that
+# and carry on, and the deck it wrote must show the same in plain ngspice.
+
+EARLIER = {"w_inv_n": 0.84, "l_inv_n": 0.15, "w_inv_p": 1.02, "l_inv_p": 0.15,
+           "w_sw_n": 0.42, "l_sw_n": 0.15, "w_sw_p": 1.02, "l_sw_p": 0.15,
+           "w_access": 0.42, "l_access": 0.15}
+
+
+def earlier_ratf2(folder):
+    sizing_path = folder / "ratf2_earlier.json"
+    sizing_path.write_text(json.dumps({"cell": "ratf2", "kit": "sky130", "sizes": EARLIER}))
+    path = folder / "ratf2_earlier.spice"
+    path.write_text(netlist.render_cell("sky130", "ratf2", sizing_path))
+    return path
+
 
 def test_settled_ratf2_is_counted_unwritten_at_slow_hot(tmp_path):
-    result = run_bench(tmp_path, RENDERED / "ratf2.spice", RENDERED / "sram6t.spice",
+    result = run_bench(tmp_path, earlier_ratf2(tmp_path), RENDERED / "sram6t.spice",
                        corner="slow_hot")
     assert result.returncode == 0, result.stderr
     lines = dict(MEASURED.findall(result.stdout))

@@ -83,7 +83,7 @@ Every testbench is a lowrad command that prints `name = value` lines. Under sign
 | retention | upsets, drift_max_mv, drift_NODE_mv | each value written early and late, then held for three RL periods (3 us) at 100 C with WL low and the bit lines at the opposite data; an upset is a data node off its rail at the end of any RL-low phase or a read under 50 mV 10 ns before the last one ends; the drift of each gate node over one RL-low phase, from 5 ns after RL falls to 0.2 ns before it rises |
 | ripple | upsets, unwritten, ripple_pp_min_mv, ripple_period_ns | the 256 cases of strike_rl_low twice, with VDD rippling 100 mV peak to peak at 100 MHz (100 ps edges) and the strike on a rising or on a falling supply edge; RL and RLB come from inverters on the same supply, while WL and the bit lines keep the nominal level |
 | double_node | min_total_fc, transients | the least total charge that upsets ratf2 while RL is low, over every pair of storage nodes on two different nets, both values, the splits 1:1, 2:1 and 1:2, both write and strike timings and both bit-line levels (1248 cases), searched least first up to 1000 fC; then the critical curve of the worst pair from all charge on one node to all on the other |
-| write | delay_ratf2_ps, delay_sram6t_ps, delay_CELL_held_ps, ratio_after_write_to_6t, ratio_to_6t | with RL high and each cell on its own word line and bit lines (kit-inverter drivers, 20 fF), the time from WL at VDD/2 to the crossing of q and qb; the first write flips a cell settled by the operating point, the second a cell written 15 ns before, and ratio_to_6t takes the slower of the two |
+| write | delay_ratf2_ps, delay_sram6t_ps, delay_CELL_held_ps, ratio_after_write_to_6t, ratio_to_6t, unwritten, unwritten_sram6t, wl_min_v, wl_min_v_sram6t | with RL high and each cell on its own word line and bit lines (kit-inverter drivers, 20 fF), the time from WL at VDD/2 to the crossing of q and qb; the first write flips a cell settled by the operating point (RL high, WL low, bit lines at VDD), the second a cell written 15 ns before, and ratio_to_6t takes the slower of the two. unwritten counts the writes that did not take (a failed first write counts the second too). wl_min_v is the least level of a 10 ns WL pulse, from its own driver supply, that still writes the settled cell both ways, bisected to 5 mV between 0.5 and 1.2 VDD; a mismatch sample of signoff leaves it out |
 | read | upsets, wrong_reads (ratf2), upsets_sram6t, wrong_reads_sram6t, delay_CELL_ps, delay_ratio, current_CELL_ua, leakage_CELL_nw, leakage_ratio, disturb_CELL_mv | ratf2 and sram6t side by side, each with its own supply, word-line driver and bit lines on 20 fF, written through the bit lines with RL high and then read for 5 ns with RL high (at 60 ns), with RL low (at 300 ns) and across RL's rise (WL up 1 ns before RL), on bit lines released 1 ns before WL rises or clamped at VDD through the read (12 runs). An upset is the value lost, or a data node outside 10 % of its rail, just before RL next falls. A wrong read is under 100 mV in the stored sense 2 ns after WL rises, the delay runs from WL at VDD/2 to 100 mV, and the current is that into the clamped bit line on the low side at the same moment. The leakage is the cell's own supply current times VDD, averaged over 150 to 190 ns (RL high) and 900 to 990 ns (RL low) |
 
 The strike, retention, ripple and double-node benches share one deck, lowrad/benches/strike.sp. Python fills it in with the cells, each copied into a wrapper subcircuit that carries a strike source on every storage node, and with one case as its .param values. The deck that a bench wrote (for example build/strike_rl_low/strike_rl_low.sp) runs that case alone with `ngspice -b`. RL comes from an XSPICE d_pwm at 1 MHz and 20 % duty through a dac_bridge and two kit inverters. Every case starts by writing the opposite value and then the value under test through the bit lines with RL high.
@@ -111,49 +111,53 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Run it as `
 
 Every binding row holds at four corners (tt, slow_hot, fast_cold, fast_hot) on the extracted netlists. signoff runs a row that carries mismatch samples (hold_snm, 30 samples) at tt alone, so signoff/bitcell_sky130.toml adds its own row, hold_snm_corners, which holds the same figure at every corner with nominal devices. What is not met or not built yet is listed, one row each with its reason, in signoff/pending. The findings of the design review of the plan, with the test or run that covers each, are in doc/design_review.rst.
 
-The rows on the extracted netlists, from `make signoff` on commit 43a2d3c (retention at 100 C at every corner, so its fast_cold column is a fast_hot run):
+The sizing of ratf2 was chosen by the sizing search (study ratf2-sky130-seed1, 250 trials, trial 38; doc/sizing_sky130.rst): pull-ups and PMOS switches 0.9 um, pull-downs 1.02 um, access devices 0.9 um, NMOS switches 0.42 um, every length 0.15 um. The rows on its extracted netlists, from `make signoff` on commit 61c2fd9 (retention at 100 C at every corner, so its fast_cold column is a fast_hot run):
 
 | Figure | tt | slow_hot | fast_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
 | strike_rl_low.upsets (seu_rl_low) | 0 | 0 | 0 | 0 | at most 0, met |
-| hold_snm.snm_per_vdd (hold_snm_corners) | 0.392 | 0.401 | 0.374 | 0.345 | at least 0.2, met; least of 30 samples at tt 0.370 |
-| qcrit_rl_high.qcrit_ratf2_fc | 34.14 | 33.96 | 34.75 | 52.58 | |
+| hold_snm.snm_per_vdd (hold_snm_corners) | 0.3915 | 0.4022 | 0.3723 | 0.3472 | at least 0.2, met; least of 30 samples at tt 0.3701 |
+| qcrit_rl_high.qcrit_ratf2_fc | 34.01 | 34.00 | 34.65 | 50.52 | |
 | qcrit_rl_high.qcrit_sram6t_fc | 22.41 | 16.75 | 30.32 | 31.69 | |
-| qcrit_rl_high.ratio_to_6t (qcrit_ratio) | 1.523 | 2.028 | 1.146 | 1.659 | at least 1.3, missed at fast_cold |
+| qcrit_rl_high.ratio_to_6t (qcrit_ratio) | 1.517 | 2.030 | 1.143 | 1.594 | at least 1.3, missed at fast_cold |
 | retention.upsets (retention) | 0 | 0 | 0 | 0 | at most 0, met |
-| retention.drift_max_mv | 189.4 | 214.8 | 143.2 | 143.2 | |
+| retention.drift_max_mv | 188.5 | 214.8 | 141.6 | 141.6 | |
 | ripple.upsets (ripple_seu) | 0 | 0 | 0 | 0 | at most 0, met |
 | strike_margin.qcrit_min_fc (stretch) | 1000 | 1000 | 1000 | 1000 | at least 100, met (nothing upsets at 1000 fC) |
-| strike_read.wrong_reads (stretch) | 23 | 20 | 34 | 8 | at most 0, missed |
-| double_node.min_total_fc (stretch) | 10.50 | 9.85 | 11.47 | 12.10 | at least 50, missed |
-| write.delay_ratf2_ps, after a write | 111.8 | no value | 61.8 | 459.0 | |
-| write.delay_ratf2_held_ps, settled cell | 3599 | not written | 102.3 | 9103 | |
-| write.delay_sram6t_ps | 54.2 | | 35.6 | 45.2 | |
-| write.ratio_to_6t (stretch) | 66.4 | no value | 2.87 | 201 | at most 1.5, missed |
+| strike_read.wrong_reads (stretch) | 28 | 16 | 33 | 8 | at most 0, missed |
+| double_node.min_total_fc (stretch) | 11.12 | 10.70 | 12.07 | 12.80 | at least 50, missed |
+| write.unwritten (write_settled) | 0 | 0 | 0 | 0 | at most 0, met; 0 in each of 30 samples at tt (write_settled_samples) |
+| write.wl_min_v, ratf2 (V) | 1.363 | 1.435 | 1.272 | 1.494 | |
+| write.wl_min_v_sram6t (V) | 1.200 | 1.191 | 1.193 | 1.274 | |
+| write.delay_ratf2_ps, after a write | 45.71 | 77.65 | 30.79 | 62.35 | |
+| write.delay_ratf2_held_ps, settled cell | 72.11 | 252.4 | 38.93 | 94.94 | |
+| write.delay_sram6t_ps | 54.21 | 94.99 | 35.63 | 45.23 | |
+| write.ratio_to_6t (write_delay, stretch) | 1.330 | 2.657 | 1.093 | 2.099 | at most 1.5, missed at slow_hot and fast_hot |
 | read.upsets (read_stability) | 0 | 0 | 0 | 0 | at most 0, met; 0 in each of 30 samples at tt (read_stability_samples) |
-| read.upsets_sram6t | 0 | 0 | 0 | 0 | |
 | read.wrong_reads, ratf2 and sram6t | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
-| read.disturb_ratf2_mv | 381.3 | 373.9 | 373.5 | 309.6 | |
+| read.disturb_ratf2_mv | 533.5 | 506.9 | 563.2 | 460.5 | |
 | read.disturb_sram6t_mv | 163.9 | 139.2 | 181.4 | 221.6 | |
-| read.delay_ratf2_ps | 27.00 | 54.48 | 15.45 | 17.39 | |
+| read.delay_ratf2_ps | 19.04 | 36.28 | 11.24 | 12.49 | |
 | read.delay_sram6t_ps | 22.61 | 40.11 | 13.73 | 16.05 | |
-| read.delay_ratio (read_delay_ratio, stretch) | 1.194 | 1.358 | 1.125 | 1.083 | at most 1.5, met |
-| read.current_ratf2_ua | 96.38 | 39.81 | 189.1 | 176.7 | |
+| read.delay_ratio (read_delay_ratio, stretch) | 0.842 | 0.904 | 0.819 | 0.778 | at most 1.5, met |
+| read.current_ratf2_ua | 145.4 | 60.57 | 282.6 | 293.8 | |
 | read.current_sram6t_ua | 144.6 | 77.22 | 245.3 | 195.8 | |
-| read.leakage_ratf2_nw, RL high | 2.773 | 5.147 | 2.187 | 186.8 | |
-| read.leakage_ratf2_nw, RL low | 0.0356 | 2.449 | 0.0226 | 183.8 | |
+| read.leakage_ratf2_nw, RL high | 2.681 | 4.756 | 2.155 | 153.2 | |
+| read.leakage_ratf2_nw, RL low | 0.0329 | 2.131 | 0.0238 | 150.0 | |
 | read.leakage_sram6t_nw | 0.0327 | 0.2125 | 0.0172 | 13.10 | |
-| read.leakage_ratio | 84.67 | 24.22 | 127.3 | 14.26 | |
+| read.leakage_ratio | 81.86 | 22.38 | 125.5 | 11.69 | |
 
-The area goal (ratf2 at most 2.0 times sram6t) is met: signoff reads 13.58 and 7.351 um², a ratio of 1.848, and the ratio on tile pitch is 1.959 (doc/layout.rst).
+The area goal (ratf2 at most 2.0 times sram6t) is met on signoff's figures: 14.459 and 7.3507 um², a ratio of 1.967. On tile pitch the ratio is 2.093 (doc/layout.rst), which is over 2.0 and listed as area:tapless_sky130.
 
-The read rows come from the signoff run of CI on commit 83de494. No read upsets ratf2, at any corner or in any of the 30 samples. The read that disturbs it most is always the one across RL's rise on clamped bit lines: the low data node rises while WL is up (qb to about 0.37 V at tt with q = 1), and q dips by about 0.14 V when RL rises under it. doc/read_sky130.png shows that read at tt, drawn by `lowrad report read` from the read_hardest.csv of the same run. ratf2 reads slower than the 6T because its pull-down gate node takes its high level through an NMOS switch, a threshold below VDD, so its read current is 67 % of the 6T's at tt and 52 % at slow_hot. Its hold power with RL high is taken 115 ns after the write, while its gate nodes are still settling through the switches: on the schematic netlist at tt, a DC operating point of the same deck gives 0.53 nW against 2.23 nW over the window (tests/test_read.py compares the 6T, which has settled). With RL low ratf2 draws about what the 6T draws, except at slow_hot and fast_hot.
+Against the sizing set before the search (1.02 um pull-ups, 0.42 um access, extracted on commit 43a2d3c), the searched cell is written from its settled state at every corner, where the earlier one was not written at slow_hot at all, and its settled write at tt takes 72 ps instead of 3.6 ns. The critical-charge ratio is about the same (1.143 against 1.146 at fast_cold), and the area ratio rose from 1.848 to 1.967. The hold leakage at fast_hot stays high (153 nW against 187 nW, the 6T 13.1 nW), nearly all of it in the off pull-up at 0.15 um length; the search's trials with longer pull-ups leaked a few nW but had a lower ratio at fast_hot.
 
-Every wrong_reads case is a data node off its rail when RL rises after an n+ strike on q, qb, xna or xnb; every read returned the stored value, by 110 mV or more. The sizes tried for qcrit_ratio are in doc/qcrit_sizing_sky130.md. The planted faults swap_rl_rlb (caught by seu_rl_low, 16 to 36 upsets) and strike_peak_over_tf (caught by tests/test_strike.py) were caught in the same run. shrunk_switch is not planted, because no switch narrowed to the 0.42 um minimum fails retention (tests/cases/shrunk_switch/).
+No read upsets ratf2, at any corner or in any of the 30 samples. With the wider access devices ratf2 now reads faster than the 6T at every corner, and the low data node rises further during a read (533 mV at tt against 164 mV in the 6T), still well short of flipping it. Its hold power with RL high is taken 115 ns after the write, while its gate nodes are still settling through the switches, so it reads high beside a DC operating point (tests/test_read.py compares the 6T, which has settled).
 
-The retention drift is the relaxation of a gate node that the RL edges push past its rail (a PMOS gate node about 0.2 V above VDD, an NMOS one about 0.2 V below ground) back towards it. The gate nodes that hold a threshold-dropped level move 1 to 2 mV in a phase.
+Every wrong_reads case is a data node off its rail when RL rises after an n+ strike; every read returned the stored value. The planted faults swap_rl_rlb (caught by seu_rl_low, 16 to 64 upsets) and strike_peak_over_tf (caught by tests/test_strike.py) were caught in the same run. shrunk_switch is not planted, because no switch narrowed to the 0.42 um minimum failed retention on the sizing before the search (tests/cases/shrunk_switch/); the sweep has not been run again on the searched sizing.
 
-Two sized weaknesses show up in these rows. A pair of strikes of about 5 fC each on xna and xpb (q = 0), which turn off both transistors that hold the data nodes, floats both data nodes until the refresh and flips the cell. doc/double_node_sky130.png is the critical curve of that pair at slow_hot, drawn by `lowrad report double-node doc/double_node_sky130.csv --out doc/double_node_sky130.png` from the double_node_curve.csv of the same run. And a cell that has held its value with RL high is written slowly, and at slow_hot not at all, because the 1.02 um pull-ups overpower the 0.42 um access devices once the PMOS gate node has settled near ground (misses:write_after_hold). Every strike bench writes the cell within 170 ns of its previous write, from data nodes started at VDD/2, so its writes take.
+The retention drift is the relaxation of a gate node that the RL edges push past its rail (a PMOS gate node about 0.2 V above VDD, an NMOS one about 0.2 V below ground) back towards it.
+
+The double-node weakness remains. A pair of strikes on xna and xpb (q = 0, 10.7 fC in total at slow_hot), which turn off both transistors that hold the data nodes, floats both data nodes until the refresh and flips the cell. doc/double_node_sky130.png is the critical curve of that pair at slow_hot on the sizing before the search, drawn by `lowrad report double-node doc/double_node_sky130.csv --out doc/double_node_sky130.png`; it has not been drawn again. Every strike, read and write deck starts from the DC operating point with the cell settled holding the value opposite to the one it will write (.nodeset), so each bench's first write flips a settled cell, as in a real array.
 
 ## Notes
 
