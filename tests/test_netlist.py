@@ -155,8 +155,9 @@ def test_override_moves_one_device(tmp_path):
 
 def test_override_of_length(tmp_path):
     alone = device_lines(netlist.render_cell("sky130", "ratf2", sized_alone(tmp_path, {"spb": {"l": 0.2}})))
-    assert size_words(alone["spb"]) == ["w=0.9", "l=0.2"]
-    assert size_words(alone["spa"]) == ["w=0.9", "l=0.15"]
+    width = netlist.sizing_data(ROOT / "sizing" / "sky130" / "ratf2.json")["sizes"]["w_sw_p"]
+    assert size_words(alone["spb"]) == [f"w={width:g}", "l=0.2"]
+    assert size_words(alone["spa"]) == [f"w={width:g}", "l=0.15"]
 
 
 def test_nmos_switch_override_at_the_minimum_renders(tmp_path):

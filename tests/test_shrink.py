@@ -52,12 +52,12 @@ def test_width_ladder():
     assert shrink.widths(0.5, kits.SKY130) == [0.5, 0.42]
 
 
-def test_sweep_points_of_the_committed_sizing():
-    points = shrink.sweep_points(netlist.ROOT / "sizing" / "sky130" / "ratf2.json", kits.SKY130,
-                                 shrink.SWITCHES)
+def test_sweep_points_of_the_earlier_sizing():
+    points = shrink.sweep_points(netlist.ROOT / "tests" / "cases" / "sizing" / "ratf2_earlier.json",
+                                 kits.SKY130, shrink.SWITCHES)
     found = [(device.name, width) for device, width, length in points]
-    assert found == [("sna", 0.42), ("snb", 0.42), ("spa", 0.9), ("spa", 0.84), ("spa", 0.64),
-                     ("spa", 0.42), ("spb", 0.9), ("spb", 0.84), ("spb", 0.64), ("spb", 0.42)]
+    assert found == [("sna", 0.42), ("snb", 0.42), ("spa", 1.02), ("spa", 0.84), ("spa", 0.64),
+                     ("spa", 0.42), ("spb", 1.02), ("spb", 0.84), ("spb", 0.64), ("spb", 0.42)]
 
 
 EXTRACTED = """* ratf2, extracted by Magic

@@ -18,9 +18,7 @@ EXTRACTED = ROOT / "build" / "signoff" / f"bitcell_{KIT.name}" / "netlists" / "r
 # The widest point is far over the area goal. The narrow pull-ups and
 # switches with a wider access device (area ratio 1.77) write at 0.84 VDD at
 # slow_hot, so that trial runs past the write rows.
-EARLIER = {"w_inv_n": 0.84, "l_inv_n": 0.15, "w_inv_p": 1.02, "l_inv_p": 0.15,
-           "w_sw_n": 0.42, "l_sw_n": 0.15, "w_sw_p": 1.02, "l_sw_p": 0.15,
-           "w_access": 0.42, "l_access": 0.15}
+EARLIER = netlist.sizing_data(ROOT / "tests" / "cases" / "sizing" / "ratf2_earlier.json")["sizes"]
 POINTS = {
     "earlier": dict(EARLIER),
     "over_area": dict(EARLIER, w_inv_n=1.02, w_inv_p=1.20, w_sw_p=1.20, w_access=0.90,

@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import subprocess
@@ -496,16 +495,9 @@ def test_missing_cell_fails(tmp_path):
 # written at slow_hot once it has held its value. The bench must count that
 # and carry on, and the deck it wrote must show the same in plain ngspice.
 
-EARLIER = {"w_inv_n": 0.84, "l_inv_n": 0.15, "w_inv_p": 1.02, "l_inv_p": 0.15,
-           "w_sw_n": 0.42, "l_sw_n": 0.15, "w_sw_p": 1.02, "l_sw_p": 0.15,
-           "w_access": 0.42, "l_access": 0.15}
-
-
 def earlier_ratf2(folder):
-    sizing_path = folder / "ratf2_earlier.json"
-    sizing_path.write_text(json.dumps({"cell": "ratf2", "kit": "sky130", "sizes": EARLIER}))
     path = folder / "ratf2_earlier.spice"
-    path.write_text(netlist.render_cell("sky130", "ratf2", sizing_path))
+    path.write_text(netlist.render_cell("sky130", "ratf2", CASES / "sizing" / "ratf2_earlier.json"))
     return path
 
 

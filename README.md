@@ -48,6 +48,8 @@ Both create the Python environment .venv themselves (numpy, scipy, matplotlib, o
 
 Feasible trials are ranked on least tile area, greatest worst-corner critical-charge ratio and least hold leakage by Optuna's TPE sampler with a fixed seed, each row's violation passed to it as a constraint. The choice is the least area that keeps at least 10 % margin on every graded row at every corner, else the largest least margin. Where no trial meets qcrit_ratio, the trials with the best ratio at their first corner run every row and the one with the greatest worst-corner ratio among those meeting every other row is chosen. The search writes sizing/sky130/ratf2.json (sizes, every figure at every corner, the least WL level that writes, and the command, study and trial), doc/sizing_sky130.rst and doc/sizing_sky130.png; each is generated, so edit the space file and run it again instead.
 
+`make bench-size` measures what the order and the workers buy. On commit 26da496 with 8 points of seed 1 under the area goal, the cheapest-first order ran 291 transients against 5989 for every row (20.6 times fewer), and the same 8 trials finished at 7.92 a minute on 8 workers against 1.61 on one (4.9 times; each point ran as one trial, so the 8-worker run waits for the longest trial). Every cheapest-first verdict was the first miss of the full evaluation.
+
 A line is printed for every finished trial with its verdict, area, ratio, leakage, transients and time, and the best trial so far. The study is kept in build/sizing/ratf2_sky130.db (SQLite), so a search that was stopped continues where it stopped when run again with the same seed, and `--trials` counts every trial the study holds. `--storage` takes any Optuna storage URL instead, which lets several machines work on one study (a shared database server, each machine running `lowrad size` with the same seed and storage); only SQLite has been run here. Each worker runs its trial's benches one ngspice run at a time, and `--workers` is capped at the CPUs the process may use.
 
 Other commands:
