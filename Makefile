@@ -6,7 +6,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install views netlists layouts arrays render size bench-size test pytest signoff \
+.PHONY: all install views netlists layouts arrays render size bench-size full-evaluations test pytest signoff \
   pytest-extracted pending shrink-sweep clean
 
 all: views
@@ -65,6 +65,11 @@ BENCH_POINTS ?= 8
 BENCH_WORKERS ?= 8
 bench-size: install
 	$(PYTHON) -m lowrad.bench_size --kit $(KIT) --points $(BENCH_POINTS) --workers $(BENCH_WORKERS)
+
+# Full evaluations of the three fixed points that the sizing tests compare
+# cheapest-first trials with; run again after a bench, wiring or space change
+full-evaluations: install
+	$(PYTHON) tests/cases/sizing/full_evaluations.py
 
 # Test command
 test: views pytest signoff pytest-extracted

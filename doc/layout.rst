@@ -12,7 +12,7 @@ Transistors sit in diffusion rows with vertical poly gates. A row is a chain of 
    pfet row, q pa vdd pb qb, xpb spb q pa vdd pb qb spa xpa
    nfet switch rows, (none), xnb snb q and qb sna xna
 
-Where an access device shares a column with a wider pull-down (0.42 and 0.84 um in sram6t, 0.9 and 1.02 um in ratf2), the wide diffusion runs 0.25 um past the pull-down gate before it steps down, so those columns are 0.05 um wider than a plain contacted pitch. The gates that leave a row are contacted in bands of their own, one level per gate net, and li takes each contact to its column.
+Where an access device shares a column with a wider pull-down (0.42 and 0.84 um in sram6t, 0.48 and 1.02 um in ratf2), the wide diffusion runs 0.25 um past the pull-down gate before it steps down, so those columns are 0.05 um wider than a plain contacted pitch. The gates that leave a row are contacted in bands of their own, one level per gate net, and li takes each contact to its column.
 
 In sram6t the na and pa gates, and the nb and pb gates, run through from row to row. The q contact on the nb gate sits under the nfet row and the qb contact of the na gate sits over the pfet row, where the pa gate bends over the top of the row to a contact beside it. These contacts cannot go between the rows, because the q and qb li straps pass there 0.07 um from where a contact on either gate line would sit. The word line is contacted over the bit-line columns just above the access devices, inside the height of the nfet row.
 
@@ -90,7 +90,8 @@ The width of ratf2 is set by its rows exactly as in sram6t. Its height is a cut 
    width, licon.5a, diffusion beyond the end contacts, 0.04, 2
    width, licon.1, "end and vss contacts", 0.17, 3
    width, licon.11, "contact to gate at the ends and at vss", 0.055, 4
-   width, poly.1a, gates of a row, 0.15, 4
+   width, size l_sw_p, pfet switch gates (the longest gates at the end positions), 0.21, 2
+   width, size l_inv_p, pull-up gates (the longest gates at the middle positions), 0.18, 2
    width, poly.7, pull-down drain past its gate before the step to the access width, 0.25, 2
    width, poly.4, access gate end to the pull-down drain, 0.075, 2
    width, grid, stepped q and qb contacts, 0.005, 2
@@ -98,13 +99,13 @@ The width of ratf2 is set by its rows exactly as in sram6t. Its height is a cut 
    height, licon.8, poly under the rl contact, 0.05, 1
    height, licon.1, rl contact, 0.17, 1
    height, licon.14, rl contact to the switch row, 0.19, 1
-   height, size w_sw_n, nfet switch row, 0.42, 1
+   height, size w_sw_n, nfet switch row, 0.48, 1
    height, licon.14, switch row to the xnb contact, 0.19, 1
    height, licon.1, xnb contact, 0.17, 1
    height, li.3, xnb route to the xna route, 0.17, 1
    height, licon.1, xna contact, 0.17, 1
    height, licon.14, xna contact to the nfet row, 0.19, 1
-   height, size w_access, access devices at the foot of the nfet row, 0.9, 1
+   height, size w_access, access devices at the foot of the nfet row, 0.48, 1
    height, licon.14, access diffusion to the word-line contact, 0.19, 1
    height, licon.1, word-line contact, 0.17, 1
    height, licon.8, poly over the word-line contact, 0.05, 1
@@ -113,7 +114,7 @@ The width of ratf2 is set by its rows exactly as in sram6t. Its height is a cut 
    height, licon.1, rlb contact, 0.17, 1
    height, licon.9, rlb contact to the pfet row's psdm, 0.11, 1
    height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
-   height, size w_inv_p, pfet row (pull-up and pfet switch width), 0.9, 1
+   height, size w_sw_p, pfet row (the pfet switch width and its widest pfet), 0.9, 1
    height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
    height, licon.9, pfet row's psdm to the xpa contact, 0.11, 1
    height, licon.1, xpa contact, 0.17, 1
@@ -122,7 +123,7 @@ The width of ratf2 is set by its rows exactly as in sram6t. Its height is a cut 
    height, licon.8, poly over the xpb contact, 0.05, 1
    height, poly.2, xpb pad to the next tile's, 0.21, 0.5
 
-The pfet row of ratf2 is as wide as its widest pfet, which is w_inv_p and w_sw_p alike in the committed sizing. `python -m lowrad floor` sums both tables, checks every value against the Rules table and the sizing file, and prints them beside the drawn tiles.
+The pfet row of ratf2 is as wide as its widest pfet, the 0.9 um switches in the committed sizing, and each gate position of the tile takes the longest gate of its rows, so the table names the sizes that bind. Another sizing can bind on other sizes, and then the table must be written again. `python -m lowrad floor` sums both tables, checks every value against the Rules table and the sizing file, and prints them beside the drawn tiles.
 
 Drawn tiles
 -----------

@@ -1,85 +1,67 @@
 """The sizing search's trial evaluation against slower ones."""
 
+import json
 import shutil
-import time
+import sys
 
 import pytest
 
 from lowrad import engine, kits, netlist, sizing
 from lowrad.bench_size import context_for
 
+sys.path.insert(0, str(sizing.ROOT / "tests" / "cases" / "sizing"))
+from full_evaluations import POINTS, wiring_sources  # noqa: E402
+
 KIT = kits.SKY130
 ROOT = sizing.ROOT
 COMMITTED = netlist.sizing_data(ROOT / "sizing" / KIT.name / "ratf2.json")["sizes"]
 EXTRACTED = ROOT / "build" / "signoff" / f"bitcell_{KIT.name}" / "netlists" / "ratf2.spice"
 
-# Three fixed points of the space. The earlier sizing, set before the search
-# (1.02 um pull-ups, 0.42 um access), misses the settled write at slow_hot.
-# The widest point is far over the area goal. The narrow pull-ups and
-# switches with a wider access device (area ratio 1.77) write at 0.84 VDD at
-# slow_hot, so that trial runs past the write rows.
-EARLIER = netlist.sizing_data(ROOT / "tests" / "cases" / "sizing" / "ratf2_earlier.json")["sizes"]
-POINTS = {
-    "earlier": dict(EARLIER),
-    "over_area": dict(EARLIER, w_inv_n=1.02, w_inv_p=1.20, w_sw_p=1.20, w_access=0.90,
-                      l_inv_p=0.24, l_sw_p=0.21),
-    "writes": dict(EARLIER, w_inv_p=0.60, w_sw_p=0.42, w_access=0.60),
-}
+# Cheapest first against every row, at three fixed points. A full
+# evaluation takes about 8 minutes of one core a point, so it is recorded by
+# tests/cases/sizing/full_evaluations.py (make full-evaluations) and the
+# cheapest-first trials run here against that record.
+
+RECORD = ROOT / "tests" / "cases" / "sizing" / "full_evaluations.json"
 
 
-# Cheapest first against every row, at three points
+def load_record():
+    if not RECORD.is_file():
+        pytest.fail(f"{netlist.relative(RECORD)} not found (make full-evaluations writes it)")
+    record = json.loads(RECORD.read_text())
+    if record["wiring"] != wiring_sources() or record["points"] != POINTS:
+        pytest.fail(f"{netlist.relative(RECORD)} was written with other wiring records or "
+                    "points; run make full-evaluations again")
+    return record
 
-FULL = ["earlier", "over_area", "writes"]
+
+def full_result(data):
+    data = dict(data)
+    data["missed"] = tuple(data["missed"]) if data["missed"] else None
+    return sizing.Result(**data)
+
 
 @pytest.fixture(scope="module")
 def evaluations(tmp_path_factory):
+    record = load_record()
+    points = record["points"]
     _, _, dimensions = sizing.read_space(ROOT / "sizing" / KIT.name / "ratf2.space.toml",
                                          KIT.name)
-    for sizes in POINTS.values():
+    for sizes in points.values():
         sizing.check_point(sizes, dimensions, KIT)
     folder = tmp_path_factory.mktemp("sizing")
-    workers = engine.worker_count()
-    began = time.monotonic()
     cheapest = context_for(KIT, folder / "cheapest")
-    full = context_for(KIT, folder / "full", full=True)
-    with sizing.executor(workers, folder) as pool:
-        corners = [corner.name for corner in KIT.corners]
-        reference = dict(pool.map(sizing._reference, [cheapest] * len(corners), corners))
-        cheapest.reference = full.reference = reference
-
-        # every full evaluation first, since they take longest
-        futures = {}
-        for context in (full, cheapest):
-            for number, (name, sizes) in enumerate(POINTS.items()):
-                futures[name, context.full] = pool.submit(sizing._evaluate, context, number,
-                                                          sizes)
-        results = {}
-        for key, future in futures.items():
-            try:
-                results[key] = future.result()
-            except sizing.SizingError as error:
-                results[key] = error
-    seconds = time.monotonic() - began
-    print(f"\nsizing evaluations on {workers} workers: {seconds:.0f} s")
-    for (name, full_run), found in results.items():
-        mode = "full" if full_run else "cheapest first"
-        if isinstance(found, Exception):
-            print(f"{name}, {mode}: {found}")
-            continue
-        print(f"{name}, {mode}: {found.verdict}, missed {found.missed}, area ratio "
-              f"{found.figure('area_ratio'):.3f}, {found.transients} transients, "
-              f"{found.seconds:.0f} s")
-        for row, values in found.figures.items():
-            print(f"    {row}: " + ", ".join(f"{corner} {value:.4g}"
-                                         for corner, value in values.items()))
-    return {name: (results[name, False], results[name, True]) for name in POINTS}
+    cheapest.reference = record["reference_qcrit_fc"]
+    with sizing.executor(engine.worker_count(), folder) as pool:
+        found = dict(zip(points, pool.map(sizing._evaluate, [cheapest] * len(points),
+                                          range(len(points)), points.values())))
+    for name, result in found.items():
+        print(f"\n{name}, cheapest first: {result.verdict}, {result.transients} transients, "
+              f"{result.seconds:.0f} s")
+    return {name: (found[name], full_result(record["results"][name])) for name in points}
 
 
 def both(evaluations, name):
-    """The cheapest-first and the full result of a point; an evaluation that raised raises here."""
-    for found in evaluations[name]:
-        if isinstance(found, Exception):
-            raise found
     return evaluations[name]
 
 
@@ -93,6 +75,9 @@ def test_points_land_where_stated(evaluations):
     assert writes.figure("area_ratio") == pytest.approx(1.77, abs=0.005)
     assert all(value == 0 for value in writes.figures["write_settled"].values())
     assert len(writes.figures["write_settled"]) == len(KIT.corners)
+
+
+FULL = ["earlier", "over_area", "writes"]
 
 
 @pytest.mark.parametrize("name", FULL)
@@ -112,10 +97,10 @@ def test_cheapest_first_verdict_is_the_first_full_miss(evaluations, name):
 @pytest.mark.parametrize("name", FULL)
 def test_figures_measured_by_both_are_equal(evaluations, name):
     cheapest, full = both(evaluations, name)
-    assert cheapest.area_um2 == full.area_um2
+    assert cheapest.area_um2 == pytest.approx(full.area_um2, rel=1e-12)
     for row, values in cheapest.figures.items():
         for corner, value in values.items():
-            assert full.figures[row][corner] == value, (row, corner)
+            assert full.figures[row][corner] == pytest.approx(value, rel=1e-9), (row, corner)
     every = {(row, corner or "all") for row, corner in sizing.ORDER}
     assert every <= {(row, corner) for row, values in full.figures.items() for corner in values}
     assert full.transients > cheapest.transients or (full.transients == cheapest.transients
