@@ -136,9 +136,10 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - The qcrit_rl_high bench at all corners, run by signoff on the extracted netlists. The ratio
        binds at fast_cold as found: 0.89 at the first sizes and 1.15 after the pull-ups and PMOS
        switches were widened to 1.02 um (doc/qcrit_sizing_sky130.md), against 1.3. The sizing
-       search (doc/sizing_sky130.rst, study ratf2-sky130-seed1, 250 trials) found no trial at 1.3
-       within the area goal, and its choice reads 1.143 at fast_cold on the extracted netlists
-       (make signoff on commit 61c2fd9). The row stays pending.
+       search (doc/sizing_sky130.rst, two studies of 250 trials) found no trial at 1.3 within the
+       area goal. Its choice has longer pull-ups and switches, which moves the least ratio to
+       fast_hot, 1.252 on the extracted netlists (make signoff on commit 6633dce). The row stays
+       pending.
    * - 12
      - Ties in every tile compress the area ratio. A 6T core of 3.5 um² and a RATF2 core of 7.7 um²
        (ratio 2.2, a miss) read 1.89 when each carries 1.2 um² of ties, which passes.
@@ -260,8 +261,10 @@ netlists unless a test is named.
        the operating point with the cell settled holding the value opposite to the one it writes
        first (.nodeset on q and qb), and the ``unwritten`` figure of strike_rl_low and ripple counts
        runs whose value is not there just before the strike.
-     - Built. With the searched sizing, ripple and strike_rl_low read 0 upsets and 0 unwritten runs
-       at every corner on the extracted netlists (make signoff on commit 61c2fd9).
+     - Built for the write deck. With the searched sizing the DC operating point of the strike and
+       read decks leaves the nodeset state, so their first write flips a cell that has not settled
+       (misses:settled_start); ripple and strike_rl_low still read 0 upsets and 0 unwritten runs at
+       every corner on the extracted netlists (make signoff on commit 6633dce).
    * - A settled RATF2 is hard to write. With 1.02 um pull-ups and 0.42 um access devices the first
        write of the write bench, which flips a cell settled by the operating point, took 3.7 ns at tt
        and 9.2 ns at fast_hot, and did not flip the cell at slow_hot. The gate nodes creep towards
@@ -277,14 +280,16 @@ netlists unless a test is named.
        tests/test_write.py renders the earlier sizing and checks that the bench counts it unwritten
        at slow_hot, and that plain ngspice on the deck it wrote agrees; it also checks wl_min_v
        against a plain ngspice sweep of the WL level.
-     - Met with the searched sizing (access 0.9 um, pull-ups 0.9 um, pull-downs 1.02 um): write.unwritten
-       is 0 at every corner and in all 30 samples on the extracted netlists, wl_min_v is 1.435 V at
-       slow_hot (0.886 VDD), and the settled write takes 72 ps at tt. The earlier
-       misses:write_after_hold is dropped; write_delay stays pending (2.66 at slow_hot).
+     - Met with the searched sizing (access 0.48/0.18 um, pull-ups 0.78/0.18 um, pull-downs
+       1.02/0.15 um): write.unwritten is 0 at every corner and in all 30 samples on the extracted
+       netlists (make signoff on commit 6633dce), wl_min_v is 1.435 V at slow_hot (0.886 VDD), and
+       the settled write takes 114 ps at tt. The earlier misses:write_after_hold is dropped;
+       write_delay stays pending (4.61 at fast_hot).
    * - Two strikes of about 5 fC each on xna and xpb with q = 0 turn off both transistors that hold the
        data nodes (na and pb), so q and qb both float until the refresh, leak towards the bit lines
-       and flip. The least total was 9.85 fC at slow_hot with the sizing before the search and is
-       10.7 fC with the searched one, against 50 fC for the stretch row.
+       and flip. The least total was 9.85 fC at slow_hot with the sizing before the search. With
+       the searched sizing the worst pair is q p+ with xna n+ at 10.2 fC, against 50 fC for the
+       stretch row.
      - The double-node bench searches every pair least first (1248 cases, about 1400 transients a
        corner) and draws the curve of the worst pair (doc/double_node_sky130.png).
        tests/test_double_node.py finds the RL-high critical charge of xna with all of a pair's charge

@@ -130,12 +130,12 @@ Drawn tiles
 
 Both tiles are drawn at their floors. The pitch is the tile's FIXED_BBOX, which is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the overhangs of the rails (0.115 um at each edge), of the p-tap's implant (0.12 um more at the bottom) and of the well (0.045 um at each side). For example, sram6t gives (2.34 + 0.09) x (2.675 + 0.35) = 7.35075 um², which is signoff's figure.
 
-.. csv-table:: Tiles, from ``lowrad floor`` and ``make signoff`` on commit 61c2fd9 (the sizing of study ratf2-sky130-seed1, trial 38)
+.. csv-table:: Tiles, from ``lowrad floor`` and ``make signoff`` on commit 6633dce (the sizing of trial 146 of ``make size``)
    :header: Tile, Floor (um), Pitch (um), Pitch area (um²), Added by ties (um²), Excess over floor, signoff area (um²)
 
    sram6t, 2.340 x 2.675, 2.340 x 2.675, 6.2595, 0, 0 %, 7.3507
-   ratf2, 2.340 x 5.600, 2.340 x 5.600, 13.1040, 0, 0 %, 14.459
+   ratf2, 2.520 x 5.240, 2.520 x 5.240, 13.2048, 0, 0 %, 14.590
    sram6t_2x2, , 4.680 x 5.350, 25.038, 0, , 27.761
-   ratf2_2x2, , 4.680 x 11.200, 52.416, 0, , 55.666
+   ratf2_2x2, , 5.040 x 10.480, 52.819, 0, , 56.173
 
-The area ratio of ratf2 to sram6t is 2.093 on pitch and 1.967 on signoff's figures, against the goal of at most 2.0, which is judged on signoff's figures. On pitch, which is what an array pays, ratf2 is over 2.0 (signoff/pending, area:tapless_sky130). The sizing before the search (1.02 um pull-ups, 0.42 um access, ratf2 2.340 x 5.240 um) gave 1.959 on pitch and 1.848 on signoff's figures. Before this drawing, sram6t was 2.905 x 2.675 um (6.960 um² without its tie strip) with its cross-coupling contacts as now but an empty column above the tie strip, and ratf2 was 2.950 x 5.485 um. signoff read 8.439 and 16.859 um² (ratio 1.998), 2.082 on pitch. The extracted wiring capacitance fell from 3.36 to 3.21 fF in sram6t and from 7.60 to 6.93 fF in ratf2. The rendered netlists did not change, because no diffusion moved relative to its gates.
+The area ratio of ratf2 to sram6t is 2.110 on pitch and 1.985 on signoff's figures, against the goal of at most 2.0, which is judged on signoff's figures. On pitch, which is what an array pays, ratf2 is over 2.0 (signoff/pending, area:tapless_sky130). The sizing before the search (1.02 um pull-ups, 0.42 um access, ratf2 2.340 x 5.240 um) gave 1.959 on pitch and 1.848 on signoff's figures. Before this drawing, sram6t was 2.905 x 2.675 um (6.960 um² without its tie strip) with its cross-coupling contacts as now but an empty column above the tie strip, and ratf2 was 2.950 x 5.485 um. signoff read 8.439 and 16.859 um² (ratio 1.998), 2.082 on pitch. The extracted wiring capacitance fell from 3.36 to 3.21 fF in sram6t and from 7.60 to 6.93 fF in ratf2. The rendered netlists did not change, because no diffusion moved relative to its gates.

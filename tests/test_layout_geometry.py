@@ -9,6 +9,8 @@ from lowrad import netlist
 ROOT = netlist.ROOT
 LAYOUT = ROOT / "layout" / "sky130"
 SIZING = ROOT / "sizing" / "sky130"
+# the override tests start from a fixed sizing, which a new search leaves alone
+EARLIER = ROOT / "tests" / "cases" / "sizing" / "ratf2_earlier.json"
 CELLS = ["ratf2", "sram6t"]
 
 def run(cell, sizing):
@@ -157,7 +159,7 @@ SWITCHES = {"spa": "w_sw_p", "spb": "w_sw_p", "sna": "w_sw_n", "snb": "w_sw_n"}
 
 
 def sized_alone(tmp_path, overrides):
-    data = json.loads((SIZING / "ratf2.json").read_text())
+    data = json.loads(EARLIER.read_text())
     data["devices"] = overrides
     path = tmp_path / "ratf2_alone.json"
     path.write_text(json.dumps(data))
@@ -166,13 +168,13 @@ def sized_alone(tmp_path, overrides):
 
 @pytest.mark.parametrize("switch", sorted(SWITCHES))
 def test_override_at_the_role_size_draws_the_same(switch, tmp_path):
-    sizes = json.loads((SIZING / "ratf2.json").read_text())["sizes"]
+    sizes = json.loads(EARLIER.read_text())["sizes"]
     alone = sized_alone(tmp_path, {switch: {"w": sizes[SWITCHES[switch]]}})
-    assert run("ratf2", alone).stdout == run("ratf2", SIZING / "ratf2.json").stdout
+    assert run("ratf2", alone).stdout == run("ratf2", EARLIER).stdout
 
 
 def test_one_pmos_switch_narrower(tmp_path):
-    base = geometry("ratf2", SIZING / "ratf2.json")
+    base = geometry("ratf2", EARLIER)
     alone = geometry("ratf2", sized_alone(tmp_path, {"spa": {"w": 0.64}, "spb": {"w": 0.42}}))
     assert (alone["width_um"], alone["height_um"]) == (base["width_um"], base["height_um"])
     for switch in ("spa", "spb"):
@@ -183,7 +185,7 @@ def test_one_pmos_switch_narrower(tmp_path):
 
 
 def test_nmos_switch_wider_than_its_twin(tmp_path):
-    base = geometry("ratf2", SIZING / "ratf2.json")
+    base = geometry("ratf2", EARLIER)
     alone = geometry("ratf2", sized_alone(tmp_path, {"sna": {"w": 0.6}}))
     assert alone["devices"]["sna"]["as"] > base["devices"]["sna"]["as"]
     assert alone["devices"]["snb"]["as"] == pytest.approx(base["devices"]["snb"]["as"])

@@ -124,8 +124,13 @@ def test_cli_reports_bad_kit():
     assert "unknown kit 'nokit'" in result.stderr
 
 
+# The override tests start from a fixed sizing, so a new search leaves them as they are
+FIXED = {"ratf2": ROOT / "tests" / "cases" / "sizing" / "ratf2_earlier.json",
+         "sram6t": ROOT / "sizing" / "sky130" / "sram6t.json"}
+
+
 def sized_alone(tmp_path, overrides, cell_name="ratf2"):
-    data = json.loads((ROOT / "sizing" / "sky130" / f"{cell_name}.json").read_text())
+    data = json.loads(FIXED[cell_name].read_text())
     data["devices"] = overrides
     path = tmp_path / f"{cell_name}.json"
     path.write_text(json.dumps(data))
@@ -141,7 +146,7 @@ def size_words(line):
 
 
 def test_override_moves_one_device(tmp_path):
-    base = device_lines(netlist.render_cell("sky130", "ratf2"))
+    base = device_lines(netlist.render_cell("sky130", "ratf2", FIXED["ratf2"]))
     alone = device_lines(netlist.render_cell("sky130", "ratf2", sized_alone(tmp_path, {"spa": {"w": 0.64}})))
     assert size_words(alone["spa"]) == ["w=0.64", "l=0.15"]
     for name in base:
@@ -155,15 +160,14 @@ def test_override_moves_one_device(tmp_path):
 
 def test_override_of_length(tmp_path):
     alone = device_lines(netlist.render_cell("sky130", "ratf2", sized_alone(tmp_path, {"spb": {"l": 0.2}})))
-    width = netlist.sizing_data(ROOT / "sizing" / "sky130" / "ratf2.json")["sizes"]["w_sw_p"]
-    assert size_words(alone["spb"]) == [f"w={width:g}", "l=0.2"]
-    assert size_words(alone["spa"]) == [f"w={width:g}", "l=0.15"]
+    assert size_words(alone["spb"]) == ["w=1.02", "l=0.2"]
+    assert size_words(alone["spa"]) == ["w=1.02", "l=0.15"]
 
 
 def test_nmos_switch_override_at_the_minimum_renders(tmp_path):
     # sna is already at the least width with a model, so only its own size is legal
     text = netlist.render_cell("sky130", "ratf2", sized_alone(tmp_path, {"sna": {"w": 0.42}}))
-    assert device_lines(text) == device_lines(netlist.render_cell("sky130", "ratf2"))
+    assert device_lines(text) == device_lines(netlist.render_cell("sky130", "ratf2", FIXED["ratf2"]))
 
 
 BAD_OVERRIDES = [

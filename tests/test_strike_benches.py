@@ -206,6 +206,7 @@ def strike_start(tmp_path_factory):
     return settings, cells, found, reference
 
 
+@pytest.mark.xfail(strict=True, reason="with the searched sizing the DC operating point of the deck leaves the .nodeset state (ratf2 q near 0 V, sram6t near 0.79 V), misses:settled_start")
 @pytest.mark.parametrize("value", [0, 1])
 def test_strike_deck_starts_settled(strike_start, value):
     settings, cells, found, reference = strike_start

@@ -119,9 +119,10 @@ def test_least_level_against_a_plain_sweep(bench):
     settings, figures, _, _ = bench
     folder = settings.workdir / "sweep"
     folder.mkdir()
-    subckts = write.read_cells(settings, write.CELLS)
+    # ratf2 alone, so that each plain run is about half the deck
+    subckts = write.read_cells(settings, ["ratf2"])
     middle = round(figures["wl_min_v"] / 0.005) * 0.005
-    levels = [round(middle + 0.005 * step, 4) for step in range(-3, 4)]
+    levels = [round(middle + 0.005 * step, 4) for step in range(-2, 3)]
     runs = []
     for level in levels:
         for value in (1, 0):

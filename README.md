@@ -32,7 +32,7 @@ On a fresh machine, from a clone:
 
 Both create the Python environment .venv themselves (numpy, scipy, matplotlib, optuna, pytest from PyPI).
 
-`make size` runs `lowrad size ratf2 --kit sky130 --trials 250 --seed 1 --workers 8` and then `make render`. Each trial renders ratf2 from the sizes of sizing/sky130/ratf2.space.toml with the junctions and tile area of the layout generator, adds the wiring capacitance of the last extraction (sizing/sky130/CELL.wiring.json, written by `lowrad wiring`) to every storage node, and runs the rows cheapest first on that netlist:
+`make size` runs `lowrad size ratf2 --kit sky130 --trials 250 --seed 1 --workers 8` and then `make render`; from a clean clone of commit 26da496 it took 20.4 minutes with `SIZE_WORKERS=6` on 6 cores. Each trial renders ratf2 from the sizes of sizing/sky130/ratf2.space.toml with the junctions and tile area of the layout generator, adds the wiring capacitance of the last extraction (sizing/sky130/CELL.wiring.json, written by `lowrad wiring`) to every storage node, and runs the rows cheapest first on that netlist:
 
 | Step | Corners | Ends the trial when |
 |---|---|---|
@@ -113,53 +113,55 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Run it as `
 
 Every binding row holds at four corners (tt, slow_hot, fast_cold, fast_hot) on the extracted netlists. signoff runs a row that carries mismatch samples (hold_snm, 30 samples) at tt alone, so signoff/bitcell_sky130.toml adds its own row, hold_snm_corners, which holds the same figure at every corner with nominal devices. What is not met or not built yet is listed, one row each with its reason, in signoff/pending. The findings of the design review of the plan, with the test or run that covers each, are in doc/design_review.rst.
 
-The sizing of ratf2 was chosen by the sizing search (study ratf2-sky130-seed1, 250 trials, trial 38; doc/sizing_sky130.rst): pull-ups and PMOS switches 0.9 um, pull-downs 1.02 um, access devices 0.9 um, NMOS switches 0.42 um, every length 0.15 um. The rows on its extracted netlists, from `make signoff` on commit 61c2fd9 (retention at 100 C at every corner, so its fast_cold column is a fast_hot run):
+The sizing of ratf2 was chosen by the sizing search, in a `make size` run from a clean clone of commit 26da496 (study ratf2-sky130-seed1, 250 trials on 6 workers, trial 146; doc/sizing_sky130.rst): pull-downs 1.02/0.15 um, pull-ups 0.78/0.18 um, PMOS switches 0.9/0.21 um, NMOS switches 0.48/0.18 um and access devices 0.48/0.18 um (W/L). The rows on its extracted netlists, from `make signoff` on commit 6633dce (retention at 100 C at every corner, so its fast_cold column is a fast_hot run):
 
 | Figure | tt | slow_hot | fast_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
 | strike_rl_low.upsets (seu_rl_low) | 0 | 0 | 0 | 0 | at most 0, met |
-| hold_snm.snm_per_vdd (hold_snm_corners) | 0.3915 | 0.4022 | 0.3723 | 0.3472 | at least 0.2, met; least of 30 samples at tt 0.3701 |
-| qcrit_rl_high.qcrit_ratf2_fc | 34.01 | 34.00 | 34.65 | 50.52 | |
+| hold_snm.snm_per_vdd (hold_snm_corners) | 0.3953 | 0.4091 | 0.3749 | 0.3540 | at least 0.2, met; least of 30 samples at tt 0.3755 |
+| qcrit_rl_high.qcrit_ratf2_fc | 78.80 | 146.9 | 54.87 | 39.66 | |
 | qcrit_rl_high.qcrit_sram6t_fc | 22.41 | 16.75 | 30.32 | 31.69 | |
-| qcrit_rl_high.ratio_to_6t (qcrit_ratio) | 1.517 | 2.030 | 1.143 | 1.594 | at least 1.3, missed at fast_cold |
+| qcrit_rl_high.ratio_to_6t (qcrit_ratio) | 3.516 | 8.773 | 1.810 | 1.252 | at least 1.3, missed at fast_hot |
 | retention.upsets (retention) | 0 | 0 | 0 | 0 | at most 0, met |
-| retention.drift_max_mv | 188.5 | 214.8 | 141.6 | 141.6 | |
+| retention.drift_max_mv | 230.1 | 214.4 | 235.4 | 235.4 | |
 | ripple.upsets (ripple_seu) | 0 | 0 | 0 | 0 | at most 0, met |
 | strike_margin.qcrit_min_fc (stretch) | 1000 | 1000 | 1000 | 1000 | at least 100, met (nothing upsets at 1000 fC) |
-| strike_read.wrong_reads (stretch) | 28 | 16 | 33 | 8 | at most 0, missed |
-| double_node.min_total_fc (stretch) | 11.12 | 10.70 | 12.07 | 12.80 | at least 50, missed |
+| strike_read.wrong_reads (stretch) | 40 | 16 | 40 | 24 | at most 0, missed |
+| double_node.min_total_fc (stretch) | 10.48 | 10.20 | 11.30 | 12.45 | at least 50, missed |
 | write.unwritten (write_settled) | 0 | 0 | 0 | 0 | at most 0, met; 0 in each of 30 samples at tt (write_settled_samples) |
-| write.wl_min_v, ratf2 (V) | 1.363 | 1.435 | 1.272 | 1.494 | |
+| write.wl_min_v, ratf2 (V) | 1.313 | 1.435 | 1.250 | 1.707 | |
 | write.wl_min_v_sram6t (V) | 1.200 | 1.191 | 1.193 | 1.274 | |
-| write.delay_ratf2_ps, after a write | 45.71 | 77.65 | 30.79 | 62.35 | |
-| write.delay_ratf2_held_ps, settled cell | 72.11 | 252.4 | 38.93 | 94.94 | |
+| write.delay_ratf2_ps, after a write | 76.43 | 149.5 | 48.93 | 109.1 | |
+| write.delay_ratf2_held_ps, settled cell | 114.0 | 368.4 | 62.94 | 208.6 | |
 | write.delay_sram6t_ps | 54.21 | 94.99 | 35.63 | 45.23 | |
-| write.ratio_to_6t (write_delay, stretch) | 1.330 | 2.657 | 1.093 | 2.099 | at most 1.5, missed at slow_hot and fast_hot |
+| write.ratio_to_6t (write_delay, stretch) | 2.102 | 3.878 | 1.766 | 4.612 | at most 1.5, missed |
 | read.upsets (read_stability) | 0 | 0 | 0 | 0 | at most 0, met; 0 in each of 30 samples at tt (read_stability_samples) |
 | read.wrong_reads, ratf2 and sram6t | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
-| read.disturb_ratf2_mv | 533.5 | 506.9 | 563.2 | 460.5 | |
+| read.disturb_ratf2_mv | 311.9 | 307.6 | 299.1 | 259.7 | |
 | read.disturb_sram6t_mv | 163.9 | 139.2 | 181.4 | 221.6 | |
-| read.delay_ratf2_ps | 19.04 | 36.28 | 11.24 | 12.49 | |
+| read.delay_ratf2_ps | 26.18 | 50.16 | 15.68 | 18.10 | |
 | read.delay_sram6t_ps | 22.61 | 40.11 | 13.73 | 16.05 | |
-| read.delay_ratio (read_delay_ratio, stretch) | 0.842 | 0.904 | 0.819 | 0.778 | at most 1.5, met |
-| read.current_ratf2_ua | 145.4 | 60.57 | 282.6 | 293.8 | |
+| read.delay_ratio (read_delay_ratio, stretch) | 1.158 | 1.251 | 1.142 | 1.128 | at most 1.5, met |
+| read.current_ratf2_ua | 115.6 | 51.57 | 215.4 | 187.8 | |
 | read.current_sram6t_ua | 144.6 | 77.22 | 245.3 | 195.8 | |
-| read.leakage_ratf2_nw, RL high | 2.681 | 4.756 | 2.155 | 153.2 | |
-| read.leakage_ratf2_nw, RL low | 0.0329 | 2.131 | 0.0238 | 150.0 | |
+| read.leakage_ratf2_nw, RL high | 2.209 | 2.298 | 2.066 | 8.121 | |
+| read.leakage_ratf2_nw, RL low | -0.017 | -0.002 | -0.003 | 2.817 | |
 | read.leakage_sram6t_nw | 0.0327 | 0.2125 | 0.0172 | 13.10 | |
-| read.leakage_ratio | 81.86 | 22.38 | 125.5 | 11.69 | |
+| read.leakage_ratio | 67.45 | 10.81 | 120.3 | 0.620 | |
 
-The area goal (ratf2 at most 2.0 times sram6t) is met on signoff's figures: 14.459 and 7.3507 um², a ratio of 1.967. On tile pitch the ratio is 2.093 (doc/layout.rst), which is over 2.0 and listed as area:tapless_sky130.
+The area goal (ratf2 at most 2.0 times sram6t) is met on signoff's figures: 14.590 and 7.3507 um², a ratio of 1.985. On tile pitch the ratio is 2.110 (doc/layout.rst), which is over 2.0 and listed as area:tapless_sky130. The RL-low leakage of ratf2 at the three cooler corners is below what the averaging window resolves, so it reads a few pA either side of zero.
 
-Against the sizing set before the search (1.02 um pull-ups, 0.42 um access, extracted on commit 43a2d3c), the searched cell is written from its settled state at every corner, where the earlier one was not written at slow_hot at all, and its settled write at tt takes 72 ps instead of 3.6 ns. The critical-charge ratio is about the same (1.143 against 1.146 at fast_cold), and the area ratio rose from 1.848 to 1.967. The hold leakage at fast_hot stays high (153 nW against 187 nW, the 6T 13.1 nW), nearly all of it in the off pull-up at 0.15 um length; the search's trials with longer pull-ups leaked a few nW but had a lower ratio at fast_hot.
+Against the sizing set before the search (1.02 um pull-ups, 0.42 um access, all lengths 0.15 um, extracted on commit 43a2d3c), the searched cell is written from its settled state at every corner, where the earlier one was not written at slow_hot at all, and its settled write at tt takes 114 ps instead of 3.6 ns. Its least critical-charge ratio rose from 1.146 (fast_cold) to 1.252 (fast_hot), still under 1.3, and its hold leakage at fast_hot fell from 187 nW to 8.1 nW, under the 6T's 13.1 nW, because the pull-ups are longer and narrower. The area ratio rose from 1.848 to 1.985. The first search, on the same space from the earlier sizing with 8 workers, ended with all lengths at 0.15 um and a choice at 1.143 (fast_cold) and 153 nW; the clean-clone run started from that choice and found the longer devices.
 
-No read upsets ratf2, at any corner or in any of the 30 samples. With the wider access devices ratf2 now reads faster than the 6T at every corner, and the low data node rises further during a read (533 mV at tt against 164 mV in the 6T), still well short of flipping it. Its hold power with RL high is taken 115 ns after the write, while its gate nodes are still settling through the switches, so it reads high beside a DC operating point (tests/test_read.py compares the 6T, which has settled).
+No read upsets ratf2, at any corner or in any of the 30 samples. Its hold power with RL high is taken 115 ns after the write, while its gate nodes are still settling through the switches, so it reads high beside a DC operating point (tests/test_read.py compares the 6T, which has settled).
 
-Every wrong_reads case is a data node off its rail when RL rises after an n+ strike; every read returned the stored value. The planted faults swap_rl_rlb (caught by seu_rl_low, 16 to 64 upsets) and strike_peak_over_tf (caught by tests/test_strike.py) were caught in the same run. shrunk_switch is not planted, because no switch narrowed to the 0.42 um minimum failed retention on the sizing before the search (tests/cases/shrunk_switch/); the sweep has not been run again on the searched sizing.
+Every wrong_reads case is a data node off its rail when RL rises after an n+ strike; every read returned the stored value. The planted faults swap_rl_rlb (caught by seu_rl_low) and strike_peak_over_tf (caught by tests/test_strike.py) were caught in the same run. shrunk_switch is not planted, because no switch narrowed to the 0.42 um minimum failed retention on the sizing before the search (tests/cases/shrunk_switch/); the sweep has not been run again on the searched sizing.
 
-The retention drift is the relaxation of a gate node that the RL edges push past its rail (a PMOS gate node about 0.2 V above VDD, an NMOS one about 0.2 V below ground) back towards it.
+The retention drift is the relaxation of a gate node that the RL edges push past its rail back towards it: the PMOS gate nodes move by 210 to 235 mV in a phase and the NMOS ones by 60 to 150 mV.
 
-The double-node weakness remains. A pair of strikes on xna and xpb (q = 0, 10.7 fC in total at slow_hot), which turn off both transistors that hold the data nodes, floats both data nodes until the refresh and flips the cell. doc/double_node_sky130.png is the critical curve of that pair at slow_hot on the sizing before the search, drawn by `lowrad report double-node doc/double_node_sky130.csv --out doc/double_node_sky130.png`; it has not been drawn again. Every strike, read and write deck starts from the DC operating point with the cell settled holding the value opposite to the one it will write (.nodeset), so each bench's first write flips a settled cell, as in a real array.
+The double-node weakness remains. A p+ strike on q with an n+ strike on xna (q = 0, 10.2 fC in total at slow_hot, two thirds of it on q) flips the cell, while neither node alone upsets it up to 1000 fC. doc/double_node_sky130.png is the critical curve of the worst pair at slow_hot on the sizing before the search (xna with xpb), drawn by `lowrad report double-node doc/double_node_sky130.csv --out doc/double_node_sky130.png`; it has not been drawn again for the searched sizing.
+
+Every strike, read and write deck asks for a start with the cell settled holding the value opposite to the one it will write (.nodeset on q and qb), so that each bench's first write flips a settled cell, as in a real array. The write deck keeps that start with the searched sizing. The strike and read decks do not: their DC operating point leaves the nodeset state (misses:settled_start), so their first write flips a cell that has not settled, as the VDD/2 start did before; the write under test and everything after it run as before.
 
 ## Notes
 
