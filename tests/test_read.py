@@ -50,12 +50,13 @@ def test_no_upsets_or_wrong_reads_at_tt(bench):
         float(lines["delay_ratf2_ps"]) / float(lines["delay_sram6t_ps"]), rel=1e-3)
 
 
-# With the sizing of the search, ratf2 reads at 145 uA at tt and the fixed
-# time WL takes from VDD/2 to its full level is no longer small beside
-# C dV / I: 15.8 ps simulated against 11.2 ps by hand (41 % apart). Listed as
-# misses:read_delay_hand_check until the hand calculation takes in the WL edge.
-@pytest.mark.xfail(strict=True, reason="C dV / I leaves out the WL edge, 41 % under the "
-                                       "simulated delay of the searched sizing at tt")
+# With the sizings of the search the fixed time WL takes from VDD/2 to its
+# full level is no longer small beside C dV / I, so the simulated delay at tt
+# is more than 30 % over the hand figure: 22.1 against 15.3 ps (44 %) for the
+# committed sizing, 15.8 against 11.2 ps for the first study's choice. Listed as misses:read_delay_hand_check until the hand
+# calculation takes in the WL edge.
+@pytest.mark.xfail(strict=True, reason="C dV / I leaves out the WL edge, more than 30 % under "
+                                       "the simulated delay of the searched sizing at tt")
 def test_delay_against_c_dv_over_i(bench):
     # hand calculation: 20 fF taken down by 100 mV at the read current of
     # the clamped case in the same phase
