@@ -199,3 +199,64 @@ def test_override_the_layout_cannot_draw_fails(tmp_path):
         netlist.render_cell("sky130", "ratf2", sized_alone(tmp_path, {"pa": {"w": 0.84}}))
     with pytest.raises(netlist.NetlistError, match="no device of this cell can be sized alone"):
         netlist.render_cell("sky130", "sram6t", sized_alone(tmp_path, {"al": {"w": 0.5}}, "sram6t"))
+
+
+# Rivals, device by device: name, drain, gate, source, body, kind, width, length
+
+RATF1 = [
+    ("pa", "q", "qb", "vdd", "vdd", "plv", "w_inv_p", "l_inv_p"),
+    ("na", "q", "qb", "vss", "vss", "nlv", "w_inv_n", "l_inv_n"),
+    ("pb", "qb", "xpb", "vdd", "vdd", "plv", "w_inv_p", "l_inv_p"),
+    ("nb", "qb", "xnb", "vss", "vss", "nlv", "w_inv_n", "l_inv_n"),
+    ("spb", "q", "rlb", "xpb", "vdd", "plv", "w_sw_p", "l_sw_p"),
+    ("snb", "q", "rl", "xnb", "vss", "nlv", "w_sw_n", "l_sw_n"),
+    ("al", "bl", "wl", "q", "vss", "nlv", "w_access", "l_access"),
+    ("ar", "blb", "wl", "qb", "vss", "nlv", "w_access", "l_access"),
+]
+
+
+def dice_devices():
+    rows = []
+    for index in range(4):
+        node, before, after = f"x{index}", f"x{(index - 1) % 4}", f"x{(index + 1) % 4}"
+        rows += [(f"p{index}", node, before, "vdd", "vdd", "plv", "w_inv_p", "l_inv_p"),
+                 (f"n{index}", node, after, "vss", "vss", "nlv", "w_inv_n", "l_inv_n")]
+    for index, line in enumerate(("bl", "blb", "bl", "blb")):
+        rows.append((f"a{index}", line, "wl", f"x{index}", "vss", "nlv", "w_access", "l_access"))
+    return rows
+
+
+def connections(cell):
+    return sorted((d.name, d.drain, d.gate, d.source, d.body, d.model, d.width, d.length)
+                  for d in cell.devices)
+
+
+def test_ratf1_connections():
+    cell = netlist.read_cell(ROOT / "cells" / "ratf1.spice")
+    assert cell.name == "ratf1"
+    assert cell.ports == ["bl", "blb", "wl", "rl", "rlb", "vdd", "vss"]
+    assert connections(cell) == sorted(RATF1)
+    nodes = cell.storage_nodes()
+    assert set(nodes) == {"q", "qb", "xpb", "xnb"}
+    assert nodes["xpb"] == ["p+"] and nodes["xnb"] == ["n+"]
+
+
+def test_dice_connections():
+    cell = netlist.read_cell(ROOT / "cells" / "dice.spice")
+    assert cell.name == "dice"
+    assert cell.ports == ["bl", "blb", "wl", "vdd", "vss"]
+    assert connections(cell) == sorted(dice_devices())
+    nodes = cell.storage_nodes()
+    assert set(nodes) == {"x0", "x1", "x2", "x3"}
+    assert all(kinds == ["n+", "p+"] for kinds in nodes.values())
+
+
+def test_rival_sizes_follow_their_rules():
+    def sizes(name):
+        return json.loads((ROOT / "sizing" / "sky130" / f"{name}.json").read_text())["sizes"]
+
+    assert sizes("ratf1") == sizes("ratf2")
+    assert sizes("dice") == sizes("sram6t")
+    for name in ("ratf1", "dice"):
+        cell = netlist.read_cell(ROOT / "cells" / f"{name}.spice")
+        netlist.read_sizing(ROOT / "sizing" / "sky130" / f"{name}.json", cell)
