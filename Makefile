@@ -1,6 +1,6 @@
 # lowrad: views, tests and sign-off
 KIT ?= sky130
-CELLS := ratf2 sram6t
+CELLS := ratf2 sram6t ratf1 dice
 VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
