@@ -44,6 +44,25 @@ class Cell:
         """Inner nets that touch a diffusion, with the diffusion kinds on each."""
         return spice.diffusions(self.devices, self.ports)
 
+    @property
+    def refreshed(self):
+        """The cell has the refresh lines rl and rlb."""
+        return "rl" in self.ports and "rlb" in self.ports
+
+    def data_nodes(self):
+        """The nodes that the word line connects to bl (stored value) and to blb (its complement)."""
+        found = {"bl": [], "blb": []}
+        for device in self.devices:
+            if device.gate != "wl":
+                continue
+            for line, node in ((device.drain, device.source), (device.source, device.drain)):
+                if line in found and node not in self.ports:
+                    found[line].append(node)
+        if not found["bl"] or not found["blb"]:
+            raise NetlistError(f"{self.path}: {self.name} has no access device from wl to "
+                               f"{'bl' if not found['bl'] else 'blb'}")
+        return sorted(found["bl"]), sorted(found["blb"])
+
 
 DEVICE = re.compile(
     r"^M(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(nlv|plv)\s+"
@@ -90,6 +109,15 @@ def read_cell(path):
         if supply not in ports:
             raise NetlistError(f"{path}: port {supply} missing")
     return Cell(name, ports, devices, path)
+
+
+def cell_named(name):
+    """The kit-neutral netlist of a cell, by name."""
+    path = ROOT / "cells" / f"{name}.spice"
+    if not path.is_file():
+        known = ", ".join(sorted(p.stem for p in (ROOT / "cells").glob("*.spice")))
+        raise NetlistError(f"no cell {name!r}: cells/{name}.spice not found (cells are {known})")
+    return read_cell(path)
 
 
 def read_sizing(path, cell):

@@ -117,6 +117,11 @@ class Wrapper:
     text: str
     ports: list
     sites: list
+    data: tuple     # nodes at the stored value, nodes at its complement
+
+    @property
+    def refreshed(self):
+        return "rl" in self.ports and "rlb" in self.ports
 
 
 def wrapper(netlist_path, cell, kit, name=None):
@@ -139,7 +144,9 @@ def wrapper(netlist_path, cell, kit, name=None):
 
     source = netlist.ROOT / "cells" / f"{cell}.spice"
     try:
-        expected = netlist.read_cell(source).storage_nodes()
+        neutral = netlist.read_cell(source)
+        expected = neutral.storage_nodes()
+        data = neutral.data_nodes()
     except netlist.NetlistError as error:
         raise StrikeError(str(error)) from None
     if found != expected:
@@ -154,4 +161,4 @@ def wrapper(netlist_path, cell, kit, name=None):
     name = name or f"{cell}_strike"
     lines = subckt.text(name).splitlines()
     body = lines[:-1] + ["* strike sources"] + [source_line(site) for site in sites] + lines[-1:]
-    return Wrapper(name, "\n".join(body), subckt.ports, sites)
+    return Wrapper(name, "\n".join(body), subckt.ports, sites, data)

@@ -52,6 +52,23 @@ def add_arguments(parser, cells, bench):
                              f"else build/{bench})")
 
 
+DEFAULT_CELL = "ratf2"
+
+
+def known_cells():
+    return sorted(path.stem for path in (ROOT / "cells").glob("*.spice"))
+
+
+def add_cell_argument(parser):
+    parser.add_argument("--cell", default=DEFAULT_CELL, choices=known_cells(),
+                        help=f"cell under test (default {DEFAULT_CELL})")
+
+
+def folder(bench, cell):
+    """Default run folder of a bench, apart for each cell under test."""
+    return bench if cell == DEFAULT_CELL else f"{bench}_{cell}"
+
+
 def check_arguments(parser, args):
     if args.header and args.corner:
         parser.error("--corner writes its own header, so it does not go with --header")

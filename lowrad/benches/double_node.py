@@ -1,4 +1,4 @@
-"""Least total charge on a pair of storage nodes of ratf2 that upsets it while RL is low."""
+"""Least total charge on a pair of storage nodes of a cell (ratf2 unless --cell) that upsets it while RL is low."""
 
 import csv
 import sys
@@ -56,10 +56,10 @@ def write_curve(path, settings, found):
                              f"{charges[case.second]:.4f}", each.runs])
 
 
-def run(settings, workers=None):
-    with strikes.Bench(settings, [CELL], "double_node", "double_node", workers,
+def run(settings, workers=None, cell=CELL):
+    with strikes.Bench(settings, [cell], "double_node", "double_node", workers,
                        charge=TOP) as bench:
-        cases = strikes.double_cases(bench.sites)
+        cases = strikes.double_cases(bench.sites, refreshed=bench.wrappers[cell].refreshed)
         strikes.note("double_node", f"{len(cases)} cases, each pair of nodes at three charge "
                      f"ratios, searched up to {TOP:g} fC in total")
         least = search.least_critical_charge(cases, bench.upsets_many, TOP, strikes.zero_key,
@@ -89,10 +89,11 @@ def run(settings, workers=None):
 
 def main(argv=None):
     return strikes.main(run, argv, "lowrad bench double-node",
-                        "Least total charge that upsets ratf2 while RL is low, over every pair of "
+                        "Least total charge that upsets ratf2 or the --cell while RL is low (a "
+                        "cell without RL: after its write), over every pair of "
                         "storage nodes, both values and the charge ratios 1:1, 2:1 and 1:2, searched "
                         "up to 1000 fC, and the critical curve of the worst pair.", CELL,
-                        "double_node")
+                        "double_node", cells=lambda cell: [cell])
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Retention of ratf2 over three refresh periods at 100 C, with the bit lines held at the opposite data."""
+"""Retention of a cell (ratf2 unless --cell) over three refresh periods at 100 C, with the bit lines held at the opposite data."""
 
 import sys
 from dataclasses import dataclass
@@ -30,9 +30,10 @@ DATA = ("q", "qb")
 class Hold:
     value: int
     write: str
+    cell: str = CELL
 
     def label(self):
-        return f"{CELL} q={self.value} write={self.write}"
+        return f"{self.cell} q={self.value} write={self.write}"
 
 
 @dataclass
@@ -61,8 +62,8 @@ class Task:
     gates: tuple
 
 
-def cases():
-    return [Hold(value, write) for value in (1, 0) for write in strikes.WRITES]
+def cases(cell=CELL):
+    return [Hold(value, write, cell) for value in (1, 0) for write in strikes.WRITES]
 
 
 def parameters(hold, sites):
@@ -73,11 +74,11 @@ def parameters(hold, sites):
     return values
 
 
-def node(name):
-    return f"v(x{CELL}.{name})"
+def node(name, cell=CELL):
+    return f"v(x{cell}.{name})"
 
 
-def judge(time, traces, value, vdd, gates):
+def judge(time, traces, value, vdd, gates, cell=CELL):
     """Phase ends, read and drift from the waveforms of one run."""
     def at(vector, moment):
         return float(np.interp(moment, time, traces[vector]))
@@ -85,25 +86,26 @@ def judge(time, traces, value, vdd, gates):
     ends, lost_at = [], []
     for index, (_, rise) in enumerate(PHASES):
         moment = rise - strikes.SETTLE
-        q, qb = at(node("q"), moment), at(node("qb"), moment)
+        q, qb = at(node("q", cell), moment), at(node("qb", cell), moment)
         ends.append((q, qb))
         if strikes.lost(q, qb, value, vdd):
             lost_at.append(index)
     sense = 1 if value else -1
     sensed = READ_AT + 2.05e-9
     read = (at("v(bl)", sensed) - at("v(blb)", sensed)) * sense
-    starts = {gate: [at(node(gate), fall + DRIFT_START) for fall, _ in PHASES] for gate in gates}
-    drift = {gate: [at(node(gate), rise - strikes.SETTLE) - start
+    starts = {gate: [at(node(gate, cell), fall + DRIFT_START) for fall, _ in PHASES]
+              for gate in gates}
+    drift = {gate: [at(node(gate, cell), rise - strikes.SETTLE) - start
                     for (_, rise), start in zip(PHASES, starts[gate])] for gate in gates}
     return ends, lost_at, read, drift, starts
 
 
 def measure(worker, task):
     hold = task.hold
-    vectors = [node(name) for name in DATA + task.gates] + ["v(bl)", "v(blb)"]
+    vectors = [node(name, hold.cell) for name in DATA + task.gates] + ["v(bl)", "v(blb)"]
     found = worker.run(parameters(hold, task.sites), strikes.analysis(STOP), STOP, vectors)
     ends, lost_at, read, drift, starts = judge(found["time"], found, hold.value, task.vdd,
-                                               task.gates)
+                                               task.gates, hold.cell)
     return Held(hold, ends, lost_at, read, drift, starts)
 
 
@@ -116,13 +118,16 @@ def worst_drift(results, gate):
     return max((value for held in results for value in held.drift[gate]), key=abs)
 
 
-def run(settings, workers=None):
-    with strikes.Bench(settings, [CELL], "retention", "retention", workers,
+def run(settings, workers=None, cell=CELL):
+    with strikes.Bench(settings, [cell], "retention", "retention", workers,
                        measure=measure, options=OPTIONS) as bench:
+        if not bench.wrappers[cell].refreshed or bench.wrappers[cell].data != (["q"], ["qb"]):
+            raise strikes.common.BenchError(f"{cell} has no refresh lines or no q and qb, "
+                                            "so it has nothing to retain over a refresh")
         gates = gate_nodes(bench.sites)
         if not gates:
-            raise strikes.common.BenchError(f"{CELL} has no gate nodes besides q and qb")
-        tasks = [Task(hold, settings.vdd, bench.sites, gates) for hold in cases()]
+            raise strikes.common.BenchError(f"{cell} has no gate nodes besides q and qb")
+        tasks = [Task(hold, settings.vdd, bench.sites, gates) for hold in cases(cell)]
         strikes.note("retention", f"{len(tasks)} runs of {STOP * 1e9:g} ns at "
                      f"{settings.temp:g} C")
         results = bench.pool.map(tasks, progress=False)
@@ -164,9 +169,9 @@ def write_table(path, results, gates):
 
 def main(argv=None):
     return strikes.main(run, argv, "lowrad bench retention",
-                        "Retention of ratf2 over three refresh periods with WL low and the bit "
-                        "lines at the opposite data, at 100 C unless --temp says otherwise.",
-                        CELL, "retention", temp=TEMP)
+                        "Retention of ratf2 or the --cell over three refresh periods with WL low "
+                        "and the bit lines at the opposite data, at 100 C unless --temp says "
+                        "otherwise.", CELL, "retention", temp=TEMP, cells=lambda cell: [cell])
 
 
 if __name__ == "__main__":

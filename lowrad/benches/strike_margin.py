@@ -1,4 +1,4 @@
-"""Least critical charge of ratf2 while RL is low, over the cases of strike_rl_low."""
+"""Least critical charge of a cell (ratf2 unless --cell) while RL is low, over the cases of strike_rl_low."""
 
 import sys
 
@@ -9,10 +9,10 @@ CELL = "ratf2"
 TOP = 1000.0
 
 
-def run(settings, workers=None):
-    with strikes.Bench(settings, [CELL], "strike_margin", "strike_margin", workers,
+def run(settings, workers=None, cell=CELL):
+    with strikes.Bench(settings, [cell], "strike_margin", "strike_margin", workers,
                        charge=TOP) as bench:
-        cases = strikes.rl_low_cases(bench.sites)
+        cases = strikes.rl_low_cases(bench.sites, refreshed=bench.wrappers[cell].refreshed)
         least = search.least_critical_charge(cases, bench.upsets_many, TOP,
                                              strikes.zero_key, batch=bench.pool.count)
     strikes.write_search(settings.workdir / "strike_margin.csv", least)
@@ -28,8 +28,9 @@ def run(settings, workers=None):
 
 def main(argv=None):
     return strikes.main(run, argv, "lowrad bench strike-margin",
-                        "Least critical charge of ratf2 while RL is low, searched up to "
-                        "1000 fC over the cases of strike_rl_low.", CELL, "strike_margin")
+                        "Least critical charge of ratf2 or the --cell while RL is low, searched "
+                        "up to 1000 fC over the cases of strike_rl_low.", CELL, "strike_margin",
+                        cells=lambda cell: [cell])
 
 
 if __name__ == "__main__":

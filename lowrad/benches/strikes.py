@@ -16,7 +16,7 @@ from string import Template
 
 import numpy as np
 
-from lowrad import engine, kits, spice, strike
+from lowrad import engine, kits, netlist, spice, strike
 from lowrad.benches import common
 
 TEMPLATE = Path(__file__).with_name("strike.sp")
@@ -104,11 +104,19 @@ class Case:
         return text + (f" delay={self.delay * 1e9:g}ns" if self.delay else "")
 
 
-def rl_low_cases(sites, read=False):
+def timings(refreshed=True):
+    """Write and strike timings: both of each while RL is low, or one strike after the
+    write for a cell without refresh lines, which holds the same at any time."""
+    if refreshed:
+        return [(write, when) for write in WRITES for when in ("early", "late")]
+    return [("early", "high")]
+
+
+def rl_low_cases(sites, read=False, refreshed=True):
     """Every site, stored value, write timing, strike timing and bit-line level."""
     return [Case(site, value, write, when, bitlines, read)
-            for site in sites for value in (1, 0) for write in WRITES
-            for when in ("early", "late") for bitlines in ("vdd", "opposite")]
+            for site in sites for value in (1, 0) for write, when in timings(refreshed)
+            for bitlines in ("vdd", "opposite")]
 
 
 def ripple_cases(sites):
@@ -120,7 +128,7 @@ def ripple_cases(sites):
 SHARES = ((1, 1), (2, 1), (1, 2))
 
 
-def double_cases(sites):
+def double_cases(sites, refreshed=True):
     """Every pair of sites on two different nodes, at each charge ratio, with the RL-low timings.
 
     The order only sets how many runs the least-first search takes. Pairs of
@@ -132,9 +140,11 @@ def double_cases(sites):
     pairs = [(first, second) for index, first in enumerate(sites) for second in sites[index + 1:]
              if first.node != second.node]
     pairs.sort(key=lambda pair: sum(site.node in data for site in pair))
+    order = [(write, when) for write in ("late", "early") for when in ("late", "early")]
+    if not refreshed:
+        order = timings(False)
     return [Case(first, value, write, when, bitlines, second=second, share=share)
-            for write in ("late", "early") for when in ("late", "early")
-            for first, second in pairs for value in (1, 0) for share in SHARES
+            for write, when in order for first, second in pairs for value in (1, 0) for share in SHARES
             for bitlines in ("vdd", "opposite")]
 
 
@@ -218,10 +228,15 @@ def instance(cell, wrapper):
     return f"X{cell} {' '.join(nets[port] for port in wrapper.ports)} {wrapper.name}"
 
 
-def settled_start(cells):
+def settled_start(wrappers):
     """Nodesets that hold each cell at the opposite of the value under test."""
-    return "\n".join(f".nodeset v(x{cell}.q)={{vdd*(1-value)}} v(x{cell}.qb)={{vdd*value}}"
-                     for cell in cells)
+    lines = []
+    for cell, wrapper in wrappers.items():
+        true, complement = wrapper.data
+        levels = [f"v(x{cell}.{node})={{vdd*(1-value)}}" for node in true]
+        levels += [f"v(x{cell}.{node})={{vdd*value}}" for node in complement]
+        lines.append(".nodeset " + " ".join(levels))
+    return "\n".join(lines)
 
 
 def current_of(site):
@@ -246,12 +261,15 @@ def analysis(stop):
 
 def control(case, charge, wrappers):
     judged = _number(case.judged_at)
+    true, complement = wrappers[case.cell].data
     lines = [
         f"* {case.label()}, {charge:g} fC",
         "save all " + " ".join(saved_vectors(wrappers)),
         analysis(case.stop),
-        f"meas tran q_end find {node_vector(case, 'q')} at={judged}",
-        f"meas tran qb_end find {node_vector(case, 'qb')} at={judged}",
+    ]
+    lines += [f"meas tran {node}_end find {node_vector(case, node)} at={judged}"
+              for node in true + complement]
+    lines += [
         f"let strike_current = {current_vector(case)}",
         "meas tran strike_charge integ strike_current from=0 to=" + _number(case.stop),
     ]
@@ -326,15 +344,40 @@ class Task:
     charge: float
     vdd: float
     sites: tuple
+    data: dict = None     # cell -> (nodes at the value, nodes at its complement)
+
+    def nodes(self):
+        if self.data is None:
+            return ("q",), ("qb",)
+        return self.data[self.case.cell]
 
 
 def lost(q, qb, value, vdd):
-    """The stored value is gone: wrong sign, or a data node off its rail."""
-    sense = 1 if value else -1
-    if (q - qb) * sense <= 0:
+    """The stored value is gone: wrong sign, or a data node off its rail.
+
+    q and qb are levels, or sequences of them for a cell with more than one
+    node on each side (dice); every pair across the two sides is judged.
+    """
+    true, complement = np.atleast_1d(q), np.atleast_1d(qb)
+    if true.size == 0 or complement.size == 0:
+        raise ValueError("no data node to judge")
+    if value:
+        apart = true.min() - complement.max()
+    else:
+        apart = complement.min() - true.max()
+    if apart <= 0:
         return True
     band = RAIL_BAND * vdd
-    return abs(q - vdd * value) > band or abs(qb - vdd * (1 - value)) > band
+    return bool(np.any(np.abs(true - vdd * value) > band)
+                or np.any(np.abs(complement - vdd * (1 - value)) > band))
+
+
+def apart(true, complement, value):
+    """Least distance between the two sides in the stored sense, point by point."""
+    true, complement = np.atleast_2d(true), np.atleast_2d(complement)
+    if value:
+        return true.min(axis=0) - complement.max(axis=0)
+    return complement.min(axis=0) - true.max(axis=0)
 
 
 def ripple_of(time, supply_trace, start, stop):
@@ -359,7 +402,8 @@ def ripple_of(time, supply_trace, start, stop):
 def measure(worker, task):
     case, vdd = task.case, task.vdd
     struck = case.charges(task.charge)
-    vectors = [node_vector(case, "q"), node_vector(case, "qb")]
+    true, complement = task.nodes()
+    vectors = [node_vector(case, node) for node in true + complement]
     vectors += [current_of(site) for site in struck]
     if case.read:
         vectors += ["v(bl)", "v(blb)"]
@@ -378,21 +422,25 @@ def measure(worker, task):
             raise engine.EngineError(f"{case.label()}: {site}: {error}") from None
         delivered += part
 
-    q, qb = found[node_vector(case, "q")], found[node_vector(case, "qb")]
-    at = case.judged_at
-    q_end, qb_end = float(np.interp(at, time, q)), float(np.interp(at, time, qb))
+    traces = [np.asarray(found[node_vector(case, node)]) for node in true + complement]
+    stored, opposite = np.vstack(traces[:len(true)]), np.vstack(traces[len(true):])
+
+    def levels(moment):
+        return ([float(np.interp(moment, time, trace)) for trace in stored],
+                [float(np.interp(moment, time, trace)) for trace in opposite])
 
     def rail(moment):
         return float(np.interp(moment, time, found["v(vdd)"])) if case.edge else vdd
 
     sense = 1 if case.value else -1
+    at = case.judged_at
+    ends = levels(at)
     after = time >= case.strike_time
-    outcome = Outcome(case, task.charge, delivered * 1e15, q_end, qb_end,
-                      lost(q_end, qb_end, case.value, rail(at)),
-                      float(np.min((q[after] - qb[after]) * sense)))
+    outcome = Outcome(case, task.charge, delivered * 1e15, ends[0][0], ends[1][0],
+                      lost(*ends, case.value, rail(at)),
+                      float(np.min(apart(stored[:, after], opposite[:, after], case.value))))
     before = case.strike_time - SETTLE
-    outcome.unwritten = lost(float(np.interp(before, time, q)), float(np.interp(before, time, qb)),
-                             case.value, rail(before))
+    outcome.unwritten = lost(*levels(before), case.value, rail(before))
     if case.edge:
         outcome.ripple_pp, outcome.ripple_period = ripple_of(
             time, found["v(vdd)"], RL_FALL - 100e-9, RL_FALL)
@@ -402,9 +450,7 @@ def measure(worker, task):
                            - np.interp(sensed, time, found["v(blb)"])) * sense
         outcome.read = difference
         outcome.read_wrong = difference < READ_SENSE
-        low_end = RL_RISE - SETTLE
-        outcome.low_end_off = lost(float(np.interp(low_end, time, q)),
-                                   float(np.interp(low_end, time, qb)), case.value, vdd)
+        outcome.low_end_off = lost(*levels(RL_RISE - SETTLE), case.value, vdd)
     return outcome
 
 
@@ -425,7 +471,11 @@ class Bench:
                 raise common.BenchError(str(error)) from None
         self.wrappers = wrappers
         self.sites = tuple(site for wrapper in wrappers.values() for site in wrapper.sites)
+        self.data = {cell: wrapper.data for cell, wrapper in wrappers.items()}
         # the deck as written runs the first site's case alone
+        # a deck of cells without refresh lines runs the strike after the write alone
+        if not all(wrapper.refreshed for wrapper in wrappers.values()):
+            when = "high"
         first = Case(self.sites[0], 1, strike=when, read=read,
                       edge="falling" if ripple else None)
         text = render(settings, wrappers, first, charge, module, ripple, options)
@@ -434,7 +484,8 @@ class Bench:
         self.pool = engine.Pool(text, settings.workdir / "run", measure, workers, name=name)
 
     def run(self, pairs, progress=True):
-        tasks = [Task(case, float(charge), self.settings.vdd, self.sites) for case, charge in pairs]
+        tasks = [Task(case, float(charge), self.settings.vdd, self.sites, self.data)
+                 for case, charge in pairs]
         return self.pool.map(tasks, progress)
 
     def upsets_many(self, pairs):
@@ -514,9 +565,11 @@ def upset_lines(name, outcomes):
             ("closest_v", f"{closest.closest:.4f}")]
 
 
-def parse(argv, prog, description, cell, bench):
+def parse(argv, prog, description, cell, bench, choose=False):
     parser = argparse.ArgumentParser(prog=prog, description=description)
     common.add_arguments(parser, cell, bench)
+    if choose:
+        common.add_cell_argument(parser)
     parser.add_argument("--workers", type=int,
                         help="worker processes (default: the CPUs this process may use)")
     args = parser.parse_args(argv)
@@ -526,21 +579,27 @@ def parse(argv, prog, description, cell, bench):
     return args
 
 
-def main(run, argv, prog, description, cell, bench, temp=None):
+def main(run, argv, prog, description, cell, bench, temp=None, cells=None):
     """Command-line frame: settings, the bench itself, and its exit status.
 
     temp, when given, replaces the corner's temperature unless --temp or
-    $SIGNOFF_TEMP sets one.
+    $SIGNOFF_TEMP sets one. cells, when given, turns on --cell and gives the
+    cells of the deck for the cell under test; run then takes cell=.
     """
-    args = parse(sys.argv[1:] if argv is None else argv, prog, description, cell, bench)
+    args = parse(sys.argv[1:] if argv is None else argv, prog, description, cell, bench,
+                 choose=cells is not None)
     if temp is not None and args.temp is None and (args.kit or args.corner
                                                    or not os.environ.get("SIGNOFF_TEMP")):
         args.temp = temp
     try:
-        settings = common.resolve(args, cell, bench)
-        lines = run(settings, args.workers)
+        if cells is None:
+            settings = common.resolve(args, cell, bench)
+            lines = run(settings, args.workers)
+        else:
+            settings = common.resolve(args, cells(args.cell), common.folder(bench, args.cell))
+            lines = run(settings, args.workers, cell=args.cell)
     except (common.BenchError, engine.EngineError, strike.StrikeError, kits.KitError,
-            OSError) as error:
+            netlist.NetlistError, OSError) as error:
         print(f"{bench}: error: {error}", file=sys.stderr)
         return 1
     for name, value in lines:
