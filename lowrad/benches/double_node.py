@@ -14,6 +14,8 @@ TOP = 1000.0
 CURVE = ((1, 0), (4, 1), (2, 1), (1, 1), (1, 2), (1, 4), (0, 1))
 # the curve is searched up to this many times the least first, for a finer step
 CURVE_SPAN = 16
+# the short form that sign-off runs on the rivals: the even split alone, no curve
+SHORT_SHARES = ((1, 1),)
 
 
 def curve(bench, case, top=TOP, least=None):
@@ -56,15 +58,20 @@ def write_curve(path, settings, found):
                              f"{charges[case.second]:.4f}", each.runs])
 
 
-def run(settings, workers=None, cell=CELL):
+def run(settings, workers=None, cell=CELL, short=False):
+    shares = SHORT_SHARES if short else strikes.SHARES
     with strikes.Bench(settings, [cell], "double_node", "double_node", workers,
                        charge=TOP) as bench:
-        cases = strikes.double_cases(bench.sites, refreshed=bench.wrappers[cell].refreshed)
-        strikes.note("double_node", f"{len(cases)} cases, each pair of nodes at three charge "
-                     f"ratios, searched up to {TOP:g} fC in total")
+        cases = strikes.double_cases(bench.sites, refreshed=bench.wrappers[cell].refreshed,
+                                     shares=shares)
+        ratios = ", ".join(f"{first}:{second}" for first, second in shares)
+        strikes.note("double_node", f"{len(cases)} cases, each pair of nodes at {ratios}, "
+                     f"searched up to {TOP:g} fC in total" + (", no curve" if short else ""))
         least = search.least_critical_charge(cases, bench.upsets_many, TOP, strikes.zero_key,
                                              batch=bench.pool.count)
-        shape = curve(bench, least.case, least=least.charge) if least.case is not None else []
+        shape = []
+        if least.case is not None and not short:
+            shape = curve(bench, least.case, least=least.charge)
     strikes.write_search(settings.workdir / "double_node.csv", least)
 
     runs = least.runs + sum(each.runs for each in shape)
@@ -78,6 +85,7 @@ def run(settings, workers=None, cell=CELL):
         if least.charge == 0:
             strikes.note("double_node", "the cell loses its value with no strike at all: "
                          "the write did not take or the cell does not hold it")
+    if shape:
         write_curve(settings.workdir / "double_node_curve.csv", settings, shape)
         points = ", ".join(f"{each.case.share[0]}:{each.case.share[1]} "
                            f"{'>' if each.bound == 'above' else ''}{each.charge:.2f}"
@@ -87,13 +95,20 @@ def run(settings, workers=None, cell=CELL):
             ("cases", len(cases))]
 
 
+def short_option(parser):
+    parser.add_argument("--short", action="store_true",
+                        help="the 1:1 charge split alone and no curve, as sign-off runs the rivals")
+    return ["short"]
+
+
 def main(argv=None):
     return strikes.main(run, argv, "lowrad bench double-node",
                         "Least total charge that upsets ratf2 or the --cell while RL is low (a "
                         "cell without RL: after its write), over every pair of "
                         "storage nodes, both values and the charge ratios 1:1, 2:1 and 1:2, searched "
-                        "up to 1000 fC, and the critical curve of the worst pair.", CELL,
-                        "double_node", cells=lambda cell: [cell])
+                        "up to 1000 fC, and the critical curve of the worst pair; --short takes "
+                        "1:1 alone and draws no curve.", CELL,
+                        "double_node", cells=lambda cell: [cell], options=short_option)
 
 
 if __name__ == "__main__":

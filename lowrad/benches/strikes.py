@@ -128,7 +128,7 @@ def ripple_cases(sites):
 SHARES = ((1, 1), (2, 1), (1, 2))
 
 
-def double_cases(sites, refreshed=True):
+def double_cases(sites, refreshed=True, shares=SHARES):
     """Every pair of sites on two different nodes, at each charge ratio, with the RL-low timings.
 
     The order only sets how many runs the least-first search takes. Pairs of
@@ -144,8 +144,8 @@ def double_cases(sites, refreshed=True):
     if not refreshed:
         order = timings(False)
     return [Case(first, value, write, when, bitlines, second=second, share=share)
-            for write, when in order for first, second in pairs for value in (1, 0) for share in SHARES
-            for bitlines in ("vdd", "opposite")]
+            for write, when in order for first, second in pairs for value in (1, 0)
+            for share in shares for bitlines in ("vdd", "opposite")]
 
 
 def zero_key(case):
@@ -565,11 +565,13 @@ def upset_lines(name, outcomes):
             ("closest_v", f"{closest.closest:.4f}")]
 
 
-def parse(argv, prog, description, cell, bench, choose=False):
+def parse(argv, prog, description, cell, bench, choose=False, options=None):
     parser = argparse.ArgumentParser(prog=prog, description=description)
     common.add_arguments(parser, cell, bench)
     if choose:
         common.add_cell_argument(parser)
+    if options:
+        options(parser)
     parser.add_argument("--workers", type=int,
                         help="worker processes (default: the CPUs this process may use)")
     args = parser.parse_args(argv)
@@ -579,15 +581,19 @@ def parse(argv, prog, description, cell, bench, choose=False):
     return args
 
 
-def main(run, argv, prog, description, cell, bench, temp=None, cells=None):
+def main(run, argv, prog, description, cell, bench, temp=None, cells=None, options=None):
     """Command-line frame: settings, the bench itself, and its exit status.
 
     temp, when given, replaces the corner's temperature unless --temp or
     $SIGNOFF_TEMP sets one. cells, when given, turns on --cell and gives the
-    cells of the deck for the cell under test; run then takes cell=.
+    cells of the deck for the cell under test; run then takes cell=. options,
+    when given, adds the bench's own arguments and names those that run takes.
     """
     args = parse(sys.argv[1:] if argv is None else argv, prog, description, cell, bench,
-                 choose=cells is not None)
+                 choose=cells is not None, options=options)
+    extra = {}
+    if options:
+        extra = {name: getattr(args, name) for name in options(argparse.ArgumentParser())}
     if temp is not None and args.temp is None and (args.kit or args.corner
                                                    or not os.environ.get("SIGNOFF_TEMP")):
         args.temp = temp
@@ -597,7 +603,7 @@ def main(run, argv, prog, description, cell, bench, temp=None, cells=None):
             lines = run(settings, args.workers)
         else:
             settings = common.resolve(args, cells(args.cell), common.folder(bench, args.cell))
-            lines = run(settings, args.workers, cell=args.cell)
+            lines = run(settings, args.workers, cell=args.cell, **extra)
     except (common.BenchError, engine.EngineError, strike.StrikeError, kits.KitError,
             netlist.NetlistError, OSError) as error:
         print(f"{bench}: error: {error}", file=sys.stderr)

@@ -1,4 +1,4 @@
-"""Write delay, unwritten cells and least word-line level of ratf2 and the own 6T with RL high."""
+"""Write delay, unwritten cells and least word-line level of a cell (ratf2 unless --cell) and the own 6T with RL high."""
 
 import csv
 import os
@@ -9,10 +9,11 @@ from string import Template
 
 import numpy as np
 
-from lowrad import engine, spice
+from lowrad import engine, netlist, spice
 from lowrad.benches import common, strikes
 
 CELLS = ("ratf2", "sram6t")
+REFERENCE = "sram6t"
 TEMPLATE = Path(__file__).with_name("write.sp")
 
 # WL input rises at these times and stays high for PULSE, with the data on
@@ -47,11 +48,26 @@ WRITES = (("hold", FIRST_WRITE, SECOND_WRITE - SETTLE),
 # deck net of each cell port, RL high
 NETS = {"bl": "bl_{cell}", "blb": "blb_{cell}", "wl": "wl_{cell}",
         "rl": "vdd", "rlb": "0", "vdd": "vdd", "vss": "0"}
-PORTS = {"ratf2": {"bl", "blb", "wl", "rl", "rlb", "vdd", "vss"},
-         "sram6t": {"bl", "blb", "wl", "vdd", "vss"}}
 
 
 # Cells
+
+def cells_of(cell):
+    if cell == REFERENCE:
+        raise common.BenchError(f"{REFERENCE} is the reference, so it is not the cell under test")
+    return (cell, REFERENCE)
+
+
+def neutral(cell):
+    try:
+        return netlist.cell_named(cell)
+    except netlist.NetlistError as error:
+        raise common.BenchError(f"no write set-up for cell {cell}: {error}") from None
+
+
+def data_nodes(cell):
+    """Nodes at the stored value and at its complement, from the kit-neutral netlist."""
+    return neutral(cell).data_nodes()
 
 def read_cell(settings, cell):
     """The cell's subcircuit, checked for its ports, devices and data nodes."""
@@ -63,16 +79,15 @@ def read_cell(settings, cell):
     except spice.SpiceError as error:
         raise common.BenchError(str(error)) from None
 
-    expected = PORTS.get(cell)
-    if expected is None:
-        raise common.BenchError(f"no write set-up for cell {cell}")
+    expected = set(neutral(cell).ports)
     missing = sorted(expected - set(subckt.ports))
     extra = sorted(set(subckt.ports) - expected)
     if missing or extra:
         raise common.BenchError(f"{path}: ports of {cell} are {' '.join(subckt.ports)} "
                                 f"(missing {missing}, unexpected {extra})")
     nets = subckt.nets()
-    for node in ("q", "qb"):
+    true, complement = data_nodes(cell)
+    for node in true + complement:
         if node not in nets:
             raise common.BenchError(f"{path}: no net {node} inside subcircuit {cell}")
     return subckt
@@ -106,8 +121,9 @@ def instance(cell, subckt):
 
 
 def start(cell):
-    return (f".nodeset {node(cell, 'q')}={{vdd*value}} "
-            f"{node(cell, 'qb')}={{vdd*(1-value)}}")
+    true, complement = data_nodes(cell)
+    return ".nodeset " + " ".join([f"{node(cell, name)}={{vdd*value}}" for name in true]
+                                  + [f"{node(cell, name)}={{vdd*(1-value)}}" for name in complement])
 
 
 # Deck
@@ -121,17 +137,19 @@ def control(cells, value, level, step=MAX_STEP):
     lines = [f"* q = {value} held, then q = {1 - value} and q = {value} written, "
              f"WL at {level:g} V", analysis(step)]
     for cell in cells:
-        lines.append(f"let cross_{cell} = {node(cell, 'q')} - {node(cell, 'qb')}")
-        lines += [f"meas tran q_start_{cell} find {node(cell, 'q')} at=0",
-                  f"meas tran qb_start_{cell} find {node(cell, 'qb')} at=0"]
+        # the first node of each side stands for it here; the bench judges every node
+        true, complement = (nodes[0] for nodes in data_nodes(cell))
+        lines.append(f"let cross_{cell} = {node(cell, true)} - {node(cell, complement)}")
+        lines += [f"meas tran q_start_{cell} find {node(cell, true)} at=0",
+                  f"meas tran qb_start_{cell} find {node(cell, complement)} at=0"]
         for after, scheduled, judged in WRITES:
             tag = f"{cell}_held" if after == "hold" else cell
             begin = number(scheduled - LEAD)
             lines += [
                 f"meas tran delay_{tag} trig {word_line(cell)} val={number(level / 2)} "
                 f"td={begin} rise=1 targ cross_{cell} val=0 td={begin} cross=1",
-                f"meas tran q_{tag} find {node(cell, 'q')} at={number(judged)}",
-                f"meas tran qb_{tag} find {node(cell, 'qb')} at={number(judged)}",
+                f"meas tran q_{tag} find {node(cell, true)} at={number(judged)}",
+                f"meas tran qb_{tag} find {node(cell, complement)} at={number(judged)}",
             ]
     return "\n".join(lines)
 
@@ -200,19 +218,27 @@ def judge(cell, value, vdd, time, wl, q, qb, level=None):
     """Both writes of one run, the first one of the opposite value, each marked taken or not.
 
     A run that cannot be judged raises: the operating point does not hold
-    the value, WL never rises, or q and qb cross before WL rises.
+    the value, WL never rises, or q and qb cross before WL rises. q and qb
+    are traces, or rows of traces for a cell with more than one node on a
+    side; the sides cross where the nearest pair across them does.
     """
     level = vdd if level is None else level
-    time, wl, q, qb = (np.asarray(trace, dtype=float) for trace in (time, wl, q, qb))
+    time, wl = np.asarray(time, dtype=float), np.asarray(wl, dtype=float)
+    q, qb = np.atleast_2d(np.asarray(q, dtype=float)), np.atleast_2d(np.asarray(qb, dtype=float))
 
     def at(moment):
-        return float(np.interp(moment, time, q)), float(np.interp(moment, time, qb))
+        return ([float(np.interp(moment, time, trace)) for trace in q],
+                [float(np.interp(moment, time, trace)) for trace in qb])
+
+    def shown(levels):
+        return ", ".join(f"{level:.3f}" for level in levels)
 
     for moment in (time[0], FIRST_WRITE - SETUP - SETTLE):
         q_at, qb_at = at(moment)
         if strikes.lost(q_at, qb_at, value, vdd):
             raise common.BenchError(f"{cell}: q = {value} not set by the operating point "
-                                    f"(q {q_at:.3f} V, qb {qb_at:.3f} V at {moment * 1e9:g} ns)")
+                                    f"(q {shown(q_at)} V, qb {shown(qb_at)} V at "
+                                    f"{moment * 1e9:g} ns)")
 
     writes = []
     for (after, scheduled, judged), written in zip(WRITES, (1 - value, value)):
@@ -221,7 +247,7 @@ def judge(cell, value, vdd, time, wl, q, qb, level=None):
         if rise is None:
             raise common.BenchError(f"{cell}: WL never rises through {level / 2:.3f} V between "
                                     f"{begin * 1e9:g} and {judged * 1e9:g} ns")
-        difference = (q - qb) * (1 if written else -1)
+        difference = strikes.apart(q, qb, written)
         q_after, qb_after = at(judged)
 
         # a cell still holding the value that the write before should have
@@ -230,7 +256,7 @@ def judge(cell, value, vdd, time, wl, q, qb, level=None):
             if all(write.taken for write in writes):
                 raise common.BenchError(f"{cell}: q and qb crossed before WL reached "
                                         f"{level / 2:.3f} V at {rise * 1e9:.4g} ns")
-            writes.append(Write(cell, written, after, rise, None, q_after, qb_after, False,
+            writes.append(Write(cell, written, after, rise, None, q_after[0], qb_after[0], False,
                                 "the write before it did not take"))
             continue
 
@@ -239,10 +265,10 @@ def judge(cell, value, vdd, time, wl, q, qb, level=None):
             reason = "q and qb never cross"
         elif strikes.lost(q_after, qb_after, written, vdd):
             reason = (f"q and qb cross, but the value is not held at {judged * 1e9:g} ns "
-                      f"(q {q_after:.3f} V, qb {qb_after:.3f} V)")
+                      f"(q {shown(q_after)} V, qb {shown(qb_after)} V)")
         else:
             reason = ""
-        writes.append(Write(cell, written, after, rise, crossing, q_after, qb_after,
+        writes.append(Write(cell, written, after, rise, crossing, q_after[0], qb_after[0],
                             not reason, reason))
     return writes
 
@@ -256,13 +282,19 @@ class Task:
 
 
 def measure(worker, task):
-    vectors = [name for cell in task.cells
-               for name in (word_line(cell), node(cell, "q"), node(cell, "qb"))]
+    sides = {cell: data_nodes(cell) for cell in task.cells}
+    vectors = [word_line(cell) for cell in task.cells]
+    vectors += [node(cell, name) for cell in task.cells for side in sides[cell] for name in side]
     found = worker.run({"value": task.value, "wl_level": number(task.level)}, analysis(), STOP,
                        vectors)
+
+    def traces(cell, side):
+        return np.vstack([found[node(cell, name)] for name in side])
+
     return [write for cell in task.cells
             for write in judge(cell, task.value, task.vdd, found["time"], found[word_line(cell)],
-                               found[node(cell, "q")], found[node(cell, "qb")], task.level)]
+                               traces(cell, sides[cell][0]), traces(cell, sides[cell][1]),
+                               task.level)]
 
 
 def pool_for(settings, text, workers, tasks):
@@ -295,21 +327,21 @@ def worst(writes, cell, after=None):
     return max(max(delays(writes, cell, kind).values()) for kind in kinds)
 
 
-def ratio_to_6t(writes, after=None):
-    slowest = worst(writes, "sram6t", after)
+def ratio_to_6t(writes, after=None, cell=CELLS[0]):
+    slowest = worst(writes, REFERENCE, after)
     if not slowest > 0:
         raise common.BenchError(f"sram6t write delay is {slowest * 1e12:.1f} ps, so there is "
                                 "no ratio")
-    return worst(writes, "ratf2", after) / slowest
+    return worst(writes, cell, after) / slowest
 
 
-def figures(writes):
+def figures(writes, cells=CELLS):
     """Figure lines, and a note for each write that did not take naming the lines left out."""
     kinds = [kind for kind, _, _ in WRITES]
     table = {}
     for write in writes:
         table[write.cell, write.after, write.value] = write
-    for cell in CELLS:
+    for cell in cells:
         for after in kinds:
             absent = [value for value in (1, 0) if (cell, after, value) not in table]
             if absent:
@@ -318,7 +350,7 @@ def figures(writes):
 
     wanted = []
     for after, tag in (("write", ""), ("hold", "_held")):
-        for cell in CELLS:
+        for cell in cells:
             for value in (1, 0):
                 wanted.append((f"delay_{cell}{tag}_q{value}_ps", [(cell, after, value)],
                                lambda cell=cell, after=after, value=value:
@@ -328,9 +360,9 @@ def figures(writes):
                            f"{worst(writes, cell, after) * 1e12:.2f}"))
     # a cell that has held its value is the slower write of ratf2, so it counts
     wanted.append(("ratio_after_write_to_6t",
-                   [(cell, "write", value) for cell in CELLS for value in (1, 0)],
-                   lambda: f"{ratio_to_6t(writes, 'write'):.4f}"))
-    wanted.append(("ratio_to_6t", list(table), lambda: f"{ratio_to_6t(writes):.4f}"))
+                   [(cell, "write", value) for cell in cells for value in (1, 0)],
+                   lambda: f"{ratio_to_6t(writes, 'write', cells[0]):.4f}"))
+    wanted.append(("ratio_to_6t", list(table), lambda: f"{ratio_to_6t(writes, None, cells[0]):.4f}"))
 
     lines, left_out = [], {}
     for name, keys, value in wanted:
@@ -339,8 +371,8 @@ def figures(writes):
             left_out.setdefault(key, []).append(name)
         if not missing:
             lines.append((name, value()))
-    lines.append(("unwritten", unwritten(writes, "ratf2")))
-    lines.append(("unwritten_sram6t", unwritten(writes, "sram6t")))
+    lines.append(("unwritten", unwritten(writes, cells[0])))
+    lines.append(("unwritten_sram6t", unwritten(writes, REFERENCE)))
     notes = [f"{table[key].label()} not written ({table[key].reason}), "
              f"so no {', '.join(names)}" for key, names in left_out.items()]
     return lines, notes
@@ -439,11 +471,11 @@ def search(pool, vdd, cells, log=None):
     return bisect(trial, keys, LEVEL_BOTTOM * vdd, LEVEL_TOP * vdd, RESOLUTION)
 
 
-def level_lines(levels):
+def level_lines(levels, cell_under_test=CELLS[0]):
     """wl_min_v lines, and notes on a cell not written at the top or written at the bottom."""
     lines, notes = [], []
     for cell, bracket in levels.items():
-        name = "wl_min_v" if cell == "ratf2" else f"wl_min_v_{cell}"
+        name = "wl_min_v" if cell == cell_under_test else f"wl_min_v_{cell}"
         if bracket.written is None:
             notes.append(f"{cell} is not written even with WL at {bracket.unwritten:.3f} V, "
                          f"so no {name}")
@@ -488,34 +520,38 @@ def lowest_levels(settings, cells, workers=None):
 
 # Bench
 
-def run(settings, workers=None, levels=None):
+def run(settings, workers=None, levels=None, cell=CELLS[0]):
     """Writes at VDD and, unless levels is False, the WL level search.
 
     levels defaults to False in a mismatch sample of signoff ($SIGNOFF_SEED
     set): the sample rows judge write.unwritten alone, and the level search
     would add about 40 transients to each of the 30 samples.
     """
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     if levels is None:
-        levels = not os.environ.get("SIGNOFF_SEED")
-    subckts = read_cells(settings, CELLS)
+        levels = not sample
+    cells = cells_of(cell)
+    subckts = read_cells(settings, cells)
     text = render(settings, subckts)
     settings.workdir.mkdir(parents=True, exist_ok=True)
     (settings.workdir / "write.sp").write_text(text)
 
-    tasks = [Task(value, settings.vdd, settings.vdd, CELLS) for value in (1, 0)]
+    tasks = [Task(value, settings.vdd, settings.vdd, cells) for value in (1, 0)]
     log = []
-    with pool_for(settings, text, workers, 4 * len(CELLS)) as pool:
-        strikes.note("write", f"{len(tasks)} transients on {pool.count} workers"
-                     + (", then the WL level search" if levels else
-                        "; mismatch sample, so no WL level search"))
+    if levels:
+        plan = ", then the WL level search"
+    else:
+        plan = "; mismatch sample, so no WL level search" if sample else "; no WL level search"
+    with pool_for(settings, text, workers, 4 * len(cells)) as pool:
+        strikes.note("write", f"{len(tasks)} transients on {pool.count} workers" + plan)
         writes = [write for found in pool.map(tasks, progress=False) for write in found]
         write_table(settings.workdir / "write.csv", writes)
-        found_levels = cell_levels(search(pool, settings.vdd, CELLS, log), CELLS) if levels else {}
-    lines, notes = figures(writes)
+        found_levels = cell_levels(search(pool, settings.vdd, cells, log), cells) if levels else {}
+    lines, notes = figures(writes, cells)
     more = []
     if levels:
         write_levels(settings.workdir / "write_levels.csv", log)
-        found, more = level_lines(found_levels)
+        found, more = level_lines(found_levels, cell)
         lines += found
     for line in notes + more:
         strikes.note("write", line)
@@ -524,11 +560,12 @@ def run(settings, workers=None, levels=None):
 
 def main(argv=None):
     return strikes.main(run, argv, "lowrad bench write",
-                        "Write delay of ratf2 and sram6t with RL high from the settled hold, "
+                        "Write delay of ratf2 (or the --cell) and sram6t with RL high from the "
+                        "settled hold, "
                         "from WL at half its level to the crossing of q and qb, the ratio of "
                         "the slowest writes, the writes that did not take, and the least WL "
                         "level that writes each cell.",
-                        CELLS, "write")
+                        CELLS, "write", cells=cells_of)
 
 
 if __name__ == "__main__":
