@@ -1,16 +1,16 @@
 SKY130 bitcell tiles
 ====================
 
-Both tiles are drawn by Magic Tcl generators (layout/sky130/ratf2.tcl and sram6t.tcl, with the shared helpers in common.tcl) from the sizing file of the cell. They are drawn under the logic rules of the SKY130 periphery rule table, with no SRAM rule and no kit cell. Every tile abuts its own mirror image on all four sides, so an array is built by mirroring columns in x and rows in y. The vss rail runs along the bottom edge and the vdd rail along the top, both on metal1 and centred on the edge. The bit lines are metal2 lines over the full height, and the word line (in ratf2 also rl and rlb) is a metal1 track across the full width.
+The tiles are drawn by Magic Tcl generators (layout/sky130/ratf2.tcl, ratf1.tcl and sram6t.tcl, with the shared helpers in common.tcl) from the sizing file of the cell. They are drawn under the logic rules of the SKY130 periphery rule table, with no SRAM rule and no kit cell. Every tile abuts its own mirror image on all four sides, so an array is built by mirroring columns in x and rows in y. The vss rail runs along the bottom edge and the vdd rail along the top, both on metal1 and centred on the edge. The bit lines are metal2 lines over the full height, and the word line (in ratf2 and ratf1 also rl and rlb) is a metal1 track across the full width.
 
-Transistors sit in diffusion rows with vertical poly gates. A row is a chain of contact columns and gates that share diffusion wherever the circuit allows it, and both tiles use the same five contact columns:
+Transistors sit in diffusion rows with vertical poly gates. A row is a chain of contact columns and gates that share diffusion wherever the circuit allows it, and all tiles use the same five contact columns:
 
 .. csv-table:: Rows
-   :header: Row, sram6t, ratf2
+   :header: Row, sram6t, ratf2, ratf1
 
-   nfet row, bl al q na vss nb qb ar blb, bl al q na vss nb qb ar blb
-   pfet row, q pa vdd pb qb, xpb spb q pa vdd pb qb spa xpa
-   nfet switch rows, (none), xnb snb q and qb sna xna
+   nfet row, bl al q na vss nb qb ar blb, bl al q na vss nb qb ar blb, bl al q na vss nb qb ar blb
+   pfet row, q pa vdd pb qb, xpb spb q pa vdd pb qb spa xpa, xpb spb q pa vdd pb qb
+   nfet switch rows, (none), xnb snb q and qb sna xna, xnb snb q
 
 Where an access device shares a column with a wider pull-down (0.42 and 0.84 um in sram6t, 0.48 and 1.02 um in ratf2), the wide diffusion runs 0.25 um past the pull-down gate before it steps down, so those columns are 0.05 um wider than a plain contacted pitch. The gates that leave a row are contacted in bands of their own, one level per gate net, and li takes each contact to its column.
 
@@ -18,14 +18,16 @@ In sram6t the na and pa gates, and the nb and pb gates, run through from row to 
 
 In ratf2 the nfet gates are contacted under the nfet row and the pfet gates over the pfet row, two levels each, because each route crosses the other. q and qb come up from the switch rows on metal1, over the li of the gate routes. The word line and rlb are contacted over the bit-line columns between the rows, the rlb contacts a poly space above the word-line ones. rl is a poly stub under each nfet switch, contacted under the switch's outer contact and taken up on li to the rl track. vss comes down the middle on metal1, then on li under the rl track to the bottom edge, so the rl track only has to keep the metal1 space from the vss rail. The switch contacts sit at the top of their rows, as near the edge as licon.5c allows, so that their li and the q and qb metal1 clear the rl strap and track without raising the rows. Contacts over the end columns move inwards where their poly pads would come nearer than the poly space to the next tile's.
 
+ratf1 is ratf2 without the switches into inverter A, and it keeps the left half of ratf2's arrangement as it is: the spb switch at the left end of the pfet row, the snb switch row under the nfet row with its rl stub, the word-line and rlb contacts over the left bit-line column, and the xnb and xpb routes. The na and pa gates take qb directly, so they run through from row to row as in sram6t. Their contact sits under the nfet row on the level that xna takes in ratf2, and li takes it to the qb column. The pfet row then needs one gate route above it instead of two, and nothing is drawn right of the pfet row or under the right half of the nfet row except vss and the ties. The pfet row is still as tall as the spb switch (0.9 um), and the tile is one contacted level (0.34 um) lower and 0.03 um narrower than ratf2, because the right end position now holds only the 0.18 um access gate.
+
 We tried one rlb poly line between the rows, joining the spb and spa gates with a single contact over the vss column. It has to pass under the ends of the pa and pb gates, and poly.8 with poly.2 then pushes the pfet row up by more than the second contact level costs, so it was dropped.
 
 Ties
 ----
 
-Each tile carries its own ties, folded into bands that the tile needs anyway, so the ties add no area to either tile. The p-tap sits in the band under the rows, with its licon and mcon centred on the bottom edge, so that they are their own mirror image and merge with the next tile's. In sram6t it is right of the q contact, in ratf2 under the vss column between the switch rows, where the rl poly is cut into a stub under each switch. The n-tap of ratf2 sits on the upper level of its pfet gate routes, right of the xpb contact. The n-tap of sram6t sits beside the end of the pfet row, one licon wide and difftap.3 from it, high enough that its nsdm keeps n/psd.2 from the nfet row's.
+Each tile carries its own ties, folded into bands that the tile needs anyway, so the ties add no area to any tile. The p-tap sits in the band under the rows, with its licon and mcon centred on the bottom edge, so that they are their own mirror image and merge with the next tile's. In sram6t it is right of the q contact, in ratf2 under the vss column between the switch rows, where the rl poly is cut into a stub under each switch. ratf1 has it under the vss column too, right of its one switch row. The n-tap of ratf2 sits on the upper level of its pfet gate routes, right of the xpb contact. The n-tap of sram6t sits beside the end of the pfet row, one licon wide and difftap.3 from it, high enough that its nsdm keeps n/psd.2 from the nfet row's. ratf1 places its n-tap in the same way, over the blb column where ratf2 has the spa switch.
 
-The n-well reaches 0.045 um past the left and right edges and runs on under the vdd rail's overhang at the top. The pfet row of ratf2 and the n-tap of sram6t then keep difftap.8 and difftap.10 inside the well in a lone tile, while the tiles stay at the half diffusion space from their edges. Mirrored tiles share the well.
+The n-well reaches 0.045 um past the left and right edges and runs on under the vdd rail's overhang at the top. The pfet row of ratf2 and the n-taps of sram6t and ratf1 then keep difftap.8 and difftap.10 inside the well in a lone tile, while the tiles stay at the half diffusion space from their edges. Mirrored tiles share the well.
 
 Floors
 ------
@@ -123,19 +125,64 @@ The width of ratf2 is set by its rows exactly as in sram6t. Its height is a cut 
    height, licon.8, poly over the xpb contact, 0.05, 1
    height, poly.2, xpb pad to the next tile's, 0.21, 0.5
 
-The pfet row of ratf2 is as wide as its widest pfet, the 0.9 um switches in the committed sizing, and each gate position of the tile takes the longest gate of its rows, so the table names the sizes that bind. Another sizing can bind on other sizes, and then the table must be written again. `python -m lowrad floor` sums both tables, checks every value against the Rules table and the sizing file, and prints them beside the drawn tiles.
+The pfet row of ratf2 is as wide as its widest pfet, the 0.9 um switches in the committed sizing, and each gate position of the tile takes the longest gate of its rows, so the table names the sizes that bind. Another sizing can bind on other sizes, and then the table must be written again. `python -m lowrad floor` sums the floor tables, checks every value against the Rules table and the sizing file, and prints them beside the drawn tiles.
+
+The width of ratf1 is set by the nfet row as in ratf2, except that the right end position holds only the access gate. Its height is the cut of ratf2 with the xpa route taken out: an rl contact under the switch, the xnb and qb routes, the nfet row, the word-line and rlb contacts, the pfet row and the xpb route. As in ratf2, the table holds for the committed sizing, where the 0.9 um spb switch sets the height of the pfet row.
+
+.. csv-table:: ratf1 floor
+   :header: Dimension, Rule, Used for, Value (um), Count
+
+   width, difftap.3, diffusion to the next tile's at both edges, 0.27, 1
+   width, licon.5a, diffusion beyond the end contacts, 0.04, 2
+   width, licon.1, "end and vss contacts", 0.17, 3
+   width, licon.11, "contact to gate at the ends and at vss", 0.055, 4
+   width, size l_sw_p, pfet switch gate (the longest gate at the left end position), 0.21, 1
+   width, size l_inv_p, pull-up gates (the longest gates at the middle positions), 0.18, 2
+   width, size l_access, access gate at the right end position, 0.18, 1
+   width, poly.7, pull-down drain past its gate before the step to the access width, 0.25, 2
+   width, poly.4, access gate end to the pull-down drain, 0.075, 2
+   width, grid, stepped q and qb contacts, 0.005, 2
+   height, poly.2, rl contact pad to the next tile's, 0.21, 0.5
+   height, licon.8, poly under the rl contact, 0.05, 1
+   height, licon.1, rl contact, 0.17, 1
+   height, licon.14, rl contact to the switch row, 0.19, 1
+   height, size w_sw_n, nfet switch row, 0.48, 1
+   height, licon.14, switch row to the xnb contact, 0.19, 1
+   height, licon.1, xnb contact, 0.17, 1
+   height, li.3, xnb route to the qb route, 0.17, 1
+   height, licon.1, qb contact on the na gate, 0.17, 1
+   height, licon.14, qb contact to the nfet row, 0.19, 1
+   height, size w_access, access devices at the foot of the nfet row, 0.48, 1
+   height, licon.14, access diffusion to the word-line contact, 0.19, 1
+   height, licon.1, word-line contact, 0.17, 1
+   height, licon.8, poly over the word-line contact, 0.05, 1
+   height, poly.2, word-line pad to the rlb pad, 0.21, 1
+   height, licon.8, poly under the rlb contact, 0.05, 1
+   height, licon.1, rlb contact, 0.17, 1
+   height, licon.9, rlb contact to the pfet row's psdm, 0.11, 1
+   height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
+   height, size w_sw_p, pfet row (the pfet switch width and its widest pfet), 0.9, 1
+   height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
+   height, licon.9, pfet row's psdm to the xpb contact, 0.11, 1
+   height, licon.1, xpb contact, 0.17, 1
+   height, licon.8, poly over the xpb contact, 0.05, 1
+   height, poly.2, xpb pad to the next tile's, 0.21, 0.5
 
 Drawn tiles
 -----------
 
-Both tiles are drawn at their floors. The pitch is the tile's FIXED_BBOX, which is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the overhangs of the rails (0.115 um at each edge), of the p-tap's implant (0.12 um more at the bottom) and of the well (0.045 um at each side). For example, sram6t gives (2.34 + 0.09) x (2.675 + 0.35) = 7.35075 um², which is signoff's figure.
+All three tiles are drawn at their floors. The pitch is the tile's FIXED_BBOX, which is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the overhangs of the rails (0.115 um at each edge), of the p-tap's implant (0.12 um more at the bottom) and of the well (0.045 um at each side). For example, sram6t gives (2.34 + 0.09) x (2.675 + 0.35) = 7.35075 um², which is signoff's figure.
 
 .. csv-table:: Tiles, from ``lowrad floor`` and ``make signoff`` on commit 6633dce (the sizing of trial 146 of ``make size``)
    :header: Tile, Floor (um), Pitch (um), Pitch area (um²), Added by ties (um²), Excess over floor, signoff area (um²)
 
    sram6t, 2.340 x 2.675, 2.340 x 2.675, 6.2595, 0, 0 %, 7.3507
    ratf2, 2.520 x 5.240, 2.520 x 5.240, 13.2048, 0, 0 %, 14.590
+   ratf1, 2.490 x 4.900, 2.490 x 4.900, 12.2010, 0, 0 %, 13.545
    sram6t_2x2, , 4.680 x 5.350, 25.038, 0, , 27.761
    ratf2_2x2, , 5.040 x 10.480, 52.819, 0, , 56.173
+   ratf1_2x2, , 4.980 x 9.800, 48.804, 0, , 52.069
 
 The area ratio of ratf2 to sram6t is 2.110 on pitch and 1.985 on signoff's figures, against the goal of at most 2.0, which is judged on signoff's figures. On pitch, which is what an array pays, ratf2 is over 2.0 (signoff/pending, area:tapless_sky130). The sizing before the search (1.02 um pull-ups, 0.42 um access, ratf2 2.340 x 5.240 um) gave 1.959 on pitch and 1.848 on signoff's figures. Before this drawing, sram6t was 2.905 x 2.675 um (6.960 um² without its tie strip) with its cross-coupling contacts as now but an empty column above the tie strip, and ratf2 was 2.950 x 5.485 um. signoff read 8.439 and 16.859 um² (ratio 1.998), 2.082 on pitch. The extracted wiring capacitance fell from 3.36 to 3.21 fF in sram6t and from 7.60 to 6.93 fF in ratf2. The rendered netlists did not change, because no diffusion moved relative to its gates.
+
+The ratf1 rows were added later, from ``lowrad floor`` and signoff's drc, lvs and pex checks with ratf1's sizes, which it takes by rule from ratf2's. ratf1 is 0.924 of ratf2 on pitch and 0.928 on signoff's figures, and 1.949 and 1.843 of sram6t.

@@ -11,7 +11,7 @@ LAYOUT = ROOT / "layout" / "sky130"
 SIZING = ROOT / "sizing" / "sky130"
 # the override tests start from a fixed sizing, which a new search leaves alone
 EARLIER = ROOT / "tests" / "cases" / "sizing" / "ratf2_earlier.json"
-CELLS = ["ratf2", "sram6t"]
+CELLS = ["ratf2", "sram6t", "ratf1"]
 
 def run(cell, sizing):
     return subprocess.run(["tclsh", str(LAYOUT / f"{cell}.tcl"), "--geometry", str(sizing)],
@@ -50,7 +50,7 @@ def test_every_device_has_junctions(cell_name):
 
 
 def test_ties_add_no_area():
-    # both tiles fold their taps into bands they need anyway
+    # every tile folds its taps into bands it needs anyway
     for cell in CELLS:
         shapes = geometry(cell, SIZING / f"{cell}.json")
         assert shapes["ties_um2"] == 0, cell
@@ -66,7 +66,7 @@ ROLES = {
 }
 
 
-CASES = [("ratf2", size) for size in sorted(ROLES)] + \
+CASES = [(cell, size) for cell in ("ratf2", "ratf1") for size in sorted(ROLES)] + \
     [("sram6t", size) for size in ("w_access", "w_inv_n", "w_inv_p")]
 
 

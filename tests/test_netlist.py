@@ -93,13 +93,13 @@ def test_unknown_kit_fails():
         kits.get("nokit")
 
 
-@pytest.mark.parametrize("cell_name", ["ratf2", "sram6t"])
+@pytest.mark.parametrize("cell_name", ["ratf2", "sram6t", "ratf1"])
 def test_committed_netlist_is_fresh(cell_name):
     fresh = netlist.render_cell("sky130", cell_name)
     assert (ROOT / "cells" / "sky130" / f"{cell_name}.spice").read_text() == fresh
 
 
-@pytest.mark.parametrize("cell_name", ["ratf2", "sram6t"])
+@pytest.mark.parametrize("cell_name", ["ratf2", "sram6t", "ratf1"])
 def test_junctions_follow_layout_width(cell_name, tmp_path):
     sizing = ROOT / "sizing" / "sky130" / f"{cell_name}.json"
     wide = json.loads(sizing.read_text())
