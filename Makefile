@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all install views netlists layouts arrays render size bench-size full-evaluations test pytest signoff \
-  pytest-extracted pending shrink-sweep clean
+  pytest-extracted pending shrink-sweep rivals clean
 
 all: views
 
@@ -85,6 +85,12 @@ pytest-extracted: install
 signoff:
 	signoff run signoff/bitcell_$(KIT).toml; status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# The reference paper's Table 1, Table 2 and Figure 10 for ratf2, ratf1, dice and
+# the own 6T, from the last make signoff and its extracted netlists, into doc/
+RIVALS_RUN ?= make signoff and make rivals, commit not named
+rivals: install
+	$(PYTHON) -m lowrad.rivals --run "$(RIVALS_RUN)"
 
 # Retention with one switch narrowed to the kit minimum, into tests/cases/shrunk_switch/
 shrink-sweep: install

@@ -207,3 +207,74 @@ def test_rival_writes_from_its_settled_hold(cell, tmp_path):
 def test_reference_is_not_a_cell_under_test(tmp_path):
     with pytest.raises(common.BenchError, match="reference"):
         write.run(rival_settings(tmp_path, "sram6t"), workers=1, cell="sram6t")
+
+
+# The rebuilt comparison: picks, limits and inputs
+
+from lowrad import rivals  # noqa: E402
+
+
+@pytest.mark.parametrize("values, higher, worst", [
+    ({"tt": 1.0, "slow_hot": 2.0}, True, "slow_hot"),
+    ({"slow_hot": 2.0, "tt": 1.0}, True, "slow_hot"),
+    ({"tt": 1.0, "slow_hot": 2.0}, False, "tt"),
+    ({"slow_hot": 2.0, "tt": 1.0}, False, "tt"),
+])
+def test_worst_corner_in_both_orders(values, higher, worst):
+    assert rivals.worst_corner(values, higher) == worst
+
+
+@pytest.mark.parametrize("ours, paper, off", [
+    (1.199, 1.0, False), (1.201, 1.0, True), (0.801, 1.0, False), (0.799, 1.0, True),
+])
+def test_difference_just_either_side_of_20_percent(ours, paper, off):
+    assert rivals.differs(ours, paper) is off
+
+
+@pytest.mark.parametrize("rows", [
+    [{"node": "q", "charge_fc": 30.0}, {"node": "q", "charge_fc": 20.0}],
+    [{"node": "q", "charge_fc": 20.0}, {"node": "q", "charge_fc": 30.0}],
+])
+def test_least_per_node_in_both_orders(rows):
+    assert rivals.least_per_node(rows)["q"]["charge_fc"] == 20.0
+
+
+def test_power_weights_the_refresh_duty():
+    lines = {"leakage_ratf1_rl_high_nw": "10", "leakage_ratf1_rl_low_nw": "1"}
+    assert rivals.power_nw(lines, "ratf1", "here") == pytest.approx(0.2 * 10 + 0.8 * 1)
+
+
+def sign_off_folder(tmp_path, log_text="delay_ratf2_ps = 20\n"):
+    for bench in ("write", "read", "write_ratf1", "read_ratf1", "write_dice", "read_dice"):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(log_text)
+    return tmp_path
+
+
+def test_missing_sign_off_output_fails(tmp_path):
+    with pytest.raises(rivals.RivalsError, match="no sign-off output of write at tt"):
+        rivals.bench_lines(tmp_path, "write", "tt")
+
+
+def test_garbled_sign_off_output_fails(tmp_path):
+    folder = sign_off_folder(tmp_path, "write: 2 transients\nnot a figure\n")
+    with pytest.raises(rivals.RivalsError, match="no figures"):
+        rivals.bench_lines(folder, "write", "tt")
+    lines = {"delay_ratf2_ps": "n/a"}
+    with pytest.raises(rivals.RivalsError, match="not a number"):
+        rivals.number(lines, "delay_ratf2_ps", "here")
+    with pytest.raises(rivals.RivalsError, match="no figure delay_dice_ps"):
+        rivals.number(lines, "delay_dice_ps", "here")
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(rivals.RivalsError, match="no sign-off report"):
+        rivals.table_one(sign_off_folder(tmp_path), ["tt"])
+
+
+def test_hold_power_of_the_6t_from_its_operating_point(tmp_path):
+    settings = rival_settings(tmp_path, "sram6t")
+    power = rivals.hold_power_op(settings, "sram6t")
+    # picoamperes of subthreshold leakage at tt, 25 C
+    assert 1e-3 < power < 1.0
