@@ -10,6 +10,10 @@ The central cell is the 10-transistor RATF2 cell. Each inverter has its PMOS and
 |---|---|---|---|---|
 | ratf2 | 10 | bl blb wl rl rlb vdd vss | q qb xpa xna xpb xnb | cells/ratf2.spice |
 | sram6t | 6 | bl blb wl vdd vss | q qb | cells/sram6t.spice |
+| ratf1 | 8 | bl blb wl rl rlb vdd vss | q qb xpb xnb | cells/ratf1.spice |
+| dice | 12 | bl blb wl vdd vss | x0 x1 x2 x3 | cells/dice.spice |
+
+RATF1 is RATF2 with the split gates and the switch pair on inverter B alone; inverter A is plain. DICE is the dual interlocked cell: each node has a pull-up gated by the node before it and a pull-down gated by the node after it, x0 and x2 hold the stored value and reach bl through their access devices, x1 and x3 hold its complement and reach blb. The rivals are sized by rule, not searched: ratf1 takes every size of ratf2's searched sizing, dice takes the own 6T's.
 
 Each cell has one kit-neutral netlist with the device names nlv and plv and every width and length as a parameter in um. `lowrad netlist --kit sky130` renders it with the sizes of sizing/sky130/CELL.json into cells/sky130/CELL.spice. The renderer takes each device's junction area and perimeter (ad, as, pd, ps) from the diffusion that the layout generator draws (`tclsh layout/sky130/CELL.tcl --geometry SIZING`), so schematic runs see the same junctions as the layout. The rendered netlists are generated files, committed, and held equal to a fresh render by sign-off.
 
@@ -21,7 +25,7 @@ Both the renderer and the layout generator honour it, and the RATF2 generator dr
 
 The layouts are Magic Tcl scripts (layout/sky130/CELL.tcl) that read the sizing file and paint an array tile that abuts its mirror image. Both tiles are drawn to the same logic rules, with shared diffusion and their ties folded into bands they need anyway, so the ties add no area. doc/layout.rst explains the drawing and builds each tile's floor from the kit's rule values, and `lowrad floor` prints each tile beside its floor.
 
-Each tile is also signed off as a 2x2 array (ratf2_2x2, sram6t_2x2), in which column 1 is mirrored in x and row 1 in y. layout/sky130/array.tcl places the built tile four times with abutting FIXED_BBOXes, and its netlist names the tile's subcircuit in cells/sky130/CELL.spice instead of repeating it.
+Each tile is also signed off as a 2x2 array (ratf2_2x2, sram6t_2x2, ratf1_2x2, dice_2x2), in which column 1 is mirrored in x and row 1 in y. layout/sky130/array.tcl places the built tile four times with abutting FIXED_BBOXes, and its netlist names the tile's subcircuit in cells/sky130/CELL.spice instead of repeating it.
 
 ## Use
 
@@ -70,10 +74,11 @@ Other commands:
 | `lowrad bench hold-snm --kit sky130 --corner tt --netlist cells/sky130/ratf2.spice [--plot butterfly.png]` | one run of the hold noise-margin testbench |
 | `lowrad bench strike-rl-low --kit sky130 --corner fast_hot [--workers N]` | one strike testbench at one corner on the committed netlists (also strike-read, strike-margin, qcrit-rl-high, retention, ripple, double-node, write, read) |
 | `lowrad report double-node build/double_node/double_node_curve.csv --out curve.png` | the critical curve of the worst node pair, from the CSV that the double-node bench wrote |
+| `make rivals [RIVALS_RUN="..."]` | after `make signoff`: the reference paper's Table 1 from the sign-off run, and its Table 2 and Figure 10 simulated on the extracted netlists at every corner, into doc/rivals_sky130_tables.rst, doc/rivals_sky130.json and doc/rivals_sky130.png; RIVALS_RUN names the run in those files |
 
 ## Testbenches
 
-Every testbench is a lowrad command that prints `name = value` lines. Under signoff it reads the extracted netlist from $SIGNOFF_NETLIST and the models from $SIGNOFF_HEADER and works in $SIGNOFF_DIR. Outside signoff, `--kit` and `--corner` choose the models and the committed netlists are used.
+Every testbench is a lowrad command that prints `name = value` lines. Each runs ratf2 unless `--cell ratf1` or `--cell dice` names a rival (hold_snm, strike_rl_low, strike_margin, qcrit_rl_high, double_node, write, read and, for ratf1, retention). The figures of the cell under test keep the names they have for ratf2, and the two-cell benches run the own 6T beside it. The data nodes come from the kit-neutral netlist, as the nodes the word line connects to bl and to blb, and a cell with two on a side (dice) is judged on all four. A cell without RL and RLB is instanced without them and struck once, 1 ns after its write, since it holds the same at any time. Under signoff it reads the extracted netlist from $SIGNOFF_NETLIST and the models from $SIGNOFF_HEADER and works in $SIGNOFF_DIR. Outside signoff, `--kit` and `--corner` choose the models and the committed netlists are used.
 
 | Bench | Figures | What it runs |
 |---|---|---|
