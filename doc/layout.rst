@@ -1,9 +1,9 @@
 SKY130 bitcell tiles
 ====================
 
-The tiles are drawn by Magic Tcl generators (layout/sky130/ratf2.tcl, ratf1.tcl and sram6t.tcl, with the shared helpers in common.tcl) from the sizing file of the cell. They are drawn under the logic rules of the SKY130 periphery rule table, with no SRAM rule and no kit cell. Every tile abuts its own mirror image on all four sides, so an array is built by mirroring columns in x and rows in y. The vss rail runs along the bottom edge and the vdd rail along the top, both on metal1 and centred on the edge. The bit lines are metal2 lines over the full height, and the word line (in ratf2 and ratf1 also rl and rlb) is a metal1 track across the full width.
+The tiles are drawn by Magic Tcl generators (layout/sky130/ratf2.tcl, sram6t.tcl and the rivals ratf1.tcl and dice.tcl, with the shared helpers in common.tcl) from the sizing file of the cell. They are drawn under the logic rules of the SKY130 periphery rule table, with no SRAM rule and no kit cell. Every tile abuts its own mirror image on all four sides, so an array is built by mirroring columns in x and rows in y. The vss rail runs along the bottom edge and the vdd rail along the top, both on metal1 and centred on the edge. The bit lines are metal2 lines over the full height, and the word line (in ratf2 and ratf1 also rl and rlb) is a metal1 track across the full width.
 
-Transistors sit in diffusion rows with vertical poly gates. A row is a chain of contact columns and gates that share diffusion wherever the circuit allows it, and all tiles use the same five contact columns:
+Transistors sit in diffusion rows with vertical poly gates. A row is a chain of contact columns and gates that share diffusion wherever the circuit allows it, and ratf2, ratf1 and sram6t use the same five contact columns:
 
 .. csv-table:: Rows
    :header: Row, sram6t, ratf2, ratf1
@@ -22,12 +22,26 @@ ratf1 is ratf2 without the switches into inverter A, and it keeps the left half 
 
 We tried one rlb poly line between the rows, joining the spb and spa gates with a single contact over the vss column. It has to pass under the ends of the pa and pb gates, and poly.8 with poly.2 then pushes the pfet row up by more than the second contact level costs, so it was dropped.
 
+The dice tile has one nfet row of nine contact columns and a pfet row in three pieces over it. x0 and x2 share the bl contact, x1 and x3 the blb contact, and vss sits in the middle and at both ends.
+
+.. csv-table:: dice rows
+   :header: Row, Columns
+
+   nfet row, vss n0 x0 a0 bl a2 x2 n2 vss n1 x1 a1 blb a3 x3 n3 vss
+   pfet row, vdd p2 x2 and x0 p0 vdd p3 x3 and x1 p1 vdd
+
+Each pull-up sits over the pull-down with the same gate, so all four inverter gates run through from row to row as in sram6t. In the dual interlocked cell the pull-up and the pull-down of a node never share a gate, so the pfet over the pull-down of x0 drives x2 and the one over the pull-down of x1 drives x3, and the other way round. So x0 crosses x2, and x1 crosses x3, between the rows. x0 and x1 cross on li just under the pfet row, x2 and x3 on metal1 below them, just above the word-line track. The gates of x1 and x3 are contacted under the nfet row and those of x0 and x2 over the pfet row, two levels each, and li takes every contact to its node's column. The word line is contacted once over each bit line, where one poly pad joins the access gates either side. The pfet contacts sit at the top of their row, as near the edge as licon.5c allows, which lowers the row under the crossings and costs nothing above it, where the psdm spacing of the gate contacts binds.
+
+The end columns (vss in the nfet row, vdd in the pfet row) are centred on the left and right edges and shared with the next tiles, which saves 0.52 um of width against the half diffusion space at each edge. Gate contacts next to an edge move inwards until their pads keep the li and poly spaces to the next tile's. Note that x0 and x2, which hold the same value, lie either side of the shared bl contact about 0.9 um apart, and x1 and x3 likewise around blb. Moving them apart would cost a second contact column for each bit line, and the floor sets this tile, not the spacing that hardening would want.
+
 Ties
 ----
 
 Each tile carries its own ties, folded into bands that the tile needs anyway, so the ties add no area to any tile. The p-tap sits in the band under the rows, with its licon and mcon centred on the bottom edge, so that they are their own mirror image and merge with the next tile's. In sram6t it is right of the q contact, in ratf2 under the vss column between the switch rows, where the rl poly is cut into a stub under each switch. ratf1 has it under the vss column too, right of its one switch row. The n-tap of ratf2 sits on the upper level of its pfet gate routes, right of the xpb contact. The n-tap of sram6t sits beside the end of the pfet row, one licon wide and difftap.3 from it, high enough that its nsdm keeps n/psd.2 from the nfet row's. ratf1 places its n-tap in the same way, over the blb column where ratf2 has the spa switch.
 
-The n-well reaches 0.045 um past the left and right edges and runs on under the vdd rail's overhang at the top. The pfet row of ratf2 and the n-taps of sram6t and ratf1 then keep difftap.8 and difftap.10 inside the well in a lone tile, while the tiles stay at the half diffusion space from their edges. Mirrored tiles share the well.
+In dice the p-tap sits on the bottom right corner, under the end vss column, and the n-tap on the left edge, difftap.3 over the end vdd column. Both are centred on the edges, so that they are their own mirror images, and li takes the end columns straight to them. The n-tap lies long in y, so that it keeps clear of the end gate.
+
+The n-well reaches 0.045 um past the left and right edges and runs on under the vdd rail's overhang at the top. The pfet row of ratf2 and the n-taps of sram6t and ratf1 then keep difftap.8 and difftap.10 inside the well in a lone tile, while the tiles stay at the half diffusion space from their edges. Mirrored tiles share the well. In dice the end pfet diffusion runs 0.125 um past the side edges into the next tile, so its well reaches 0.305 um past them to keep difftap.8 in a lone tile.
 
 Floors
 ------
@@ -47,6 +61,7 @@ The floor of a tile is the hand calculation below: the rule values along the cut
    poly.7, extension of diff beyond poly, 0.25
    licon.1, width of licon, 0.17
    licon.5a, enclosure of licon by diff, 0.04
+   licon.5c, enclosure of licon by diff on one of two adjacent sides, 0.06
    licon.8, enclosure of poly licon by poly, 0.05
    licon.9, spacing of poly licon to psdm, 0.11
    licon.11, spacing of licon on diff to poly on diff, 0.055
@@ -55,6 +70,9 @@ The floor of a tile is the hand calculation below: the rule values along the cut
    li.1, width of li, 0.17
    li.3, spacing of li to li, 0.17
    li.5, enclosure of licon by li on one of two adjacent sides, 0.08
+   ct.1, width of mcon, 0.17
+   m1.2, spacing of metal1 to metal1, 0.14
+   m1.4, enclosure of mcon by metal1, 0.03
 
 The width of sram6t is set by the nfet row, its height by a cut through the q contact, both rows and the qb route.
 
@@ -168,10 +186,48 @@ The width of ratf1 is set by the nfet row as in ratf2, except that the right end
    height, licon.8, poly over the xpb contact, 0.05, 1
    height, poly.2, xpb pad to the next tile's, 0.21, 0.5
 
+The width of dice is set by its nfet row, with the end contacts centred on the edges. Its height is a cut through both gate routes under the nfet row, the access devices, the word-line contact and track, both node crossings, the pfet contacts and both gate routes over the pfet row. The pfet row itself sets nothing, because its contacts sit at its top and the crossings under it are taller than the well spacing.
+
+.. csv-table:: dice floor
+   :header: Dimension, Rule, Used for, Value (um), Count
+
+   width, licon.1, "end vss contacts (half of each inside the tile), bl, vss and blb contacts", 0.17, 4
+   width, licon.11, "contact to gate at the ends and at bl, vss and blb", 0.055, 8
+   width, poly.1a, "n0, a0, a2, n2, n1, a1, a3 and n3 gates", 0.15, 8
+   width, poly.7, pull-down drain past its gate before the step to the access width, 0.25, 4
+   width, poly.4, access gate end to the pull-down drain, 0.075, 4
+   width, grid, "stepped x0, x1, x2 and x3 contacts", 0.005, 4
+   height, poly.2, x3 contact pad to the next tile's, 0.21, 0.5
+   height, licon.8, poly under the x3 contact, 0.05, 1
+   height, licon.1, x3 contact on the n2 gate, 0.17, 1
+   height, li.3, x3 route to the x1 route, 0.17, 1
+   height, licon.1, x1 contact on the n0 gate, 0.17, 1
+   height, licon.14, x1 contact to the nfet row, 0.19, 1
+   height, size w_access, access devices at the foot of the nfet row, 0.42, 1
+   height, licon.14, access diffusion to the word-line contact, 0.19, 1
+   height, ct.1, word-line contact and its mcon, 0.17, 1
+   height, m1.4, word-line track over the mcon, 0.03, 1
+   height, m1.2, word-line track to the x2 and x3 crossings, 0.14, 1
+   height, m1.4, crossing metal1 under its mcon, 0.03, 1
+   height, ct.1, mcon from the crossing down to the node's li, 0.17, 1
+   height, li.3, to the x0 and x1 crossings, 0.17, 1
+   height, li.1, x0 and x1 crossings, 0.17, 1
+   height, li.3, to the li of the pfet contacts, 0.17, 1
+   height, li.5, li under the pfet contacts, 0.08, 1
+   height, licon.1, pfet contacts, 0.17, 1
+   height, licon.5c, pfet contacts to the top of the pfet row, 0.06, 1
+   height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
+   height, licon.9, pfet row's psdm to the x0 contact, 0.11, 1
+   height, licon.1, x0 contact on the p1 gate, 0.17, 1
+   height, li.3, x0 route to the x2 route, 0.17, 1
+   height, licon.1, x2 contact on the p3 gate, 0.17, 1
+   height, licon.8, poly over the x2 contact, 0.05, 1
+   height, poly.2, x2 pad to the next tile's, 0.21, 0.5
+
 Drawn tiles
 -----------
 
-All three tiles are drawn at their floors. The pitch is the tile's FIXED_BBOX, which is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the overhangs of the rails (0.115 um at each edge), of the p-tap's implant (0.12 um more at the bottom) and of the well (0.045 um at each side). For example, sram6t gives (2.34 + 0.09) x (2.675 + 0.35) = 7.35075 um², which is signoff's figure.
+All four tiles are drawn at their floors. The pitch is the tile's FIXED_BBOX, which is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the overhangs of the rails (0.115 um at each edge), of the p-tap's implant (0.12 um more at the bottom) and of the well (0.045 um at each side). For example, sram6t gives (2.34 + 0.09) x (2.675 + 0.35) = 7.35075 um², which is signoff's figure. In dice the well reaches 0.305 um past the left edge and the p-tap's implant 0.33 um past the right one, so signoff reads (3.64 + 0.635) x (3.725 + 0.35) = 17.420625 um².
 
 .. csv-table:: Tiles, from ``lowrad floor`` and ``make signoff`` on commit 6633dce (the sizing of trial 146 of ``make size``)
    :header: Tile, Floor (um), Pitch (um), Pitch area (um²), Added by ties (um²), Excess over floor, signoff area (um²)
@@ -179,10 +235,14 @@ All three tiles are drawn at their floors. The pitch is the tile's FIXED_BBOX, w
    sram6t, 2.340 x 2.675, 2.340 x 2.675, 6.2595, 0, 0 %, 7.3507
    ratf2, 2.520 x 5.240, 2.520 x 5.240, 13.2048, 0, 0 %, 14.590
    ratf1, 2.490 x 4.900, 2.490 x 4.900, 12.2010, 0, 0 %, 13.545
+   dice, 3.640 x 3.725, 3.640 x 3.725, 13.5590, 0, 0 %, 17.421
    sram6t_2x2, , 4.680 x 5.350, 25.038, 0, , 27.761
    ratf2_2x2, , 5.040 x 10.480, 52.819, 0, , 56.173
    ratf1_2x2, , 4.980 x 9.800, 48.804, 0, , 52.069
+   dice_2x2, , 7.280 x 7.450, 54.236, 0, , 62.489
 
 The area ratio of ratf2 to sram6t is 2.110 on pitch and 1.985 on signoff's figures, against the goal of at most 2.0, which is judged on signoff's figures. On pitch, which is what an array pays, ratf2 is over 2.0 (signoff/pending, area:tapless_sky130). The sizing before the search (1.02 um pull-ups, 0.42 um access, ratf2 2.340 x 5.240 um) gave 1.959 on pitch and 1.848 on signoff's figures. Before this drawing, sram6t was 2.905 x 2.675 um (6.960 um² without its tie strip) with its cross-coupling contacts as now but an empty column above the tie strip, and ratf2 was 2.950 x 5.485 um. signoff read 8.439 and 16.859 um² (ratio 1.998), 2.082 on pitch. The extracted wiring capacitance fell from 3.36 to 3.21 fF in sram6t and from 7.60 to 6.93 fF in ratf2. The rendered netlists did not change, because no diffusion moved relative to its gates.
 
 The ratf1 rows were added later, from ``lowrad floor`` and signoff's drc, lvs and pex checks with ratf1's sizes, which it takes by rule from ratf2's. ratf1 is 0.924 of ratf2 on pitch and 0.928 on signoff's figures, and 1.949 and 1.843 of sram6t.
+
+The dice rows come from ``lowrad floor`` and signoff's drc, lvs and pex checks on the committed sizing of dice (the 6T rule). dice takes 2.166 times the pitch area of sram6t and 1.027 times that of ratf2. On signoff's figures it is 2.370 times sram6t, because its shared end columns move the well and the p-tap implant further past the edges of a lone tile. In an array those overhangs fall inside the next tiles, so the pitch is the figure to compare. The extracted wiring capacitance of dice is 6.84 fF.

@@ -138,7 +138,7 @@ def equal_terms(excess_reference, excess_cell):
     return excess_reference <= excess_cell + 1e-12
 
 
-def report(kit_name="sky130", cells=("ratf2", "sram6t", "ratf1"), doc=DOC):
+def report(kit_name="sky130", cells=("ratf2", "sram6t", "ratf1", "dice"), doc=DOC):
     """Floor, drawn size and excess of each cell, from the committed sizing."""
     kit = kits.get(kit_name)
     tables = read_tables(doc)

@@ -46,7 +46,7 @@ def test_sram6t_instances_follow_column_and_row():
     assert len(found) == 4
 
 
-@pytest.mark.parametrize("tile", ["ratf2", "sram6t", "ratf1"])
+@pytest.mark.parametrize("tile", ["ratf2", "sram6t", "ratf1", "dice"])
 def test_tile_is_named_not_copied(tile):
     text = array.render("sky130", tile)
     assert text.startswith(f"* {tile}_2x2,")

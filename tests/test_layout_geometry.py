@@ -11,7 +11,7 @@ LAYOUT = ROOT / "layout" / "sky130"
 SIZING = ROOT / "sizing" / "sky130"
 # the override tests start from a fixed sizing, which a new search leaves alone
 EARLIER = ROOT / "tests" / "cases" / "sizing" / "ratf2_earlier.json"
-CELLS = ["ratf2", "sram6t", "ratf1"]
+CELLS = ["ratf2", "sram6t", "ratf1", "dice"]
 
 def run(cell, sizing):
     return subprocess.run(["tclsh", str(LAYOUT / f"{cell}.tcl"), "--geometry", str(sizing)],
@@ -58,16 +58,16 @@ def test_ties_add_no_area():
 
 
 ROLES = {
-    "w_inv_n": {"na", "nb"},
-    "w_inv_p": {"pa", "pb"},
-    "w_access": {"al", "ar"},
+    "w_inv_n": {"na", "nb", "n0", "n1", "n2", "n3"},
+    "w_inv_p": {"pa", "pb", "p0", "p1", "p2", "p3"},
+    "w_access": {"al", "ar", "a0", "a1", "a2", "a3"},
     "w_sw_n": {"sna", "snb"},
     "w_sw_p": {"spa", "spb"},
 }
 
 
 CASES = [(cell, size) for cell in ("ratf2", "ratf1") for size in sorted(ROLES)] + \
-    [("sram6t", size) for size in ("w_access", "w_inv_n", "w_inv_p")]
+    [(cell, size) for cell in ("sram6t", "dice") for size in ("w_access", "w_inv_n", "w_inv_p")]
 
 
 def test_tclsh_is_there():
@@ -85,8 +85,9 @@ def test_width_moves_its_junctions(cell_name, size, tmp_path):
         if name in ROLES[size]:
             assert after > before, name
     # the other row's devices keep their junctions
-    others = {"w_inv_n": "pa", "w_inv_p": "na", "w_access": "pa", "w_sw_n": "na", "w_sw_p": "na"}
-    other = others[size]
+    others = {"w_inv_n": ("pa", "p0"), "w_inv_p": ("na", "n0"), "w_access": ("pa", "p0"),
+              "w_sw_n": ("na",), "w_sw_p": ("na",)}
+    other = next(name for name in others[size] if name in base)
     assert grown[other]["ad"] == pytest.approx(base[other]["ad"])
     assert grown[other]["as"] == pytest.approx(base[other]["as"])
 

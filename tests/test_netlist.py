@@ -93,14 +93,15 @@ def test_unknown_kit_fails():
         kits.get("nokit")
 
 
-@pytest.mark.parametrize("cell_name", ["ratf2", "sram6t", "ratf1"])
+@pytest.mark.parametrize("cell_name", ["ratf2", "sram6t", "ratf1", "dice"])
 def test_committed_netlist_is_fresh(cell_name):
     fresh = netlist.render_cell("sky130", cell_name)
     assert (ROOT / "cells" / "sky130" / f"{cell_name}.spice").read_text() == fresh
 
 
-@pytest.mark.parametrize("cell_name", ["ratf2", "sram6t", "ratf1"])
-def test_junctions_follow_layout_width(cell_name, tmp_path):
+@pytest.mark.parametrize("cell_name,nfet,pfet", [("ratf2", "na", "pa"), ("sram6t", "na", "pa"),
+                                                 ("ratf1", "na", "pa"), ("dice", "n0", "p0")])
+def test_junctions_follow_layout_width(cell_name, nfet, pfet, tmp_path):
     sizing = ROOT / "sizing" / "sky130" / f"{cell_name}.json"
     wide = json.loads(sizing.read_text())
     wide["sizes"]["w_inv_n"] = round(wide["sizes"]["w_inv_n"] + 0.5, 4)
@@ -109,12 +110,12 @@ def test_junctions_follow_layout_width(cell_name, tmp_path):
 
     base = netlist.geometry(kits.SKY130, cell_name, sizing)
     grown = netlist.geometry(kits.SKY130, cell_name, wide_path)
-    assert grown["devices"]["na"]["as"] > base["devices"]["na"]["as"]
-    assert grown["devices"]["pa"]["as"] == pytest.approx(base["devices"]["pa"]["as"])
+    assert grown["devices"][nfet]["as"] > base["devices"][nfet]["as"]
+    assert grown["devices"][pfet]["as"] == pytest.approx(base["devices"][pfet]["as"])
 
     text = netlist.render_cell("sky130", cell_name, wide_path)
-    line = next(l for l in text.splitlines() if l.startswith("Xna "))
-    assert f"as={grown['devices']['na']['as']:.4f}" in line
+    line = next(l for l in text.splitlines() if l.startswith(f"X{nfet} "))
+    assert f"as={grown['devices'][nfet]['as']:.4f}" in line
 
 
 def test_cli_reports_bad_kit():
