@@ -12,19 +12,23 @@ from lowrad.benches import hold_snm
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "sky130" / "ratf2.spice"
 CASES = ROOT / "tests" / "cases" / "hold_snm"
+RIVALS = ROOT / "tests" / "cases" / "rivals"
+KIT_CELLS = ROOT / "cells" / "sky130"
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)$")
+NAMES = {"snm_dc_q0_v", "snm_dc_q1_v", "snm_tran_q0_v", "snm_tran_q1_v", "snm_per_vdd"}
 
 
-def run_bench(tmp_path, netlist):
+def run_bench(tmp_path, netlist, cell=None):
     header = tmp_path / "header.spice"
     header.write_text("\n".join(["* sky130 tt models for the hold_snm test"]
                                 + kits.get("sky130").model_lines("tt")) + "\n")
     environment = {name: value for name, value in os.environ.items()
                    if not name.startswith("SIGNOFF_")}
+    chosen = ["--cell", cell] if cell else []
     return subprocess.run(
         [sys.executable, "-m", "lowrad", "bench", "hold-snm", "--netlist", str(netlist),
          "--header", str(header), "--vdd", "1.8", "--temp", "25",
-         "--workdir", str(tmp_path / "run")],
+         "--workdir", str(tmp_path / "run"), *chosen],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
 
@@ -41,13 +45,44 @@ def test_schematic_netlist_at_tt(tmp_path):
     result = run_bench(tmp_path, NETLIST)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert set(found) == {"snm_dc_q0_v", "snm_dc_q1_v", "snm_tran_q0_v", "snm_tran_q1_v",
-                          "snm_per_vdd"}
+    assert set(found) == NAMES
     for name in ("snm_dc_q0_v", "snm_dc_q1_v", "snm_tran_q0_v", "snm_tran_q1_v"):
         assert 0.3 < found[name] < 0.85, name
     least = min(value for name, value in found.items() if name.endswith("_v"))
     assert found["snm_per_vdd"] == pytest.approx(least / 1.8, abs=2e-4)
     assert 0.2 < found["snm_per_vdd"] < 0.45
+
+
+# Rivals, on schematic netlists with made-up junctions
+
+@pytest.mark.parametrize("cell", ["ratf1", "dice"])
+def test_rival_at_tt(tmp_path, cell):
+    result = run_bench(tmp_path, KIT_CELLS / f"{cell}.spice", cell)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert set(found) == NAMES
+    for name in NAMES - {"snm_per_vdd"}:
+        assert 0.3 < found[name] < 0.85, name
+    assert 0.2 < found["snm_per_vdd"] < 0.45
+    deck = (tmp_path / "run" / "hold_snm.sp").read_text()
+    assert f"hold_snm testbench of {cell}" in deck
+    assert ("Vrl " in deck) is (cell == "ratf1")
+    if cell == "dice":
+        assert "responding nodes at most" in result.stderr
+
+
+def test_unknown_cell_fails(tmp_path):
+    result = run_bench(tmp_path, KIT_CELLS / "dice.spice", "nokit")
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "invalid choice: 'nokit'" in result.stderr
+
+
+def test_rival_without_a_data_node_fails(tmp_path):
+    result = run_bench(tmp_path, RIVALS / "dice_no_x2.spice", "dice")
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "no net x2 inside subcircuit dice" in result.stderr
 
 
 def test_truncated_netlist_fails(tmp_path):
@@ -71,8 +106,24 @@ def test_subcircuit_gets_probe_ports():
     text, ports, gates = hold_snm.probe_subckt(NETLIST)
     assert text.splitlines()[0] == ".subckt ratf2_hold_snm bl blb wl rl rlb vdd vss q qb"
     assert text.splitlines()[-1] == ".ends ratf2_hold_snm"
-    assert ports == list(hold_snm.PORTS) + ["q", "qb"]
+    assert ports == ["bl", "blb", "wl", "rl", "rlb", "vdd", "vss", "q", "qb"]
     assert gates == ["xna", "xnb", "xpa", "xpb"]
+
+
+def test_dice_gets_its_four_nodes_as_ports():
+    text, ports, gates = hold_snm.probe_subckt(KIT_CELLS / "dice.spice", "dice")
+    assert text.splitlines()[0] == ".subckt dice_hold_snm bl blb wl vdd vss x0 x2 x1 x3"
+    assert gates == []
+
+
+def test_dice_deck_forces_both_nodes_of_a_side(tmp_path):
+    settings = hold_snm.Settings(KIT_CELLS / "dice.spice", tmp_path / "header.spice", 1.8, 25.0,
+                                 tmp_path, cell="dice")
+    deck = hold_snm.deck(settings, *hold_snm.probe_subckt(settings.netlist, "dice"))
+    for node, side in (("x0", "q"), ("x2", "q"), ("x1", "qb"), ("x3", "qb")):
+        assert f"Sforce_{node} force_{side} {node} close_{side} 0 force_switch" in deck
+    assert "Xcell bl blb wl vdd 0 x0 x2 x1 x3 dice_hold_snm" in deck
+    assert "rl" not in deck.split()
 
 
 def test_continued_header_and_other_port_order(tmp_path):

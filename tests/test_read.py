@@ -1,10 +1,12 @@
+import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-from lowrad import engine, report
+from lowrad import engine, report, rivals
 from lowrad.benches import common, read
 
 import test_write
@@ -14,6 +16,7 @@ from test_strike_benches import QUIET, check_settled, operating_point as plain_o
 ROOT = common.ROOT
 RENDERED = ROOT / "cells" / "sky130"
 CASES = ROOT / "tests" / "cases"
+RIVALS = CASES / "rivals"
 VDD = 1.8
 MEASURED = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
@@ -231,6 +234,35 @@ def test_mean_over_a_window():
         read.mean_over(time, trace, 0.5, 5.0)
 
 
+DICE = (["x0", "x2"], ["x1", "x3"])
+
+
+def made_dice_run(case, twin_end=None):
+    """A dice read whose x0 and x2 follow q and x1 and x3 follow qb, x2 ending at twin_end."""
+    found = made_run(case, cell="dice")
+    q, qb = found.pop(read.write.node("dice", "q")), found.pop(read.write.node("dice", "qb"))
+    twin = made_run(case, q_end=twin_end, cell="dice")[read.write.node("dice", "q")]
+    for node, trace in zip(("x0", "x2", "x1", "x3"), (q, twin, qb, qb.copy())):
+        found[read.write.node("dice", node)] = trace
+    return found
+
+
+@pytest.mark.parametrize("offset, lost", [(-0.001, True), (0.001, False)])
+def test_one_dice_node_off_its_rail_is_an_upset(offset, lost):
+    # x2 ends 10 % of VDD below its rail, give or take 1 mV, while x0 holds
+    case = read.Case(1, "high", "clamped")
+    outcome = read.judge("dice", case, VDD, made_dice_run(case, 0.9 * VDD + offset), DICE)
+    assert outcome.lost is lost
+    assert outcome.q_end == pytest.approx(0.9 * VDD + offset)
+
+
+def test_a_dice_read_needs_every_data_node():
+    found = made_dice_run(HIGH)
+    del found[read.write.node("dice", "x3")]
+    with pytest.raises(common.BenchError, match=r"no v\(xdice.x3\)"):
+        read.judge("dice", HIGH, VDD, found, DICE)
+
+
 # Worst and least picks
 
 def made(cell, bitlines, delay=100e-12, current=50e-6, leakage=1e-9, value=1):
@@ -269,6 +301,17 @@ def test_no_delay_when_a_read_never_reaches_100_mv():
     assert "delay_sram6t_ps" in lines
 
 
+def names_of(cell):
+    reads = [made(name, bitlines) for name in (cell, "sram6t")
+             for bitlines in ("released", "clamped")]
+    return [name for name, _ in read.figures(reads, (cell, "sram6t"))]
+
+
+def test_figures_of_a_rival_keep_the_names_of_ratf2():
+    assert names_of("dice") == [name.replace("ratf2", "dice") for name in names_of("ratf2")]
+    assert "upsets" in names_of("dice") and "upsets_sram6t" in names_of("dice")
+
+
 def test_no_ratio_on_a_zero_leakage():
     reads = [made("ratf2", "released"), made("ratf2", "clamped"),
              made("sram6t", "released", leakage=0.0), made("sram6t", "clamped", leakage=0.0)]
@@ -300,6 +343,67 @@ def test_a_cell_that_is_never_written_fails(tmp_path):
     assert result.returncode == 1
     assert "=" not in result.stdout
     assert "not written before the read" in result.stderr
+
+
+# Rivals with the own 6T, on schematic netlists with made-up junctions
+
+def run_cell(tmp_path, cell, *netlists):
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_")}
+    options = [word for path in netlists for word in ("--netlist", str(path))]
+    return subprocess.run(
+        [sys.executable, "-m", "lowrad", "bench", "read", "--kit", "sky130", "--cell", cell,
+         "--workers", "2", "--workdir", str(tmp_path)] + options,
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+
+
+@pytest.mark.parametrize("cell", ["ratf1", "dice"])
+def test_rival_at_tt(tmp_path, cell):
+    result = run_cell(tmp_path, cell, RENDERED / f"{cell}.spice", RENDERED / "sram6t.spice")
+    assert result.returncode == 0, result.stderr[-2000:]
+    lines = dict(MEASURED.findall(result.stdout))
+    assert list(lines) == names_of(cell)
+    for name in ("upsets", "wrong_reads", "upsets_sram6t", "wrong_reads_sram6t"):
+        assert lines[name] == "0", name
+    assert lines["runs"] == "12"
+    assert 5 < float(lines[f"delay_{cell}_ps"]) < 100
+    assert 0.3 < float(lines["delay_ratio"]) < 3
+    assert 20 < float(lines[f"current_{cell}_ua"]) < 1000
+    # the RL-low window of ratf2 reads a few pW, of either sign, so only the worst has a floor
+    for window in read.LEAKAGE:
+        assert -0.1 < float(lines[f"leakage_{cell}_{window}_nw"]) < 100, window
+    assert 0.01 < float(lines[f"leakage_{cell}_nw"]) < 100
+    with open(tmp_path / "read.csv") as handle:
+        assert sum(line.startswith(f"{cell},") for line in handle) == len(read.cases())
+    deck = (tmp_path / "read.sp").read_text()
+    ports = "rl rlb " if cell == "ratf1" else ""
+    assert f"X{cell} bl_{cell} blb_{cell} wl_{cell} {ports}vdd_{cell} 0 {cell}\n" in deck
+
+    # The power column of the rival tables, against a second simulation: the
+    # supply current of a plain operating point with RL high. dice has
+    # settled by the window; ratf1's gate nodes still settle through its
+    # switches, as ratf2's do, so its transient figure is higher.
+    (tmp_path / "op").mkdir()
+    settings = settings_at(tmp_path / "op")
+    settings.netlists = [RENDERED / f"{cell}.spice"]
+    settled = rivals.hold_power_op(settings, cell)
+    after_write = float(lines[f"leakage_{cell}_rl_high_nw"])
+    if cell == "dice":
+        assert after_write == pytest.approx(settled, rel=0.05, abs=0)
+    else:
+        assert after_write > 2 * settled > 0
+
+
+@pytest.mark.parametrize("cell, netlist, message", [
+    ("nokit", RENDERED / "dice.spice", "invalid choice: 'nokit'"),
+    ("sram6t", RENDERED / "sram6t.spice", "sram6t is the reference"),
+    ("dice", RIVALS / "dice_no_x2.spice", "no net x2 inside subcircuit dice"),
+])
+def test_bad_cell_fails(tmp_path, cell, netlist, message):
+    result = run_cell(tmp_path, cell, netlist, RENDERED / "sram6t.spice")
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert message in result.stderr
 
 
 # Datasheet plot of the hardest read

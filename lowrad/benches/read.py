@@ -1,17 +1,20 @@
-"""Read stability, read delay, read current and hold leakage of ratf2 and the own 6T."""
+"""Read stability, delay, current and leakage of a cell (ratf2 unless --cell) and the own 6T."""
 
 import csv
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
+from types import SimpleNamespace
 
 import numpy as np
 
-from lowrad import engine, strike
+from lowrad import engine, netlist, spice, strike
 from lowrad.benches import common, strikes, write
 
 CELLS = ("ratf2", "sram6t")
+REFERENCE = "sram6t"
+PLAIN = (["q"], ["qb"])
 TEMPLATE = Path(__file__).with_name("read.sp")
 
 # WL of the read rises at the source at tr and stays high for WL_PULSE. The
@@ -78,6 +81,48 @@ def cases():
             for phase in PHASES for value in (1, 0) for bitlines in BITLINES]
 
 
+# Cells
+
+def cells_of(cell):
+    if cell == REFERENCE:
+        raise common.BenchError(f"{REFERENCE} is the reference, so it is not the cell under test")
+    return (cell, REFERENCE)
+
+
+def data_of(cell):
+    """Nodes at the stored value and at its complement, from cells/CELL.spice."""
+    try:
+        return netlist.cell_named(cell).data_nodes()
+    except netlist.NetlistError as error:
+        raise common.BenchError(str(error)) from None
+
+
+def read_cell(settings, cell):
+    """The cell's subcircuit, checked for the ports and data nodes of cells/CELL.spice."""
+    path = strikes.netlist_for(settings, cell)
+    try:
+        subckt = spice.read_subckt(path, cell)
+        models = {model: kind for kind, model in settings.kit.devices.items()}
+        spice.transistors(subckt, models)
+        neutral = netlist.cell_named(cell)
+    except (spice.SpiceError, netlist.NetlistError) as error:
+        raise common.BenchError(str(error)) from None
+
+    expected = set(neutral.ports)
+    missing = sorted(expected - set(subckt.ports))
+    extra = sorted(set(subckt.ports) - expected)
+    if missing or extra:
+        raise common.BenchError(f"{path}: ports of {cell} are {' '.join(subckt.ports)} "
+                                f"(missing {missing}, unexpected {extra})")
+    nets = subckt.nets()
+    true, complement = data_of(cell)
+    for node in true + complement:
+        if node not in nets:
+            raise common.BenchError(f"{path}: no net {node} inside subcircuit {cell}, "
+                                    f"a data node of {netlist.relative(neutral.path)}")
+    return subckt
+
+
 # Deck
 
 def supply(cell):
@@ -88,13 +133,11 @@ def sense_source(cell, line):
     return f"vsense_{line}_{cell}"
 
 
-def vectors(cell):
-    return {
-        "wl": f"v(wl_{cell})",
-        "bl": f"v(bl_{cell})",
-        "blb": f"v(blb_{cell})",
-        "q": write.node(cell, "q"),
-        "qb": write.node(cell, "qb"),
+def vectors(cell, data=PLAIN):
+    """Vectors of one cell, its data nodes under their own names."""
+    lines = {"wl": f"v(wl_{cell})", "bl": f"v(bl_{cell})", "blb": f"v(blb_{cell})"}
+    nodes = {node: write.node(cell, node) for node in data[0] + data[1]}
+    return lines | nodes | {
         "i_bl": f"{sense_source(cell, 'bl')}#branch",
         "i_blb": f"{sense_source(cell, 'blb')}#branch",
         "i_vdd": supply(cell),
@@ -122,14 +165,14 @@ def analysis(case):
     return f"tran 0.1n {number(case.stop)} 0 {number(MAX_STEP)}"
 
 
-def control(case, cells, vdd):
+def control(case, data, vdd):
     """ngspice measures of the case as written, for a run of the deck alone."""
     sense = 1 if case.value else -1
     begin = number(case.read_time - LEAD)
     judged = number(case.judged_at)
     lines = [f"* {case.label()}", analysis(case)]
-    for cell in cells:
-        names = vectors(cell)
+    for cell, nodes in data.items():
+        names = vectors(cell, nodes)
         lines += [
             f"let sensed_{cell} = ({names['bl']} - {names['blb']}) * {sense}",
             f"meas tran wl_rise_{cell} when {names['wl']}={number(vdd / 2)} rise=1 td={begin}",
@@ -137,9 +180,9 @@ def control(case, cells, vdd):
             f"targ sensed_{cell} val={READ_SENSE:g} td={begin} rise=1",
             f"let at_{cell} = wl_rise_{cell} + {SENSED_AFTER:g}",
             f"meas tran read_{cell} find sensed_{cell} at=$&at_{cell}",
-            f"meas tran q_end_{cell} find {names['q']} at={judged}",
-            f"meas tran qb_end_{cell} find {names['qb']} at={judged}",
         ]
+        lines += [f"meas tran {node}_end_{cell} find {names[node]} at={judged}"
+                  for node in nodes[0] + nodes[1]]
         for name, (start, stop) in case.windows().items():
             lines.append(f"meas tran supply_{cell}_{name} avg {names['i_vdd']} "
                          f"from={number(start)} to={number(stop)}")
@@ -149,6 +192,7 @@ def control(case, cells, vdd):
 def render(settings, subckts, case=None):
     """The deck text, running case (q = 1 read with RL high on released bit lines) alone."""
     case = case or Case(1, "high", "released")
+    data = {cell: data_of(cell) for cell in subckts}
     cells = "\n\n".join(f"* {cell} from {subckt.path}\n{subckt.text()}"
                         for cell, subckt in subckts.items())
     values = parameters(case)
@@ -163,8 +207,9 @@ def render(settings, subckts, case=None):
         refresh=strikes.refresh(settings.vdd),
         pace=strike.pace_line("tr", window=PACE),
         instances="\n\n".join(instance(cell, subckt) for cell, subckt in subckts.items()),
-        start=strikes.settled_start(subckts),
-        control=control(case, subckts, settings.vdd),
+        start=strikes.settled_start({cell: SimpleNamespace(data=nodes)
+                                     for cell, nodes in data.items()}),
+        control=control(case, data, settings.vdd),
     )
 
 
@@ -178,7 +223,7 @@ class Read:
     sensed: float           # bl - blb in the stored sense, SENSED_AFTER later, V
     delay: float            # WL at VDD/2 to READ_SENSE of differential, s, or None
     current: float          # into the bit line on the low side, SENSED_AFTER later, A
-    q_end: float
+    q_end: float            # the weakest node of each side for dice
     qb_end: float
     lost: bool
     leakage: dict           # window name: supply power, W
@@ -203,22 +248,37 @@ def mean_over(time, trace, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
-def judge(cell, case, vdd, found):
-    """One cell's read from the run's waveforms; a cell that was never written raises."""
-    missing = [vector for vector in ("time", *vectors(cell).values()) if vector not in found]
+def sides_at(moment, time, trace, data):
+    return tuple([float(np.interp(moment, time, trace[node])) for node in nodes]
+                 for nodes in data)
+
+
+def weakest(levels, value, vdd):
+    """The level of one side farthest from its rail."""
+    return max(levels, key=lambda level: abs(level - vdd * value))
+
+
+def judge(cell, case, vdd, found, data=PLAIN):
+    """One cell's read from the run's waveforms; a cell that was never written raises.
+
+    data gives the nodes at the stored value and at its complement; every one
+    of them is judged.
+    """
+    names = vectors(cell, data)
+    missing = [vector for vector in ("time", *names.values()) if vector not in found]
     if missing:
         raise common.BenchError(f"{cell}: no {', '.join(missing)} in the run")
     time = np.asarray(found["time"], dtype=float)
-    trace = {name: np.asarray(found[vector], dtype=float)
-             for name, vector in vectors(cell).items()}
+    trace = {name: np.asarray(found[vector], dtype=float) for name, vector in names.items()}
     sense = 1 if case.value else -1
 
     before = case.read_time - RELEASE - SETTLE
-    q_before, qb_before = (float(np.interp(before, time, trace[node])) for node in ("q", "qb"))
-    if strikes.lost(q_before, qb_before, case.value, vdd):
+    true, complement = sides_at(before, time, trace, data)
+    if strikes.lost(true, complement, case.value, vdd):
+        levels = ", ".join(f"{node} {level:.3f} V" for node, level
+                           in zip(data[0] + data[1], true + complement))
         raise common.BenchError(f"{cell}: q = {case.value} not written before the read "
-                                f"({case.label()}: q {q_before:.3f} V, qb {qb_before:.3f} V "
-                                f"at {before * 1e9:g} ns)")
+                                f"({case.label()}: {levels} at {before * 1e9:g} ns)")
 
     begin = case.read_time - LEAD
     fall = case.read_time + WL_PULSE
@@ -232,15 +292,16 @@ def judge(cell, case, vdd, found):
     crossed = write.rising_through(time, difference, READ_SENSE, rise, fall)
     low_side = trace["i_blb"] if case.value else trace["i_bl"]
     during = (time >= rise) & (time <= fall)
-    low_node = trace["qb"] if case.value else trace["q"]
+    low_nodes = data[1] if case.value else data[0]
+    disturb = max(float(np.max(trace[node][during])) for node in low_nodes)
 
-    q_end, qb_end = (float(np.interp(case.judged_at, time, trace[node])) for node in ("q", "qb"))
+    true, complement = sides_at(case.judged_at, time, trace, data)
     leakage = {name: -mean_over(time, trace["i_vdd"], start, stop) * vdd
                for name, (start, stop) in case.windows().items()}
     return Read(cell, case, rise, sensed, None if crossed is None else crossed - rise,
-                float(np.interp(sensed_at, time, low_side)), q_end, qb_end,
-                strikes.lost(q_end, qb_end, case.value, vdd), leakage,
-                float(np.max(low_node[during])))
+                float(np.interp(sensed_at, time, low_side)),
+                weakest(true, case.value, vdd), weakest(complement, 1 - case.value, vdd),
+                strikes.lost(true, complement, case.value, vdd), leakage, disturb)
 
 
 @dataclass(frozen=True)
@@ -248,13 +309,17 @@ class Task:
     case: Case
     vdd: float
     cells: tuple
+    data: dict = None       # cell: (nodes at the value, nodes at its complement), else q and qb
+
+    def nodes(self, cell):
+        return PLAIN if self.data is None else self.data[cell]
 
 
 def measure(worker, task):
-    names = [vector for cell in task.cells for vector in vectors(cell).values()]
+    names = [vector for cell in task.cells for vector in vectors(cell, task.nodes(cell)).values()]
     found = worker.run(parameters(task.case), analysis(task.case), task.case.stop,
                        names + ["v(rl)"])
-    reads = [judge(cell, task.case, task.vdd, found) for cell in task.cells]
+    reads = [judge(cell, task.case, task.vdd, found, task.nodes(cell)) for cell in task.cells]
     if task.case.phase == "rise":
         check_rise(reads, np.asarray(found["time"]), np.asarray(found["v(rl)"]), task.vdd)
     return reads
@@ -303,38 +368,40 @@ def worst_leakage(reads, cell, window=None):
 
 def ratio(numerator, denominator, what):
     if not denominator > 0:
-        raise common.BenchError(f"sram6t {what} is {denominator:.4g}, so there is no ratio")
+        raise common.BenchError(f"{REFERENCE} {what} is {denominator:.4g}, so there is no ratio")
     return numerator / denominator
 
 
-def figures(reads):
+def figures(reads, cells=CELLS):
+    """Figures of the cell under test, cells[0], and of the own 6T, whose counts are tagged."""
+    tested = cells[0]
     lines = []
-    for cell in CELLS:
-        tag = "" if cell == "ratf2" else f"_{cell}"
+    for cell in cells:
+        tag = "" if cell == tested else f"_{cell}"
         lines += [(f"upsets{tag}", sum(read.lost for read in of(reads, cell))),
                   (f"wrong_reads{tag}", sum(read.wrong for read in of(reads, cell, "released")))]
-    for cell in CELLS:
+    for cell in cells:
         weakest = min(read.sensed for read in of(reads, cell, "released"))
         lines.append((f"least_read_{cell}_mv", f"{weakest * 1e3:.1f}"))
-    for cell in CELLS:
+    for cell in cells:
         highest = max(read.disturb for read in of(reads, cell))
         lines.append((f"disturb_{cell}_mv", f"{highest * 1e3:.1f}"))
-    delays = {cell: worst_delay(reads, cell) for cell in CELLS}
-    for cell in CELLS:
+    delays = {cell: worst_delay(reads, cell) for cell in cells}
+    for cell in cells:
         if delays[cell] is not None:
             lines.append((f"delay_{cell}_ps", f"{delays[cell] * 1e12:.2f}"))
     if None not in delays.values():
-        lines.append(("delay_ratio", f"{ratio(delays['ratf2'], delays['sram6t'], 'delay'):.4f}"))
-    for cell in CELLS:
+        lines.append(("delay_ratio", f"{ratio(delays[tested], delays[REFERENCE], 'delay'):.4f}"))
+    for cell in cells:
         lines.append((f"current_{cell}_ua", f"{least_current(reads, cell) * 1e6:.3f}"))
-    for cell in CELLS:
+    for cell in cells:
         for window in LEAKAGE:
             lines.append((f"leakage_{cell}_{window}_nw",
                           f"{worst_leakage(reads, cell, window) * 1e9:.4f}"))
         lines.append((f"leakage_{cell}_nw", f"{worst_leakage(reads, cell) * 1e9:.4f}"))
-    leakage_ratio = ratio(worst_leakage(reads, "ratf2"), worst_leakage(reads, "sram6t"),
+    leakage_ratio = ratio(worst_leakage(reads, tested), worst_leakage(reads, REFERENCE),
                           "leakage")
-    lines += [("leakage_ratio", f"{leakage_ratio:.4f}"), ("runs", len(reads) // len(CELLS))]
+    lines += [("leakage_ratio", f"{leakage_ratio:.4f}"), ("runs", len(reads) // len(cells))]
     return lines
 
 
@@ -377,17 +444,24 @@ def hardest(reads, cell="ratf2"):
     return max(of(reads, cell, "clamped"), key=lambda read: read.disturb)
 
 
-def write_waveform(path, pool, read, corner):
-    """Waveforms of one read, from 1 ns before WL rises to 7 ns after, for the datasheet plot."""
-    case, names = read.case, vectors(read.cell)
-    wanted = (names["wl"], "v(rl)", names["q"], names["qb"], names["bl"], names["blb"])
+def write_waveform(path, pool, read, corner, data=PLAIN):
+    """Waveforms of one read, from 1 ns before WL rises to 7 ns after, for the datasheet plot.
+
+    A cell with more than one node a side gives the first node of each as q and qb.
+    """
+    case, names = read.case, vectors(read.cell, data)
+    true, complement = data[0][0], data[1][0]
+    wanted = (names["wl"], "v(rl)", names[true], names[complement], names["bl"], names["blb"])
+    title = f"# {read.cell} {case.label()} at {corner}"
+    if (true, complement) != ("q", "qb"):
+        title += f" (q is {true} and qb is {complement})"
     request = engine.Request(tuple(parameters(case).items()), analysis(case), case.stop, wanted)
     found = pool.executor.submit(engine.run_request, request).result()
     time = found["time"]
     inside = (time >= case.read_time - 1e-9) & (time <= case.read_time + 7e-9)
     with open(path, "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow([f"# {read.cell} {case.label()} at {corner}"])
+        table.writerow([title])
         table.writerow(WAVEFORM_FIELDS)
         for index in np.flatnonzero(inside):
             table.writerow([f"{time[index] * 1e9:.5f}"]
@@ -396,29 +470,34 @@ def write_waveform(path, pool, read, corner):
 
 # Bench
 
-def run(settings, workers=None):
-    subckts = {cell: write.read_cell(settings, cell) for cell in CELLS}
+def run(settings, workers=None, cell=CELLS[0]):
+    cells = cells_of(cell)
+    subckts = {name: read_cell(settings, name) for name in cells}
+    data = {name: data_of(name) for name in cells}
     text = render(settings, subckts)
     settings.workdir.mkdir(parents=True, exist_ok=True)
     (settings.workdir / "read.sp").write_text(text)
 
-    tasks = [Task(case, settings.vdd, CELLS) for case in cases()]
+    # a cell without RL runs every case too, the deck's RL only reaching the others
+    tasks = [Task(case, settings.vdd, cells, data) for case in cases()]
     with engine.Pool(text, settings.workdir / "run", measure, workers, tasks=len(tasks),
                      name="read") as pool:
         strikes.note("read", f"{len(tasks)} transients on {pool.count} workers")
         reads = [read for found in pool.map(tasks) for read in found]
-        write_waveform(settings.workdir / "read_hardest.csv", pool, hardest(reads),
-                       settings.corner)
+        write_waveform(settings.workdir / "read_hardest.csv", pool, hardest(reads, cell),
+                       settings.corner, data[cell])
     write_table(settings.workdir / "read.csv", reads)
     notes(reads)
-    return figures(reads)
+    return figures(reads, cells)
 
 
 def main(argv=None):
     return strikes.main(run, argv, "lowrad bench read",
-                        "Reads of ratf2 and sram6t with RL high, RL low and across RL's rise, on "
-                        "released and on clamped bit lines: upsets, wrong reads, read delay and "
-                        "current, and the hold leakage.", CELLS, "read")
+                        "Reads of ratf2 (or the --cell) and sram6t with RL high, RL low and "
+                        "across RL's rise, on released and on clamped bit lines: upsets, wrong "
+                        "reads, read delay and current, and the hold leakage. A cell without RL "
+                        "runs every case as well, and every data node of a cell is judged.",
+                        CELLS, "read", cells=cells_of)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* dice with a3 turned to bl, so no access device reaches blb (written directly for tests/test_rivals.py)
+* dice with a1 and a3 left out, so no access device reaches blb (written directly for tests/test_rivals.py)
 .subckt dice bl blb wl vdd vss
 Mp0 x0 x3 vdd vdd plv w={w_inv_p} l={l_inv_p}
 Mn0 x0 x1 vss vss nlv w={w_inv_n} l={l_inv_n}
