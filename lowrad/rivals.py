@@ -10,6 +10,7 @@ to doc/rivals_sky130_tables.rst, which doc/rivals_sky130.rst includes.
 
 import argparse
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -147,7 +148,7 @@ def hold_power_op(settings, cell):
             f"Vdd_cell vdd_cell 0 {settings.vdd:g}",
             f"X{cell} {' '.join(nets[port] for port in subckt.ports)} {cell}",
             ".nodeset " + " ".join(levels),
-            ".control", "op",
+            ".control", "set num_threads=1", "op",
             f"let power = -i(vdd_cell) * {settings.vdd:g}",
             "print power",
             *(f"print v(x{cell}.{node})" for node in true + complement),
@@ -156,6 +157,7 @@ def hold_power_op(settings, cell):
         name = f"hold_{cell}_{value}.sp"
         (settings.workdir / name).write_text(deck)
         result = subprocess.run(["ngspice", "-b", name], cwd=settings.workdir,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"),
                                 capture_output=True, text=True, timeout=300)
         printed = dict(re.findall(r"^(\S+) = (\S+)$", result.stdout, re.MULTILINE))
         if result.returncode != 0 or "power" not in printed:

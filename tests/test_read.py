@@ -90,7 +90,7 @@ def operating_point(settings, value):
     low, high = (0, VDD) if value else (VDD, 0)
     nodes = " ".join(f"v(x{cell}.qb)={low} v(x{cell}.q)={high}" for cell in read.CELLS)
     currents = " ".join(f"i(vdd_{cell})" for cell in read.CELLS)
-    control = f".nodeset {nodes}\n.control\nop\nprint v(rl) v(wl_ratf2) {currents}\n.endc\n.end\n"
+    control = f".nodeset {nodes}\n.control\nset num_threads=1\nop\nprint v(rl) v(wl_ratf2) {currents}\n.endc\n.end\n"
     (settings.workdir / "hold_op.sp").write_text(text[:text.index(".control")] + control)
     result = subprocess.run(["ngspice", "-b", "hold_op.sp"], cwd=settings.workdir,
                             capture_output=True, text=True, timeout=300)

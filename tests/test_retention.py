@@ -118,6 +118,7 @@ Vblb blb 0 {blb}
 {sources}
 Xheld bl blb wl rl rlb vdd 0 {gates} ratf2_held
 .control
+set num_threads=1
 {control}
 .endc
 .end

@@ -175,7 +175,7 @@ def test_dice_qcrit_against_a_plain_ngspice_sweep(dice_qcrit):
          + "\n".join(f"meas tran {node}_at_{charge} find v(xdice.{node}) at=199.8n"
                      for node in ("x0", "x1", "x2", "x3"))
          for charge in (100, 400)]).replace("{analysis}", analysis)
-    deck = deck.replace(control.group(0), f".control\nsave all\n{sweep}\n.endc")
+    deck = deck.replace(control.group(0), f".control\nset num_threads=1\nsave all\n{sweep}\n.endc")
     (folder / "sweep.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=600)

@@ -130,7 +130,7 @@ def test_bisection_agrees_with_a_linear_sweep(high_bench, tmp_path):
         f"  let charge = charge + {step:g}",
         "end",
     ])
-    deck = re.sub(r"\.control\n.*?\.endc", f".control\n{loop}\n.endc", deck, flags=re.DOTALL)
+    deck = re.sub(r"\.control\n.*?\.endc", f".control\nset num_threads=1\n{loop}\n.endc", deck, flags=re.DOTALL)
     (tmp_path / "sweep.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=900)
@@ -158,7 +158,7 @@ def operating_point(folder, deck, value, vectors):
     text = (folder / deck).read_text()
     text, count = re.subn(r"^(\.param value=)\d", rf"\g<1>{value}", text, flags=re.MULTILINE)
     assert count == 1
-    text = text[:text.index(".control")] + f".control\nop\nprint {' '.join(vectors)}\n.endc\n.end\n"
+    text = text[:text.index(".control")] + f".control\nset num_threads=1\nop\nprint {' '.join(vectors)}\n.endc\n.end\n"
     (folder / f"op_{value}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"op_{value}.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=300)

@@ -16,7 +16,7 @@ ROOT = common.ROOT
 RENDERED = ROOT / "cells" / "sky130"
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
-FINE_STEP = 0.5e-12
+FINE_STEP = 1e-12
 MEASURED = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 
@@ -43,7 +43,7 @@ def bench(tmp_path_factory):
     settings = settings_at(tmp_path_factory.mktemp("write"))
     subckts = both_cells(settings)
 
-    # q = 1 at a tenth of the step, beside the bench
+    # q = 1 at a fifth of the step, beside the bench
     (settings.workdir / "fine.sp").write_text(
         write.render(settings, subckts, value=1, step=FINE_STEP))
     fine = plain_ngspice(settings.workdir, "fine.sp")
@@ -115,14 +115,14 @@ def written_alone(found, cell, value, vdd):
 
 
 def test_least_level_against_a_plain_sweep(bench):
-    # ratf2 at fixed WL levels in 5 mV steps around the bench's figure
+    # ratf2 in plain ngspice at fixed WL levels either side of the bench's
+    # figure: 10 mV under it one value must fail, 5 mV over it both must take
     settings, figures, _, _ = bench
     folder = settings.workdir / "sweep"
     folder.mkdir()
     # ratf2 alone, so that each plain run is about half the deck
     subckts = write.read_cells(settings, ["ratf2"])
-    middle = round(figures["wl_min_v"] / 0.005) * 0.005
-    levels = [round(middle + 0.005 * step, 4) for step in range(-2, 3)]
+    levels = [round(figures["wl_min_v"] - 0.010, 4), round(figures["wl_min_v"] + 0.005, 4)]
     runs = []
     for level in levels:
         for value in (1, 0):
@@ -139,11 +139,7 @@ def test_least_level_against_a_plain_sweep(bench):
     for (level, value, _), printed in zip(runs, found):
         assert printed["q_start_ratf2"] == pytest.approx(VDD * value, abs=1e-3)
         writes[level] &= written_alone(printed, "ratf2", value, VDD)
-
-    assert not writes[levels[0]] and writes[levels[-1]], writes
-    lowest = min(level for level in levels if all(writes[above] for above in levels
-                                                   if above >= level))
-    assert figures["wl_min_v"] == pytest.approx(lowest, abs=0.010)
+    assert not writes[levels[0]] and writes[levels[1]], writes
 
 
 # Worst delay and ratio

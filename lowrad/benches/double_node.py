@@ -97,7 +97,7 @@ def run(settings, workers=None, cell=CELL, short=False):
 
 def short_option(parser):
     parser.add_argument("--short", action="store_true",
-                        help="the 1:1 charge split alone and no curve, as sign-off runs the rivals")
+                        help="the 1:1 charge split alone and no curve, as sign-off runs it")
     return ["short"]
 
 

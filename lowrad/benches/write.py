@@ -558,6 +558,13 @@ def run(settings, workers=None, levels=None, cell=CELLS[0]):
     return lines
 
 
+def levels_option(parser):
+    parser.add_argument("--no-levels", dest="levels", action="store_false", default=None,
+                        help="leave out the WL level search (wl_min_v), as sign-off does for "
+                             "the rivals, whose rows do not use it")
+    return ["levels"]
+
+
 def main(argv=None):
     return strikes.main(run, argv, "lowrad bench write",
                         "Write delay of ratf2 (or the --cell) and sram6t with RL high from the "
@@ -565,7 +572,7 @@ def main(argv=None):
                         "from WL at half its level to the crossing of q and qb, the ratio of "
                         "the slowest writes, the writes that did not take, and the least WL "
                         "level that writes each cell.",
-                        CELLS, "write", cells=cells_of)
+                        CELLS, "write", cells=cells_of, options=levels_option)
 
 
 if __name__ == "__main__":
