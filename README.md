@@ -89,8 +89,8 @@ Every testbench is a lowrad command that prints `name = value` lines. Each runs 
 | qcrit_rl_high | qcrit_ratf2_fc, qcrit_sram6t_fc, ratio_to_6t, transients | the least critical charge of ratf2 and of the own 6T over every node, kind and value, with the strike 1 ns after WL falls in the RL-high phase that wrote the cell |
 | retention | upsets, drift_max_mv, drift_NODE_mv | each value written early and late, then held for three RL periods (3 us) at 100 C with WL low and the bit lines at the opposite data; an upset is a data node off its rail at the end of any RL-low phase or a read under 50 mV 10 ns before the last one ends; the drift of each gate node over one RL-low phase, from 5 ns after RL falls to 0.2 ns before it rises |
 | ripple | upsets, unwritten, ripple_pp_min_mv, ripple_period_ns | the 256 cases of strike_rl_low twice, with VDD rippling 100 mV peak to peak at 100 MHz (100 ps edges) and the strike on a rising or on a falling supply edge; RL and RLB come from inverters on the same supply, while WL and the bit lines keep the nominal level |
-| double_node | min_total_fc, transients | the least total charge that upsets ratf2 while RL is low, over every pair of storage nodes on two different nets, both values, the splits 1:1, 2:1 and 1:2, both write and strike timings and both bit-line levels (1248 cases), searched least first up to 1000 fC; then the critical curve of the worst pair from all charge on one node to all on the other |
-| write | delay_ratf2_ps, delay_sram6t_ps, delay_CELL_held_ps, ratio_after_write_to_6t, ratio_to_6t, unwritten, unwritten_sram6t, wl_min_v, wl_min_v_sram6t | with RL high and each cell on its own word line and bit lines (kit-inverter drivers, 20 fF), the time from WL at VDD/2 to the crossing of q and qb; the first write flips a cell settled by the operating point (RL high, WL low, bit lines at VDD), the second a cell written 15 ns before, and ratio_to_6t takes the slower of the two. unwritten counts the writes that did not take (a failed first write counts the second too). wl_min_v is the least level of a 10 ns WL pulse, from its own driver supply, that still writes the settled cell both ways, bisected to 5 mV between 0.5 and 1.2 VDD; a mismatch sample of signoff leaves it out |
+| double_node | min_total_fc, transients | the least total charge that upsets ratf2 while RL is low, over every pair of storage nodes on two different nets, both values, the splits 1:1, 2:1 and 1:2, both write and strike timings and both bit-line levels (1248 cases), searched least first up to 1000 fC; then the critical curve of the worst pair from all charge on one node to all on the other. Sign-off runs the short form (`--short`: the 1:1 split alone, no curve, 416 cases for ratf2), and `make rivals` runs the full form at every corner |
+| write | delay_ratf2_ps, delay_sram6t_ps, delay_CELL_held_ps, ratio_after_write_to_6t, ratio_to_6t, unwritten, unwritten_sram6t, wl_min_v, wl_min_v_sram6t | with RL high and each cell on its own word line and bit lines (kit-inverter drivers, 20 fF), the time from WL at VDD/2 to the crossing of q and qb; the first write flips a cell settled by the operating point (RL high, WL low, bit lines at VDD), the second a cell written 15 ns before, and ratio_to_6t takes the slower of the two. unwritten counts the writes that did not take (a failed first write counts the second too). wl_min_v is the least level of a 10 ns WL pulse, from its own driver supply, that still writes the settled cell both ways, bisected to 5 mV between 0.5 and 1.2 VDD; a mismatch sample of signoff leaves it out, and so does `--no-levels`, which sign-off gives the rivals |
 | read | upsets, wrong_reads (ratf2), upsets_sram6t, wrong_reads_sram6t, delay_CELL_ps, delay_ratio, current_CELL_ua, leakage_CELL_nw, leakage_ratio, disturb_CELL_mv | ratf2 and sram6t side by side, each with its own supply, word-line driver and bit lines on 20 fF, written through the bit lines with RL high and then read for 5 ns with RL high (at 60 ns), with RL low (at 300 ns) and across RL's rise (WL up 1 ns before RL), on bit lines released 1 ns before WL rises or clamped at VDD through the read (12 runs). An upset is the value lost, or a data node outside 10 % of its rail, just before RL next falls. A wrong read is under 100 mV in the stored sense 2 ns after WL rises, the delay runs from WL at VDD/2 to 100 mV, and the current is that into the clamped bit line on the low side at the same moment. The leakage is the cell's own supply current times VDD, averaged over 150 to 190 ns (RL high) and 900 to 990 ns (RL low) |
 
 The strike, retention, ripple and double-node benches share one deck, lowrad/benches/strike.sp. Python fills it in with the cells, each copied into a wrapper subcircuit that carries a strike source on every storage node, and with one case as its .param values. The deck that a bench wrote (for example build/strike_rl_low/strike_rl_low.sp) runs that case alone with `ngspice -b`. RL comes from an XSPICE d_pwm at 1 MHz and 20 % duty through a dac_bridge and two kit inverters. Every case starts by writing the opposite value and then the value under test through the bit lines with RL high.
