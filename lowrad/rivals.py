@@ -263,13 +263,21 @@ def write_tables(path, table, simulated, corners, runs):
               "at tt and at the cell's worst corner for that figure",
               "   :header: Cell, Figure, Paper, tt, Worst corner, Worst, Off by more than 20 %",
               ""]
+
+    def settled_ratio(cell, corner):
+        return (simulated[f"{cell}/{corner}"]["hold_power_op_nw"]
+                / simulated[f"{REFERENCE}/{corner}"]["hold_power_op_nw"])
+
     for cell in CELLS:
-        for column in COLUMNS:
-            ratios = {corner: table[cell, corner]["ratio"][column] for corner in corners}
+        for column in COLUMNS + ("power settled",):
+            if column == "power settled":
+                ratios = {corner: settled_ratio(cell, corner) for corner in corners}
+                paper = PAPER_TABLE1[cell]["power"]
+            else:
+                ratios = {corner: table[cell, corner]["ratio"][column] for corner in corners}
+                paper = PAPER_TABLE1[cell][column]
             worst = worst_corner(ratios, True)
-            paper = PAPER_TABLE1[cell][column]
-            off = [name for name, value in (("tt", ratios["tt"]), (worst, ratios[worst]))
-                   if differs(value, paper)]
+            off = [name for name in dict.fromkeys(("tt", worst)) if differs(ratios[name], paper)]
             lines.append(f"   {cell}, {column}, {paper:.2f}, {ratios['tt']:.2f}, {worst}, "
                          f"{ratios[worst]:.2f}, {' and '.join(off) or 'no'}")
     lines.append("")
@@ -318,17 +326,30 @@ def write_tables(path, table, simulated, corners, runs):
 
     # Figure 10
     lines += [".. csv-table:: Figure 10 rebuilt: least total charge on the worst node pair, "
-              "over every pair, value and split 1:1, 2:1, 1:2",
-              "   :header: Cell, tt (fC), Pair at tt, Worst corner, Worst (fC)", ""]
+              "over every pair, value and split 1:1, 2:1, 1:2, and the least on that pair's "
+              "curve, which also takes 4:1 and 1:4",
+              "   :header: Cell, tt (fC), Pair at tt, Least on the curve at tt (fC), "
+              "Worst corner, Worst (fC), Least on the curve there (fC)", ""]
     for cell in CELLS + (REFERENCE,):
         totals = {corner: simulated[f"{cell}/{corner}"]["double_node"]["min_total_fc"]
                   for corner in corners}
         worst = worst_corner(totals, False)
         points = simulated[f"{cell}/tt"]["double_node"]["points"]
         pair = f"{points[0]['first']} with {points[0]['second']}" if points else "none"
-        lines.append(f"   {cell}, {totals['tt']:.2f}, {pair}, {worst}, {totals[worst]:.2f}")
+        lines.append(f"   {cell}, {totals['tt']:.2f}, {pair}, {curve_least(simulated, cell, 'tt')}, "
+                     f"{worst}, {totals[worst]:.2f}, {curve_least(simulated, cell, worst)}")
     lines.append("")
     path.write_text("\n".join(lines))
+
+
+def curve_least(simulated, cell, corner):
+    """Least total charge on the curve of the worst pair, with its split, as text."""
+    points = [point for point in simulated[f"{cell}/{corner}"]["double_node"]["points"]
+              if point["bound"] != "above"]
+    if not points:
+        return "none"
+    least = min(points, key=lambda point: point["total_fc"])
+    return f"{least['total_fc']:.2f} at {least['share']}"
 
 
 def plot(path, simulated, corner="tt"):
@@ -341,22 +362,48 @@ def plot(path, simulated, corner="tt"):
         points = simulated[f"{cell}/{corner}"]["double_node"]["points"]
         if not points:
             continue
-        points = sorted(points, key=lambda point: point["first_fc"])
-        x = [point["first_fc"] for point in points]
-        y = [point["second_fc"] for point in points]
+        found = sorted((point for point in points if point["bound"] != "above"),
+                       key=lambda point: point["first_fc"])
         label = f"{cell}: {points[0]['first']} with {points[0]['second']}"
-        axes.plot(x, y, marker="o", label=label)
-        for point in points:
-            if point["bound"] == "above":
-                axes.annotate("no upset", (point["first_fc"], point["second_fc"]), fontsize=7)
+        line, = axes.plot([point["first_fc"] for point in found],
+                          [point["second_fc"] for point in found], marker="o", label=label)
+        # a split with no upset up to the top is a bound, drawn open and not joined
+        above = [point for point in points if point["bound"] == "above"]
+        axes.plot([point["first_fc"] for point in above], [point["second_fc"] for point in above],
+                  linestyle="none", marker="o", markerfacecolor="none", color=line.get_color())
     axes.set_xscale("symlog", linthresh=1)
     axes.set_yscale("symlog", linthresh=1)
     axes.set_xlabel("charge on the first node (fC)")
     axes.set_ylabel("charge on the second node (fC)")
-    axes.set_title(f"Critical curve of the worst node pair, extracted, {corner}")
+    axes.set_title(f"Critical curve of the worst node pair, extracted, {corner}\n"
+                   "(open: no upset up to the search top)", fontsize=10)
     axes.legend(fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     report.save(figure, path)
+
+
+def shown(path):
+    try:
+        return str(Path(path).relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def from_record(corners):
+    try:
+        data = json.loads(RECORD.read_text())
+        runs = re.match(r"by lowrad\.rivals \((.*)\); do not edit$", data["generated"]).group(1)
+        table = {tuple(key.split("/")): entry for key, entry in data["table_1"].items()}
+        simulated = data["simulated"]
+        write_tables(TABLES, table, simulated, corners, runs)
+        plot(PLOT, simulated)
+    except (OSError, ValueError, KeyError, AttributeError) as error:
+        print(f"rivals: error: {shown(RECORD)} cannot be read back ({error!r})",
+              file=sys.stderr)
+        return 1
+    print(f"rivals: wrote {shown(TABLES)} and {shown(PLOT)} again from "
+          f"{shown(RECORD)}")
+    return 0
 
 
 def main(argv=None):
@@ -365,16 +412,21 @@ def main(argv=None):
         description="Table 1 from a finished sign-off run, and Table 2 and Figure 10 of the "
                     "reference paper simulated on its extracted netlists, at every corner.")
     parser.add_argument("--signoff", type=Path, default=SIGNOFF,
-                        help=f"sign-off run folder (default {SIGNOFF.relative_to(ROOT)})")
+                        help=f"sign-off run folder (default {shown(SIGNOFF)})")
     parser.add_argument("--workers", type=int, help="worker processes (default: every CPU)")
     parser.add_argument("--run", default="",
                         help="words naming the run, for the generated files (e.g. 'make "
                              "signoff and make rivals on commit abc1234')")
     parser.add_argument("--out", type=Path, default=OUT, help="work folder")
+    parser.add_argument("--from-record", action="store_true",
+                        help=f"write the tables and the plot again from {shown(RECORD)} "
+                             "without simulating")
     args = parser.parse_args(argv)
     if args.workers is not None and args.workers < 1:
         parser.error("--workers must be at least 1")
     corners = [corner.name for corner in kits.SKY130.corners]
+    if args.from_record:
+        return from_record(corners)
     try:
         if "tt" not in corners:
             raise RivalsError("the kit has no tt corner")
@@ -396,8 +448,8 @@ def main(argv=None):
                                   "simulated": simulated}, indent=1) + "\n")
     write_tables(TABLES, table, simulated, corners, runs)
     plot(PLOT, simulated)
-    print(f"rivals: wrote {RECORD.relative_to(ROOT)}, {TABLES.relative_to(ROOT)} and "
-          f"{PLOT.relative_to(ROOT)}")
+    print(f"rivals: wrote {shown(RECORD)}, {shown(TABLES)} and "
+          f"{shown(PLOT)}")
     return 0
 
 

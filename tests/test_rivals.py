@@ -278,3 +278,23 @@ def test_hold_power_of_the_6t_from_its_operating_point(tmp_path):
     power = rivals.hold_power_op(settings, "sram6t")
     # picoamperes of subthreshold leakage at tt, 25 C
     assert 1e-3 < power < 1.0
+
+
+@pytest.mark.parametrize("first, second", [(12.0, 10.0), (10.0, 12.0)])
+def test_least_on_the_curve_in_both_orders(first, second):
+    points = [{"share": "4:1", "bound": "bisected", "total_fc": first},
+              {"share": "2:1", "bound": "bisected", "total_fc": second},
+              {"share": "0:1", "bound": "above", "total_fc": 1.0}]
+    simulated = {"ratf1/tt": {"double_node": {"points": points}}}
+    share = "4:1" if first < second else "2:1"
+    assert rivals.curve_least(simulated, "ratf1", "tt") == f"10.00 at {share}"
+
+
+@pytest.mark.parametrize("text", ["", "{not json", '{"generated": "by someone else"}'])
+def test_garbled_record_fails(tmp_path, monkeypatch, text):
+    record = tmp_path / "rivals.json"
+    record.write_text(text)
+    monkeypatch.setattr(rivals, "RECORD", record)
+    monkeypatch.setattr(rivals, "TABLES", tmp_path / "tables.rst")
+    assert rivals.main(["--from-record"]) == 1
+    assert not (tmp_path / "tables.rst").exists()

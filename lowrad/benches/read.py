@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from lowrad import engine, netlist, spice, strike
+from lowrad import engine, strike
 from lowrad.benches import common, strikes, write
 
 CELLS = ("ratf2", "sram6t")
@@ -81,46 +81,11 @@ def cases():
             for phase in PHASES for value in (1, 0) for bitlines in BITLINES]
 
 
-# Cells
+# Cells, as the write bench reads them
 
-def cells_of(cell):
-    if cell == REFERENCE:
-        raise common.BenchError(f"{REFERENCE} is the reference, so it is not the cell under test")
-    return (cell, REFERENCE)
-
-
-def data_of(cell):
-    """Nodes at the stored value and at its complement, from cells/CELL.spice."""
-    try:
-        return netlist.cell_named(cell).data_nodes()
-    except netlist.NetlistError as error:
-        raise common.BenchError(str(error)) from None
-
-
-def read_cell(settings, cell):
-    """The cell's subcircuit, checked for the ports and data nodes of cells/CELL.spice."""
-    path = strikes.netlist_for(settings, cell)
-    try:
-        subckt = spice.read_subckt(path, cell)
-        models = {model: kind for kind, model in settings.kit.devices.items()}
-        spice.transistors(subckt, models)
-        neutral = netlist.cell_named(cell)
-    except (spice.SpiceError, netlist.NetlistError) as error:
-        raise common.BenchError(str(error)) from None
-
-    expected = set(neutral.ports)
-    missing = sorted(expected - set(subckt.ports))
-    extra = sorted(set(subckt.ports) - expected)
-    if missing or extra:
-        raise common.BenchError(f"{path}: ports of {cell} are {' '.join(subckt.ports)} "
-                                f"(missing {missing}, unexpected {extra})")
-    nets = subckt.nets()
-    true, complement = data_of(cell)
-    for node in true + complement:
-        if node not in nets:
-            raise common.BenchError(f"{path}: no net {node} inside subcircuit {cell}, "
-                                    f"a data node of {netlist.relative(neutral.path)}")
-    return subckt
+cells_of = write.cells_of
+data_of = write.data_nodes
+read_cell = write.read_cell
 
 
 # Deck

@@ -89,7 +89,8 @@ def read_cell(settings, cell):
     true, complement = data_nodes(cell)
     for node in true + complement:
         if node not in nets:
-            raise common.BenchError(f"{path}: no net {node} inside subcircuit {cell}")
+            raise common.BenchError(f"{path}: no net {node} inside subcircuit {cell}, "
+                                    f"a data node of cells/{cell}.spice")
     return subckt
 
 

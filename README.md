@@ -132,7 +132,8 @@ The sizing of ratf2 was chosen by the sizing search, in a `make size` run from a
 | ripple.upsets (ripple_seu) | 0 | 0 | 0 | 0 | at most 0, met |
 | strike_margin.qcrit_min_fc (stretch) | 1000 | 1000 | 1000 | 1000 | at least 100, met (nothing upsets at 1000 fC) |
 | strike_read.wrong_reads (stretch) | 40 | 16 | 40 | 24 | at most 0, missed |
-| double_node.min_total_fc (stretch) | 10.48 | 10.20 | 11.30 | 12.45 | at least 50, missed |
+| double_node.min_total_fc, full form (`make rivals` on commit 9385884) | 10.48 | 10.20 | 11.30 | 12.45 | |
+| double_node.min_total_fc (stretch), sign-off's short form (1:1 split; `make signoff` on commit 9385884) | 10.81 | 11.96 | 11.30 | 12.45 | at least 50, missed |
 | write.unwritten (write_settled) | 0 | 0 | 0 | 0 | at most 0, met; 0 in each of 30 samples at tt (write_settled_samples) |
 | write.wl_min_v, ratf2 (V) | 1.313 | 1.435 | 1.250 | 1.707 | |
 | write.wl_min_v_sram6t (V) | 1.200 | 1.191 | 1.193 | 1.274 | |
@@ -153,6 +154,17 @@ The sizing of ratf2 was chosen by the sizing search, in a `make size` run from a
 | read.leakage_ratf2_nw, RL low | -0.017 | -0.002 | -0.003 | 2.817 | |
 | read.leakage_sram6t_nw | 0.0327 | 0.2125 | 0.0172 | 13.10 | |
 | read.leakage_ratio | 67.45 | 10.81 | 120.3 | 0.620 | |
+
+The rivals are measured on their extracted netlists beside ratf2 (`make signoff` and `make rivals` on commit 9385884), and doc/rivals_sky130.rst rebuilds the reference paper's Table 1, Table 2 and Figure 10 from them. In short, at tt and each over the own 6T:
+
+| | ratf2 | ratf1 | dice |
+|---|---|---|---|
+| RL-high critical charge, worst node | 3.52 | 0.56 | over 8.9 (no upset at 200 fC) |
+| double-node least total (fC) | 10.48 | 7.42 | 29.10 |
+| area (signoff) | 1.985 | 1.843 | 2.370 |
+| write delay, settled cell | 2.11 | 1.80 | 1.34 |
+| read delay | 1.16 | 1.11 | 0.71 |
+| hold power, settled | 0.90 | 0.72 | 2.00 |
 
 The area goal (ratf2 at most 2.0 times sram6t) is met on signoff's figures: 14.590 and 7.3507 um², a ratio of 1.985. On tile pitch the ratio is 2.110 (doc/layout.rst), which is over 2.0 and listed as area:tapless_sky130. The RL-low leakage of ratf2 at the three cooler corners is below what the averaging window resolves, so it reads a few pA either side of zero.
 
