@@ -75,6 +75,23 @@ def parameter_names(text):
     return names
 
 
+def preloads(text):
+    """Compiled models that a deck's .control block loads with pre_osdi."""
+    found, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword.startswith(".control"):
+            inside = True
+        elif keyword.startswith(".endc"):
+            inside = False
+        elif inside and keyword == "pre_osdi":
+            if len(words) != 2:
+                raise EngineError(f"pre_osdi takes one file: {line.strip()}")
+            found.append(words[1].strip("'\""))
+    return found
+
+
 def strip_control(text):
     """The deck without its .control block, which is for ngspice -b runs."""
     kept, inside = [], False
@@ -101,6 +118,7 @@ class Engine:
         self.exited = None
         self.parameters = set()
         self.loaded = False
+        self.osdi = set()
         self.runs = 0
         self.library = ctypes.CDLL(library_path())
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
@@ -163,6 +181,12 @@ class Engine:
         """Parse a deck, models included; its .control block is left out."""
         text = strip_control(deck)
         (self.folder / "deck.sp").write_text(deck)
+        for path in preloads(deck):
+            if path not in self.osdi:
+                if not Path(path).is_file():
+                    raise EngineError(f"compiled model not found: {path}")
+                self.command(f"osdi {path}")
+                self.osdi.add(path)
         if self.loaded:
             self.command("remcirc")
         lines = [line.encode() for line in text.splitlines()]

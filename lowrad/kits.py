@@ -28,6 +28,8 @@ class Kit:
     min_length_um: float
     grid_um: float
     corners: tuple = field(default_factory=tuple)
+    pdk: str = ""
+    layout: str = "tcl"
 
     def root(self):
         pdk_root = os.environ.get("PDK_ROOT")
@@ -46,10 +48,30 @@ class Kit:
         """SPICE lines that load the models of one process corner."""
         if self.name == "sky130":
             library = self.root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-            if not library.is_file():
-                raise KitError(f"model library not found: {library}")
-            return [f".lib {library} {process}"]
-        raise KitError(f"no model set-up for kit {self.name}")
+            section = process
+        elif self.name == "sg13g2":
+            library = self.root() / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+            section = f"mos_{process}"
+        else:
+            raise KitError(f"no model set-up for kit {self.name}")
+        if not library.is_file():
+            raise KitError(f"model library not found: {library}")
+        return [f".lib {library} {section}"]
+
+    def osdi(self):
+        """Compiled device models that ngspice must load before the deck."""
+        if self.name != "sg13g2":
+            return []
+        folder = self.root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        found = sorted(folder.glob("*.osdi"))
+        if not found:
+            raise KitError(f"no compiled models (*.osdi) in {folder}")
+        return found
+
+    def init_lines(self):
+        """Lines for a deck's .control block that load the compiled models
+        before the circuit is read, for ngspice -b and for lowrad's engine."""
+        return [f"pre_osdi {path}" for path in self.osdi()]
 
     def size(self, value_um):
         """A width or length in the rendered netlist's unit."""
@@ -72,10 +94,38 @@ SKY130 = Kit(
         Corner("fast_cold", "ff", 1.98, -40),
         Corner("fast_hot", "ff", 1.98, 100),
     ),
+    pdk="sky130A",
 )
 
-# SG13G2 (sg13_lv_nmos, sg13_lv_pmos at 1.2 V, sizes in metres) is added with its layouts
-KITS = {"sky130": SKY130}
+SG13G2 = Kit(
+    name="sg13g2",
+    devices={"nlv": "sg13_lv_nmos", "plv": "sg13_lv_pmos"},
+    prefix="X",
+    unit="m",
+    vdd=1.2,
+    min_width_um=0.15,
+    min_length_um=0.13,
+    grid_um=0.005,
+    corners=(
+        Corner("tt", "tt", 1.2, 25),
+        Corner("slow_hot", "ss", 1.08, 100),
+        Corner("fast_cold", "ff", 1.32, -40),
+        Corner("fast_hot", "ff", 1.32, 100),
+    ),
+    pdk="ihp-sg13g2",
+    layout="py",
+)
+
+KITS = {"sky130": SKY130, "sg13g2": SG13G2}
+
+
+def from_pdk(pdk):
+    """The kit of a $PDK value, as signoff sets it for a bench command."""
+    for kit in KITS.values():
+        if kit.pdk == pdk:
+            return kit
+    known = ", ".join(sorted(kit.pdk for kit in KITS.values()))
+    raise KitError(f"no kit for PDK {pdk!r} (known: {known})")
 
 
 def get(name):

@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -195,7 +196,21 @@ def check_sizes(cell, sizes, kit, overrides=None):
 
 
 def layout_generator(kit, cell_name):
-    return ROOT / "layout" / kit.name / f"{cell_name}.tcl"
+    return ROOT / "layout" / kit.name / f"{cell_name}.{kit.layout}"
+
+
+def layout_python():
+    """The Python with klayout.db that runs the KLayout generators."""
+    chosen = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
+    if not Path(chosen).is_file():
+        raise NetlistError(f"no Python for the KLayout generators: {chosen} (set $PYTHON_EXE)")
+    return chosen
+
+
+def generator_command(kit, generator):
+    if kit.layout == "tcl":
+        return ["tclsh", str(generator)]
+    return [layout_python(), str(generator)]
 
 
 def geometry(kit, cell_name, sizing_path):
@@ -204,7 +219,7 @@ def geometry(kit, cell_name, sizing_path):
     if not generator.is_file():
         raise NetlistError(f"layout generator not found: {generator}")
     result = subprocess.run(
-        ["tclsh", str(generator), "--geometry", str(sizing_path)],
+        generator_command(kit, generator) + ["--geometry", str(sizing_path)],
         capture_output=True, text=True, timeout=60, cwd=ROOT)
     if result.returncode != 0:
         raise NetlistError(f"{generator} --geometry failed: {result.stderr.strip()}")

@@ -148,7 +148,7 @@ def hold_power_op(settings, cell):
             f"Vdd_cell vdd_cell 0 {settings.vdd:g}",
             f"X{cell} {' '.join(nets[port] for port in subckt.ports)} {cell}",
             ".nodeset " + " ".join(levels),
-            ".control", "set num_threads=1", "op",
+            ".control", "set num_threads=1", *settings.kit.init_lines(), "op",
             f"let power = -i(vdd_cell) * {settings.vdd:g}",
             "print power",
             *(f"print v(x{cell}.{node})" for node in true + complement),

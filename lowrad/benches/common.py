@@ -1,7 +1,7 @@
 """Options and settings that every bench shares.
 
 Under signoff the netlist, models, supply, temperature and run folder come
-from the SIGNOFF_* variables. Outside it, --kit and --corner write a model
+from the SIGNOFF_* variables, and the kit from $PDK. Outside it, --kit and --corner write a model
 header from the kit, and the netlist defaults to the committed rendering.
 """
 
@@ -43,7 +43,8 @@ def add_arguments(parser, cells, bench):
     models = parser.add_mutually_exclusive_group()
     models.add_argument("--header", type=Path,
                         help="file with the models and corner (default $SIGNOFF_HEADER)")
-    models.add_argument("--kit", help="write the header from this kit (default sky130)")
+    models.add_argument("--kit", help="write the header from this kit (default sky130, or under "
+                                      "signoff the kit that $PDK names)")
     parser.add_argument("--corner", help="corner of the kit (default tt)")
     parser.add_argument("--vdd", type=float, help="supply in V")
     parser.add_argument("--temp", type=float, help="temperature in C")
@@ -77,7 +78,12 @@ def check_arguments(parser, args):
 def resolve(args, cells, bench):
     environment = os.environ
     chosen = args.kit is not None or args.corner is not None
-    kit = kits.get(args.kit or "sky130")
+    if args.kit is not None or not environment.get("SIGNOFF_HEADER"):
+        kit = kits.get(args.kit or "sky130")
+    elif environment.get("PDK"):
+        kit = kits.from_pdk(environment["PDK"])
+    else:
+        raise BenchError("$SIGNOFF_HEADER is set but $PDK is not, so the kit is unknown")
     corner = kit.corner(args.corner or "tt")
     workdir = args.workdir or Path(environment.get("SIGNOFF_DIR") or ROOT / "build" / bench)
     cells = [cells] if isinstance(cells, str) else list(cells)

@@ -194,6 +194,7 @@ def deck(settings, subckt, ports, gates):
     step = vdd / (DC_POINTS - 1)
     data = " ".join(f"v({node})" for node in nodes)
     saved = data + " " + " ".join(f"v(xcell.{gate})" for gate in gates)
+    init = "".join(line + "\n" for line in settings.kit.init_lines())
     refresh = ""
     if "rl" in ports:
         refresh = (f"Vrl rl 0 dc {vdd:g} {_pwl(rl_points(vdd))}\n"
@@ -228,7 +229,7 @@ Xcell {instance} {cell}_hold_snm
 
 .control
 set num_threads=1
-set wr_singlescale
+{init}set wr_singlescale
 set wr_vecnames
 set numdgt=10
 

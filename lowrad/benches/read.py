@@ -166,6 +166,7 @@ def render(settings, subckts, case=None):
         header=settings.header.resolve(),
         cells=cells,
         driver=strikes.driver(settings.kit),
+        init=strikes.init(settings.kit),
         temp=f"{settings.temp:g}",
         vdd=f"{settings.vdd:g}",
         value=values["value"], tr=values["tr"], clamp=values["clamp"],

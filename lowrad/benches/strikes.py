@@ -210,6 +210,11 @@ def refresh(vdd):
     ])
 
 
+def init(kit):
+    """Lines of the .control block that load the kit's compiled models."""
+    return "\n".join(kit.init_lines())
+
+
 def driver(kit):
     n, p = kit.devices["nlv"], kit.devices["plv"]
     size = kit.size
@@ -291,6 +296,7 @@ def render(settings, wrappers, case, charge, module, ripple=False, options=""):
         header=settings.header.resolve(),
         wrappers="\n\n".join(wrapper.text for wrapper in wrappers.values()),
         driver=driver(settings.kit),
+        init=init(settings.kit),
         temp=f"{settings.temp:g}",
         vdd=f"{settings.vdd:g}",
         value=values["value"], tw=values["tw"], hold=values["hold"],

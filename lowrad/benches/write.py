@@ -165,6 +165,7 @@ def render(settings, subckts, value=1, step=MAX_STEP, level=None):
         header=settings.header.resolve(),
         cells=cells,
         driver=strikes.driver(settings.kit),
+        init=strikes.init(settings.kit),
         temp=f"{settings.temp:g}",
         vdd=f"{settings.vdd:g}",
         value=value,
