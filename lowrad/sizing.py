@@ -294,7 +294,7 @@ def measure_snm(settings):
     from lowrad.benches import hold_snm
 
     own = hold_snm.Settings(settings.netlist, settings.header, settings.vdd, settings.temp,
-                            settings.workdir / "hold_snm")
+                            settings.workdir / "hold_snm", kit=settings.kit)
     squares, _, _ = hold_snm.measure(own)
     return min(square.side for square in squares.values()) / settings.vdd, 1
 

@@ -163,3 +163,83 @@ def test_garbled_worker_setting_fails(monkeypatch):
     with pytest.raises(engine.EngineError):
         engine.worker_count()
 
+
+
+# Compiled models of SG13G2
+
+SG13G2 = kits.get("sg13g2")
+
+
+def sg13g2_inverter(init=True):
+    lines = ["* sg13g2 inverter at mid-rail input"]
+    lines += SG13G2.model_lines("tt")
+    lines += [".param vin=0.6", "Vdd vdd 0 1.2", "Vin in 0 {vin}",
+              "Xn out in 0 0 sg13_lv_nmos w=0.3u l=0.13u",
+              "Xp out in vdd vdd sg13_lv_pmos w=0.3u l=0.13u",
+              "Cl out 0 1f",
+              ".control", "set num_threads=1"]
+    lines += SG13G2.init_lines() if init else []
+    lines += ["tran 10p 1n", "meas tran out_end find v(out) at=1n", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_sg13g2_engine_agrees_with_plain_ngspice(tmp_path):
+    deck = sg13g2_inverter()
+    request = engine.Request((("vin", 0.6),), "tran 10p 1n", 1e-9, ("v(out)",))
+    found = small_run(tmp_path, deck, request)["v(out)"][-1]
+    (tmp_path / "plain.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:]
+    reference = float(re.search(r"^out_end\s*=\s*(\S+)", result.stdout, re.MULTILINE).group(1))
+    # an inverter at mid-rail sits between the rails, off both
+    assert 0.05 < reference < 1.15
+    assert found == pytest.approx(reference, abs=1e-3)
+
+
+def test_sg13g2_without_compiled_models_fails(tmp_path):
+    request = engine.Request((), "tran 10p 1n", 1e-9, ("v(out)",))
+    with pytest.raises(engine.EngineError, match="(?i)unknown model"):
+        small_run(tmp_path, sg13g2_inverter(init=False), request)
+
+
+def test_preloads():
+    deck = ".control\npre_osdi '/a/b.osdi'\nop\n.endc\npre_osdi /not/control.osdi\n"
+    assert engine.preloads(deck) == ["/a/b.osdi"]
+    with pytest.raises(engine.EngineError, match="one file"):
+        engine.preloads(".control\npre_osdi a.osdi b.osdi\n.endc\n")
+
+
+def test_missing_compiled_model_fails(tmp_path):
+    deck = SMALL.replace(".end", ".control\npre_osdi /nonexistent/nokit.osdi\n.endc\n.end")
+    with pytest.raises(engine.EngineError, match="not found"):
+        small_run(tmp_path, deck, engine.Request((), "tran 1n 10n", 10e-9, ()))
+
+
+# Kit of a bench under signoff
+
+def resolved(tmp_path, monkeypatch, pdk, argv=()):
+    import argparse
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if pdk is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", pdk)
+    parser = argparse.ArgumentParser()
+    common.add_arguments(parser, "ratf2", "test")
+    return common.resolve(parser.parse_args(list(argv)), "ratf2", "test")
+
+
+def test_kit_under_signoff_follows_pdk(tmp_path, monkeypatch):
+    assert resolved(tmp_path, monkeypatch, "ihp-sg13g2").kit is kits.SG13G2
+    assert resolved(tmp_path, monkeypatch, "sky130A").kit is kits.SKY130
+    assert resolved(tmp_path, monkeypatch, "ihp-sg13g2", ["--kit", "sky130"]).kit is kits.SKY130
+    with pytest.raises(kits.KitError, match="nokit"):
+        resolved(tmp_path, monkeypatch, "nokit")
+    with pytest.raises(common.BenchError, match=r"\$PDK"):
+        resolved(tmp_path, monkeypatch, None)

@@ -261,3 +261,43 @@ def test_rival_sizes_follow_their_rules():
     for name in ("ratf1", "dice"):
         cell = netlist.read_cell(ROOT / "cells" / f"{name}.spice")
         netlist.read_sizing(ROOT / "sizing" / "sky130" / f"{name}.json", cell)
+
+
+# One netlist, both kits
+
+def test_render_both_kits_from_one_netlist():
+    cell = netlist.read_cell(ROOT / "cells" / "ratf2.spice")
+    sizes = dict(netlist.read_sizing(ROOT / "sizing" / "sky130" / "ratf2.json", cell))
+    sky130 = netlist.render(cell, sizes, kits.SKY130, fake_shapes(cell, 0.1234), ["x"])
+    sg13g2 = netlist.render(cell, sizes, kits.SG13G2, fake_shapes(cell, 0.1234), ["x"])
+    line = {kit: next(l for l in text.splitlines() if l.startswith("Xspa "))
+            for kit, text in (("sky130", sky130), ("sg13g2", sg13g2))}
+    assert line["sky130"] == ("Xspa qb rlb xpa vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.21 "
+                              "ad=0.1234 as=0.1234 pd=1.0000 ps=1.0000")
+    assert line["sg13g2"] == ("Xspa qb rlb xpa vdd sg13_lv_pmos w=0.9u l=0.21u "
+                              "ad=0.1234p as=0.1234p pd=1.0000u ps=1.0000u")
+    assert len(sky130.splitlines()) == len(sg13g2.splitlines())
+
+
+def test_sg13g2_minimum_sizes():
+    cell = netlist.read_cell(ROOT / "cells" / "sram6t.spice")
+    sizes = netlist.read_sizing(ROOT / "sizing" / "sg13g2" / "sram6t.json", cell)
+    netlist.check_sizes(cell, dict(sizes, w_access=0.15, l_access=0.13), kits.SG13G2)
+    with pytest.raises(netlist.NetlistError, match="0.15 um"):
+        netlist.check_sizes(cell, dict(sizes, w_access=0.145), kits.SG13G2)
+    with pytest.raises(netlist.NetlistError, match="0.13 um"):
+        netlist.check_sizes(cell, dict(sizes, l_access=0.125), kits.SG13G2)
+
+
+def test_kit_of_pdk():
+    assert kits.from_pdk("sky130A") is kits.SKY130
+    assert kits.from_pdk("ihp-sg13g2") is kits.SG13G2
+    with pytest.raises(kits.KitError, match="nokit"):
+        kits.from_pdk("nokit")
+
+
+def test_sg13g2_models():
+    assert kits.SG13G2.model_lines("ss")[0].endswith("cornerMOSlv.lib mos_ss")
+    names = [path.name for path in kits.SG13G2.osdi()]
+    assert "psp103.osdi" in names
+    assert kits.SKY130.osdi() == [] and kits.SKY130.init_lines() == []

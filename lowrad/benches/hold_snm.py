@@ -63,6 +63,7 @@ class Settings:
     plot: Path = None
     gates: bool = False
     cell: str = CELL
+    kit: kits.Kit = kits.SKY130
 
 
 # Cell subcircuit with its data nodes as ports
@@ -450,7 +451,7 @@ def parse_arguments(argv):
 def resolve(args):
     found = common.resolve(args, args.cell, common.folder("hold_snm", args.cell))
     return Settings(found.netlist, found.header, found.vdd, found.temp, found.workdir,
-                    args.plot, args.gates, args.cell)
+                    args.plot, args.gates, args.cell, found.kit)
 
 
 def main(argv=None):
