@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all install views netlists layouts arrays render size bench-size full-evaluations test pytest signoff \
-  pytest-extracted pending shrink-sweep rivals clean
+  pytest-extracted pending shrink-sweep rivals stretch clean
 
 all: views
 
@@ -71,8 +71,16 @@ bench-size: install
 full-evaluations: install
 	$(PYTHON) tests/cases/sizing/full_evaluations.py
 
-# Test command
-test: views pytest signoff pytest-extracted
+# Test command: views and sign-off of both kits. A failed sign-off of the
+# first kit still lets the second run, and make fails after both.
+KITS := sky130 sg13g2
+test:
+	for kit in $(KITS); do $(MAKE) views KIT=$$kit || exit 1; done
+	$(MAKE) pytest
+	status=0; \
+	for kit in $(KITS); do $(MAKE) signoff KIT=$$kit || status=1; done; \
+	$(MAKE) pytest-extracted || status=1; \
+	exit $$status
 
 pytest: install
 	$(PYTHON) -m pytest -q
@@ -91,6 +99,24 @@ signoff:
 RIVALS_RUN ?= make signoff and make rivals, commit not named
 rivals: install
 	$(PYTHON) -m lowrad.rivals --run "$(RIVALS_RUN)"
+
+# Full forms of the benches that sign-off runs short (strike-read and
+# strike-margin with both writes, double-node with every split and the curve,
+# write with the WL level search), at every corner on the extracted netlists
+# of the last make signoff; logs and figures in build/stretch/KIT/
+CORNERS := tt slow_hot fast_cold fast_hot
+EXTRACTED := build/signoff/bitcell_$(KIT)/netlists
+stretch: install
+	@for corner in $(CORNERS); do \
+	  for bench in strike-read strike-margin double-node write; do \
+	    out=build/stretch/$(KIT)/$$corner/$$bench; mkdir -p $$out; \
+	    nets="--netlist $(EXTRACTED)/ratf2.spice"; \
+	    [ $$bench = write ] && nets="$$nets --netlist $(EXTRACTED)/sram6t.spice"; \
+	    $(PYTHON) -m lowrad bench $$bench --kit $(KIT) --corner $$corner $$nets --workdir $$out \
+	      > $$out/figures.txt 2> $$out/bench.log || { tail $$out/bench.log; exit 1; }; \
+	    echo "== $(KIT) $$corner $$bench"; cat $$out/figures.txt; \
+	  done; \
+	done
 
 # Retention with one switch narrowed to the kit minimum, into tests/cases/shrunk_switch/
 shrink-sweep: install

@@ -40,6 +40,16 @@ def test_timing_of_the_cases():
     assert len(strikes.rl_low_cases(["a", "b"])) == 2 * 2 * 2 * 2 * 2
 
 
+def test_short_form_keeps_the_late_write():
+    full = strikes.rl_low_cases(["a", "b"], read=True)
+    short = strikes.rl_low_cases(["a", "b"], read=True, short=True)
+    assert short == [case for case in full if case.write == "late"]
+    assert {(case.write, case.strike) for case in short} == {("late", "early"), ("late", "late")}
+    # a cell without refresh lines has one timing, short or not
+    assert strikes.rl_low_cases(["a"], refreshed=False, short=True) == \
+        strikes.rl_low_cases(["a"], refreshed=False)
+
+
 # Design review, finding 2: a 50 fC n+ strike on q storing 1 while RL is low
 
 @pytest.fixture(scope="module")

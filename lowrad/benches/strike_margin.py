@@ -9,10 +9,13 @@ CELL = "ratf2"
 TOP = 1000.0
 
 
-def run(settings, workers=None, cell=CELL):
+def run(settings, workers=None, cell=CELL, short=False):
     with strikes.Bench(settings, [cell], "strike_margin", "strike_margin", workers,
                        charge=TOP) as bench:
-        cases = strikes.rl_low_cases(bench.sites, refreshed=bench.wrappers[cell].refreshed)
+        cases = strikes.rl_low_cases(bench.sites, refreshed=bench.wrappers[cell].refreshed,
+                                     short=short)
+        if short:
+            strikes.note("strike_margin", f"short form: {len(cases)} cases, the late write alone")
         least = search.least_critical_charge(cases, bench.upsets_many, TOP,
                                              strikes.zero_key, batch=bench.pool.count)
     strikes.write_search(settings.workdir / "strike_margin.csv", least)
@@ -29,8 +32,9 @@ def run(settings, workers=None, cell=CELL):
 def main(argv=None):
     return strikes.main(run, argv, "lowrad bench strike-margin",
                         "Least critical charge of ratf2 or the --cell while RL is low, searched "
-                        "up to 1000 fC over the cases of strike_rl_low.", CELL, "strike_margin",
-                        cells=lambda cell: [cell])
+                        "up to 1000 fC over the cases of strike_rl_low; --short takes the late "
+                        "write alone.", CELL, "strike_margin",
+                        cells=lambda cell: [cell], options=strikes.short_option)
 
 
 if __name__ == "__main__":

@@ -8,10 +8,12 @@ CELL = "ratf2"
 CHARGE = 50.0
 
 
-def run(settings, workers=None):
+def run(settings, workers=None, short=False):
     with strikes.Bench(settings, [CELL], "strike_read", "strike_read", workers,
                        charge=CHARGE, read=True) as bench:
-        cases = strikes.rl_low_cases(bench.sites, read=True)
+        cases = strikes.rl_low_cases(bench.sites, read=True, short=short)
+        if short:
+            strikes.note("strike_read", f"short form: {len(cases)} cases, the late write alone")
         outcomes = bench.run([(case, CHARGE) for case in cases])
     strikes.write_table(settings.workdir / "strike_read.csv", outcomes)
 
@@ -37,8 +39,9 @@ def run(settings, workers=None):
 def main(argv=None):
     return strikes.main(run, argv, "lowrad bench strike-read",
                         "Reads of ratf2 on floating bit lines 10 ns after each 50 fC strike of "
-                        "strike_rl_low, and its data nodes at the end of the RL-low phase.",
-                        CELL, "strike_read")
+                        "strike_rl_low, and its data nodes at the end of the RL-low phase; "
+                        "--short takes the late write alone.",
+                        CELL, "strike_read", options=strikes.short_option)
 
 
 if __name__ == "__main__":

@@ -104,19 +104,27 @@ class Case:
         return text + (f" delay={self.delay * 1e9:g}ns" if self.delay else "")
 
 
-def timings(refreshed=True):
+def timings(refreshed=True, short=False):
     """Write and strike timings: both of each while RL is low, or one strike after the
-    write for a cell without refresh lines, which holds the same at any time."""
+    write for a cell without refresh lines, which holds the same at any time. The
+    short form of the stretch benches keeps the late write alone."""
     if refreshed:
-        return [(write, when) for write in WRITES for when in ("early", "late")]
+        writes = ("late",) if short else tuple(WRITES)
+        return [(write, when) for write in writes for when in ("early", "late")]
     return [("early", "high")]
 
 
-def rl_low_cases(sites, read=False, refreshed=True):
+def rl_low_cases(sites, read=False, refreshed=True, short=False):
     """Every site, stored value, write timing, strike timing and bit-line level."""
     return [Case(site, value, write, when, bitlines, read)
-            for site in sites for value in (1, 0) for write, when in timings(refreshed)
+            for site in sites for value in (1, 0) for write, when in timings(refreshed, short)
             for bitlines in ("vdd", "opposite")]
+
+
+def short_option(parser):
+    parser.add_argument("--short", action="store_true",
+                        help="the late write alone, as sign-off runs this stretch bench")
+    return ["short"]
 
 
 def ripple_cases(sites):
@@ -128,7 +136,7 @@ def ripple_cases(sites):
 SHARES = ((1, 1), (2, 1), (1, 2))
 
 
-def double_cases(sites, refreshed=True, shares=SHARES):
+def double_cases(sites, refreshed=True, shares=SHARES, short=False):
     """Every pair of sites on two different nodes, at each charge ratio, with the RL-low timings.
 
     The order only sets how many runs the least-first search takes. Pairs of
@@ -140,7 +148,8 @@ def double_cases(sites, refreshed=True, shares=SHARES):
     pairs = [(first, second) for index, first in enumerate(sites) for second in sites[index + 1:]
              if first.node != second.node]
     pairs.sort(key=lambda pair: sum(site.node in data for site in pair))
-    order = [(write, when) for write in ("late", "early") for when in ("late", "early")]
+    writes = ("late",) if short else ("late", "early")
+    order = [(write, when) for write in writes for when in ("late", "early")]
     if not refreshed:
         order = timings(False)
     return [Case(first, value, write, when, bitlines, second=second, share=share)
@@ -606,7 +615,7 @@ def main(run, argv, prog, description, cell, bench, temp=None, cells=None, optio
     try:
         if cells is None:
             settings = common.resolve(args, cell, bench)
-            lines = run(settings, args.workers)
+            lines = run(settings, args.workers, **extra)
         else:
             settings = common.resolve(args, cells(args.cell), common.folder(bench, args.cell))
             lines = run(settings, args.workers, cell=args.cell, **extra)
