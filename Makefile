@@ -1,12 +1,18 @@
 # lowrad: views, tests and sign-off
 KIT ?= sky130
-CELLS := ratf2 sram6t ratf1 dice
+CELLS_sky130 := ratf2 sram6t ratf1 dice
+CELLS_sg13g2 := ratf2 sram6t
+CELLS := $(CELLS_$(KIT))
 VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Python with klayout.db, for the SG13G2 generators and lowrad netlist
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
-.PHONY: all install views netlists layouts arrays render size bench-size full-evaluations test pytest signoff \
+.PHONY: all install views netlists layouts layouts-sky130 layouts-sg13g2 arrays arrays-sky130 \
+  arrays-sg13g2 render size bench-size full-evaluations test pytest signoff \
   pytest-extracted pending shrink-sweep rivals stretch clean
 
 all: views
@@ -27,7 +33,9 @@ netlists: install
 	$(PYTHON) -m lowrad netlist --kit $(KIT) --out-dir build/$(KIT)/netlist $(CELLS)
 	$(PYTHON) -m lowrad array --kit $(KIT) --out-dir build/$(KIT)/netlist $(CELLS)
 
-layouts:
+layouts: layouts-$(KIT)
+
+layouts-sky130:
 	mkdir -p build/$(KIT)
 	for cell in $(CELLS); do \
 	  LOWRAD_CELL=$$cell LOWRAD_SIZING=sizing/$(KIT)/$$cell.json LOWRAD_OUT=build/$(KIT) \
@@ -37,12 +45,26 @@ layouts:
 	done
 
 # Mirrored 2x2 arrays of the built tiles, named as in cells/$(KIT)/CELL_2x2.spice
-arrays: layouts
+arrays: arrays-$(KIT)
+
+arrays-sky130: layouts-sky130
 	for cell in $(CELLS); do \
 	  LOWRAD_CELL=$$cell LOWRAD_OUT=build/$(KIT) \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(KIT)/array.tcl \
 	    > build/$(KIT)/$${cell}_2x2.magic.log 2>&1 \
 	    || { tail -20 build/$(KIT)/$${cell}_2x2.magic.log; exit 1; }; \
+	done
+
+# KLayout generators; signoff's drc runs the kit's deck on what they write
+layouts-sg13g2:
+	mkdir -p build/$(KIT)
+	for cell in $(CELLS); do \
+	  $(PYTHON_EXE) layout/$(KIT)/$$cell.py --out build/$(KIT) sizing/$(KIT)/$$cell.json || exit 1; \
+	done
+
+arrays-sg13g2: layouts-sg13g2
+	for cell in $(CELLS); do \
+	  $(PYTHON_EXE) layout/$(KIT)/array.py $$cell sizing/$(KIT)/$$cell.json --out build/$(KIT) || exit 1; \
 	done
 
 # Committed netlists, rendered again after a sizing change

@@ -129,7 +129,8 @@ def main(argv=None):
     extracted.add_argument("--run", required=True, help="the run that extracted them, for the record")
     extracted.add_argument("--out-dir", help="folder for the records (default sizing/KIT)")
 
-    tiles = commands.add_parser("floor", help="tile floors from doc/layout.rst beside the drawn tiles")
+    tiles = commands.add_parser("floor", help="tile floors from the kit's layout document beside the "
+                                               "drawn tiles")
     tiles.add_argument("--kit", default="sky130")
 
     plot = commands.add_parser("report", help="draw a datasheet plot from a bench's CSV")

@@ -1,4 +1,4 @@
-"""Tile floors from the rule tables in doc/layout.rst, against the drawn tiles."""
+"""Tile floors from the rule tables of each kit's layout document, against the drawn tiles."""
 
 import csv
 import math
@@ -7,7 +7,10 @@ from pathlib import Path
 
 from lowrad import kits, netlist
 
-DOC = netlist.ROOT / "doc" / "layout.rst"
+DOCS = {"sky130": netlist.ROOT / "doc" / "layout.rst",
+        "sg13g2": netlist.ROOT / "doc" / "layout_sg13g2.rst"}
+DOC = DOCS["sky130"]
+CELLS = {"sky130": ("ratf2", "sram6t", "ratf1", "dice"), "sg13g2": ("ratf2", "sram6t")}
 COLUMNS = ("Dimension", "Rule", "Used for", "Value (um)", "Count")
 RULE_COLUMNS = ("Rule", "Meaning", "Value (um)")
 # a contact centred on the 5 nm grid
@@ -138,10 +141,19 @@ def equal_terms(excess_reference, excess_cell):
     return excess_reference <= excess_cell + 1e-12
 
 
-def report(kit_name="sky130", cells=("ratf2", "sram6t", "ratf1", "dice"), doc=DOC):
+def document(kit_name):
+    """The layout document that holds a kit's floor tables."""
+    kit = kits.get(kit_name)
+    if kit.name not in DOCS:
+        raise FloorError(f"no layout document for kit {kit.name}")
+    return DOCS[kit.name]
+
+
+def report(kit_name="sky130", cells=None, doc=None):
     """Floor, drawn size and excess of each cell, from the committed sizing."""
     kit = kits.get(kit_name)
-    tables = read_tables(doc)
+    tables = read_tables(doc or document(kit.name))
+    cells = cells or CELLS[kit.name]
     rows = {}
     for cell in cells:
         sizing = netlist.ROOT / "sizing" / kit.name / f"{cell}.json"

@@ -1,8 +1,9 @@
 import json
+import re
 
 import pytest
 
-from lowrad import floor, netlist
+from lowrad import floor, kits, netlist
 
 ROOT = netlist.ROOT
 SIZING = ROOT / "sizing" / "sky130"
@@ -106,3 +107,38 @@ def test_floor_tables_hold_the_committed_sizing():
     floor.floor(tables, "sram6t", sizes)
     with pytest.raises(floor.FloorError, match="w_inv_n is 1.0"):
         floor.floor(tables, "sram6t", dict(sizes, w_inv_n=1.0))
+
+
+def test_each_kit_reads_its_own_document():
+    assert floor.document("sky130") == floor.DOC
+    assert floor.document("sg13g2").name == "layout_sg13g2.rst"
+    with pytest.raises(kits.KitError, match="nokit"):
+        floor.document("nokit")
+
+
+def test_sg13g2_tiles_are_drawn_at_their_floors():
+    rows = floor.report("sg13g2")
+    assert set(rows) == {"ratf2", "sram6t"}
+    for cell, row in rows.items():
+        assert row["excess"] == pytest.approx(0, abs=1e-9), (cell, row)
+        assert (row["floor_width_um"], row["floor_height_um"]) == (row["width_um"], row["height_um"]), cell
+    assert floor.equal_terms(rows["sram6t"]["excess"], rows["ratf2"]["excess"])
+
+
+def test_sg13g2_floor_tables_hold_the_committed_sizing():
+    tables = floor.read_tables(floor.document("sg13g2"))
+    for cell in ("ratf2", "sram6t"):
+        sizes = json.loads((ROOT / "sizing" / "sg13g2" / f"{cell}.json").read_text())["sizes"]
+        floor.floor(tables, cell, sizes)
+        with pytest.raises(floor.FloorError, match="w_inv_n is 0.5"):
+            floor.floor(tables, cell, dict(sizes, w_inv_n=0.5))
+
+
+def test_sg13g2_rules_table_gives_the_generators_values():
+    # every rule of the table is one the generators name beside its value
+    source = (ROOT / "layout" / "sg13g2" / "common.py").read_text()
+    drawn = {name: int(value) / 1000 for value, name in re.findall(r'": (\d+),\s+# ([\w.]+)$', source, re.M)}
+    rules = floor.rule_values(floor.read_tables(floor.document("sg13g2")))
+    assert rules and set(rules) <= set(drawn), set(rules) - set(drawn)
+    for name, value in rules.items():
+        assert value == pytest.approx(drawn[name]), name

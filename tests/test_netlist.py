@@ -93,27 +93,30 @@ def test_unknown_kit_fails():
         kits.get("nokit")
 
 
-@pytest.mark.parametrize("cell_name", ["ratf2", "sram6t", "ratf1", "dice"])
-def test_committed_netlist_is_fresh(cell_name):
-    fresh = netlist.render_cell("sky130", cell_name)
-    assert (ROOT / "cells" / "sky130" / f"{cell_name}.spice").read_text() == fresh
+@pytest.mark.parametrize("kit_name,cell_name", [("sky130", "ratf2"), ("sky130", "sram6t"), ("sky130", "ratf1"),
+                                               ("sky130", "dice"), ("sg13g2", "ratf2"), ("sg13g2", "sram6t")])
+def test_committed_netlist_is_fresh(kit_name, cell_name):
+    fresh = netlist.render_cell(kit_name, cell_name)
+    assert (ROOT / "cells" / kit_name / f"{cell_name}.spice").read_text() == fresh
 
 
-@pytest.mark.parametrize("cell_name,nfet,pfet", [("ratf2", "na", "pa"), ("sram6t", "na", "pa"),
-                                                 ("ratf1", "na", "pa"), ("dice", "n0", "p0")])
-def test_junctions_follow_layout_width(cell_name, nfet, pfet, tmp_path):
-    sizing = ROOT / "sizing" / "sky130" / f"{cell_name}.json"
+@pytest.mark.parametrize("kit_name,cell_name,nfet,pfet", [
+    ("sky130", "ratf2", "na", "pa"), ("sky130", "sram6t", "na", "pa"), ("sky130", "ratf1", "na", "pa"),
+    ("sky130", "dice", "n0", "p0"), ("sg13g2", "ratf2", "na", "pa"), ("sg13g2", "sram6t", "na", "pa")])
+def test_junctions_follow_layout_width(kit_name, cell_name, nfet, pfet, tmp_path):
+    kit = kits.get(kit_name)
+    sizing = ROOT / "sizing" / kit_name / f"{cell_name}.json"
     wide = json.loads(sizing.read_text())
     wide["sizes"]["w_inv_n"] = round(wide["sizes"]["w_inv_n"] + 0.5, 4)
     wide_path = tmp_path / f"{cell_name}.json"
     wide_path.write_text(json.dumps(wide))
 
-    base = netlist.geometry(kits.SKY130, cell_name, sizing)
-    grown = netlist.geometry(kits.SKY130, cell_name, wide_path)
+    base = netlist.geometry(kit, cell_name, sizing)
+    grown = netlist.geometry(kit, cell_name, wide_path)
     assert grown["devices"][nfet]["as"] > base["devices"][nfet]["as"]
     assert grown["devices"][pfet]["as"] == pytest.approx(base["devices"][pfet]["as"])
 
-    text = netlist.render_cell("sky130", cell_name, wide_path)
+    text = netlist.render_cell(kit_name, cell_name, wide_path)
     line = next(l for l in text.splitlines() if l.startswith(f"X{nfet} "))
     assert f"as={grown['devices'][nfet]['as']:.4f}" in line
 
