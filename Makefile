@@ -13,7 +13,7 @@ export PYTHON_EXE
 
 .PHONY: all install views netlists layouts layouts-sky130 layouts-sg13g2 arrays arrays-sky130 \
   arrays-sg13g2 render size bench-size full-evaluations test pytest signoff \
-  pytest-extracted pending shrink-sweep rivals stretch clean
+  pytest-extracted pending shrink-sweep shrink-length rivals stretch clean
 
 all: views
 
@@ -143,6 +143,12 @@ stretch: install
 # Retention with one switch narrowed to the kit minimum, into tests/cases/shrunk_switch/
 shrink-sweep: install
 	$(PYTHON) -m lowrad.shrink --kit $(KIT)
+
+# Retention with one switch lengthened step by step up to 13 um, into
+# tests/cases/shrunk_switch/length_$(KIT).csv
+SHRINK_SWITCH ?= spb
+shrink-length: install
+	$(PYTHON) -m lowrad.shrink --kit $(KIT) --length --switch $(SHRINK_SWITCH)
 
 pending:
 	@echo "== signoff/pending"

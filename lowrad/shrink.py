@@ -1,4 +1,4 @@
-"""Retention of RATF2 with one switch narrowed step by step, on extracted netlists."""
+"""Retention of RATF2 with one switch narrowed or lengthened step by step, on extracted netlists."""
 
 import argparse
 import csv
@@ -20,9 +20,15 @@ CELL = "ratf2"
 SWITCHES = ("sna", "snb", "spa", "spb")
 # Widths tried below a switch's committed size, down to the kit minimum
 STEPS_UM = (0.84, 0.64, 0.42)
+# Lengths tried above a switch's committed size. The top is set by the tile,
+# not the model: from 13.5 um the spb tile breaks LU.3, its xpb p-diffusion
+# lying 15 um or more from the n-tap.
+LENGTHS_UM = (0.5, 1.0, 2.0, 3.0, 4.0, 8.0, 13.0)
 TEMP = 100.0
 COLUMNS = ("switch", "w_um", "l_um", "corner", "temp", "upsets", "drift_max_mv",
-           "extracted_w_um", "commit", "date")
+           "extracted_w_um", "extracted_l_um", "commit", "date")
+# Model file of the transistors in every corner section of the SKY130 library
+SKY130_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 RECORD = ROOT / "tests" / "cases" / "shrunk_switch"
 
 BUILD_TIMEOUT = 900
@@ -46,7 +52,20 @@ def widths(committed, kit):
     return ladder
 
 
-def sweep_points(sizing_path, kit, switches):
+def lengths(committed, kit):
+    if committed < kit.min_length_um - 1e-9:
+        raise ShrinkError(f"committed length {committed:g} um is below the {kit.min_length_um:g} um "
+                          f"minimum of {kit.name}")
+    if committed > LENGTHS_UM[-1] + 1e-9:
+        raise ShrinkError(f"committed length {committed:g} um lies past the top of the length "
+                          f"ladder ({LENGTHS_UM[-1]:g} um)")
+    return [committed] + [length for length in LENGTHS_UM if length > committed + 1e-9]
+
+
+def sweep_points(sizing_path, kit, switches, dimension="w"):
+    """(device, width, length) of every point, one switch at a time."""
+    if dimension not in ("w", "l"):
+        raise ShrinkError(f"no sweep along {dimension!r} (only w and l)")
     cell = netlist.read_cell(ROOT / "cells" / f"{CELL}.spice")
     sizes = netlist.read_sizing(sizing_path, cell)
     if netlist.read_overrides(sizing_path, cell):
@@ -54,9 +73,85 @@ def sweep_points(sizing_path, kit, switches):
     points = []
     for name in switches:
         device = cell.device(name)
-        for width in widths(sizes[device.width], kit):
-            points.append((device, width, sizes[device.length]))
+        width, length = sizes[device.width], sizes[device.length]
+        if dimension == "w":
+            points += [(device, step, length) for step in widths(width, kit)]
+        else:
+            points += [(device, width, step) for step in lengths(length, kit)]
     return points
+
+
+# Model bins
+
+def model_bins(path, model):
+    """(lmin, lmax, wmin, wmax) in um of every bin behind a kit transistor."""
+    path = Path(path)
+    if not path.is_file():
+        raise ShrinkError(f"model file not found: {path}")
+    lines = path.read_text(errors="replace").lower().splitlines()
+
+    # The kit device is a subcircuit around one binned BSIM model
+    base = None
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", model.lower()]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].startswith("m") and len(words) >= 6:
+            base = words[5]
+            break
+    if base is None:
+        raise ShrinkError(f"{path}: no subcircuit {model} with a transistor in it")
+
+    bins = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0] != ".model" or not words[1].startswith(base + "."):
+            continue
+        text = line
+        for following in lines[index + 1:]:
+            if not following.lstrip().startswith("+"):
+                break
+            text += " " + following.lstrip()[1:]
+        limits = []
+        for key in ("lmin", "lmax", "wmin", "wmax"):
+            match = re.search(rf"\b{key}\s*=\s*(\S+)", text)
+            try:
+                value = float(match.group(1)) * 1e6
+            except (AttributeError, ValueError):
+                value = math.nan
+            if not math.isfinite(value) or value < 0:
+                raise ShrinkError(f"{path}: model {words[1]} has no usable {key}")
+            limits.append(value)
+        if limits[0] >= limits[1] or limits[2] >= limits[3]:
+            raise ShrinkError(f"{path}: model {words[1]} has an empty bin")
+        bins.append(tuple(limits))
+    if not bins:
+        raise ShrinkError(f"{path}: no bins of {base} behind {model}")
+    return bins
+
+
+def check_covered(bins, width, length, what):
+    # Bins are half-open (lmin <= l < lmax) as the binning rule states. Some
+    # ngspice versions also take l = lmax, so this is the stricter reading.
+    for lmin, lmax, wmin, wmax in bins:
+        if lmin - 1e-9 <= length < lmax - 1e-9 and wmin - 1e-9 <= width < wmax - 1e-9:
+            return
+    raise ShrinkError(f"{what}: no model bin holds w = {width:g} um, l = {length:g} um")
+
+
+def check_models(kit, points):
+    if kit.name != "sky130":
+        raise ShrinkError(f"the model bins are read for sky130 only, not {kit.name}")
+    path = kit.root() / SKY130_MODELS
+    bins = {}
+    for device, width, length in points:
+        model = kit.devices[device.model]
+        if model not in bins:
+            bins[model] = model_bins(path, model)
+        check_covered(bins[model], width, length, f"{device.name} ({model})")
 
 
 # Scratch copy, views and extraction
@@ -89,10 +184,10 @@ def scratch_copy(folder):
         venv.symlink_to(ROOT / ".venv")
 
 
-def write_override(folder, kit, device, width):
+def write_override(folder, kit, device, key, value):
     path = folder / "sizing" / kit.name / f"{CELL}.json"
     data = json.loads(path.read_text())
-    data["devices"] = {device.name: {"w": width}}
+    data["devices"] = {device.name: {key: value}}
     path.write_text(json.dumps(data, indent=2) + "\n")
 
 
@@ -118,7 +213,15 @@ def extract(folder, kit):
 
 
 def extracted_width(path, device, kit):
-    """Width of the extracted transistor that joins the device's nets."""
+    return extracted_size(path, device, kit, "w")
+
+
+def extracted_length(path, device, kit):
+    return extracted_size(path, device, kit, "l")
+
+
+def extracted_size(path, device, kit, key):
+    """w or l of the extracted transistor that joins the device's nets, in um."""
     model = kit.devices[device.model]
     found = []
     for line in Path(path).read_text().splitlines():
@@ -132,12 +235,17 @@ def extracted_width(path, device, kit):
         raise ShrinkError(f"{path}: {len(found)} transistors join {device.drain}, {device.gate} "
                           f"and {device.source}, expected 1")
     for word in found[0][6:]:
-        key, _, value = word.partition("=")
-        if key.lower() == "w":
+        name, _, value = word.partition("=")
+        if name.lower() == key:
             scale = 1e6 if kit.unit == "m" else 1.0
-            number = float(value[:-1]) if value.endswith("u") else float(value) * scale
+            try:
+                number = float(value[:-1]) if value.endswith("u") else float(value) * scale
+            except ValueError:
+                number = math.nan
+            if not math.isfinite(number) or number <= 0:
+                raise ShrinkError(f"{path}: the transistor of {device.name} has {key} = {value}")
             return round(number, 4)
-    raise ShrinkError(f"{path}: the transistor of {device.name} has no w")
+    raise ShrinkError(f"{path}: the transistor of {device.name} has no {key}")
 
 
 # Bench
@@ -211,7 +319,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lowrad.shrink", description=__doc__)
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--switch", action="append", choices=SWITCHES,
-                        help="switch to sweep, repeated for more (default all four)")
+                        help="switch to sweep, repeated for more (default all four); "
+                             "--length takes exactly one")
+    parser.add_argument("--length", action="store_true",
+                        help=f"lengthen the switch up to {LENGTHS_UM[-1]:g} um instead of narrowing it")
     parser.add_argument("--corner", action="append",
                         help="corner of the kit, repeated for more (default every corner)")
     parser.add_argument("--bench-command",
@@ -225,38 +336,50 @@ def main(argv=None):
                         help="CSV to write (default the record under tests/cases/shrunk_switch "
                              "for a whole sweep, else build/shrink/)")
     args = parser.parse_args(argv)
+    if args.length and (args.switch is None or len(args.switch) != 1):
+        parser.error("--length sweeps one switch: give exactly one --switch")
 
     started = time.monotonic()
+    dimension = "l" if args.length else "w"
     try:
         kit = kits.get(args.kit)
         corners = args.corner or [corner.name for corner in kit.corners]
         for corner in corners:
             kit.corner(corner)
         switches = args.switch or list(SWITCHES)
-        whole = args.switch is None and args.corner is None
-        out = args.out or (RECORD / f"sweep_{kit.name}.csv" if whole
-                           else args.scratch / f"sweep_{kit.name}.csv")
+        if args.length:
+            whole = args.corner is None
+            name = f"length_{kit.name}.csv"
+        else:
+            whole = args.switch is None and args.corner is None
+            name = f"sweep_{kit.name}.csv"
+        out = args.out or (RECORD / name if whole else args.scratch / name)
         command = shlex.split(args.bench_command) if args.bench_command \
             else [sys.executable, "-m", "lowrad", "bench", "retention"]
         scratch = args.scratch.resolve()
         if scratch.is_relative_to(ROOT) and not scratch.is_relative_to(ROOT / "build"):
             raise ShrinkError(f"{scratch} lies inside the project, where rsync would copy it into itself; "
                               f"use a folder under build/ or outside")
-        points = sweep_points(ROOT / "sizing" / kit.name / f"{CELL}.json", kit, switches)
+        points = sweep_points(ROOT / "sizing" / kit.name / f"{CELL}.json", kit, switches, dimension)
+        if args.length:
+            check_models(kit, points)
         revision = commit()
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
         rows = []
         for device, width, length in points:
-            label = f"{device.name} {width:g} um"
-            folder = scratch / f"{device.name}_w{width:g}"
+            value = length if args.length else width
+            label = f"{device.name} {dimension} {value:g} um"
+            folder = scratch / f"{device.name}_{dimension}{value:g}"
             say(f"{label}: copy, views, DRC, LVS and extraction in {netlist.relative(folder)}")
             scratch_copy(folder)
-            write_override(folder, kit, device, width)
+            write_override(folder, kit, device, dimension, value)
             extracted = extract(folder, kit)
-            drawn = extracted_width(extracted, device, kit)
-            if abs(drawn - width) > 1e-6:
-                raise ShrinkError(f"{extracted}: {device.name} is {drawn} um wide, not {width:g}")
+            drawn = extracted_width(extracted, device, kit), extracted_length(extracted, device, kit)
+            for key, asked, found in zip("wl", (width, length), drawn):
+                if abs(found - asked) > 1e-6:
+                    raise ShrinkError(f"{extracted}: {device.name} has {key} = {found:g} um, "
+                                      f"not {asked:g}")
 
             for corner in corners:
                 begun = time.monotonic()
@@ -266,26 +389,29 @@ def main(argv=None):
                     f"({time.monotonic() - begun:.0f} s)")
                 rows.append(dict(switch=device.name, w_um=f"{width:g}", l_um=f"{length:g}",
                                  corner=corner, temp=f"{TEMP:g}", upsets=upsets,
-                                 drift_max_mv=f"{drift:.3f}", extracted_w_um=f"{drawn:g}",
-                                 commit=revision, date=date))
+                                 drift_max_mv=f"{drift:.3f}", extracted_w_um=f"{drawn[0]:g}",
+                                 extracted_l_um=f"{drawn[1]:g}", commit=revision, date=date))
     except (ShrinkError, netlist.NetlistError, kits.KitError) as error:
         say(f"error: {error}")
         return 1
 
-    at_minimum = [name for name in switches
-                  if all(row["w_um"] == f"{kit.min_width_um:g}" for row in rows if row["switch"] == name)]
     notes = [f"generated by python -m lowrad.shrink {shlex.join(argv if argv is not None else sys.argv[1:])}".rstrip(),
              f"retention bench at {TEMP:g} C on each point's own extracted netlist, "
              f"run as {args.bench_command or 'python -m lowrad bench retention'}"]
-    if at_minimum:
-        notes.append(f"{', '.join(at_minimum)} sit at the {kit.min_width_um:g} um minimum already, "
+    column = "l_um" if args.length else "w_um"
+    end = LENGTHS_UM[-1] if args.length else kit.min_width_um
+    at_end = [name for name in switches
+              if all(row[column] == f"{end:g}" for row in rows if row["switch"] == name)]
+    if at_end:
+        where = "top of the length ladder" if args.length else "minimum"
+        notes.append(f"{', '.join(at_end)} sit at the {end:g} um {where} already, "
                      f"so their rows are the committed size alone")
     write_record(out, rows, notes)
     say(f"wrote {netlist.relative(out)} ({len(rows)} rows) in {time.monotonic() - started:.0f} s")
 
     failed = [row for row in rows if row["upsets"] > 0]
     for row in failed:
-        say(f"upsets: {row['switch']} at {row['w_um']} um, {row['corner']}, "
+        say(f"upsets: {row['switch']} at w {row['w_um']} um, l {row['l_um']} um, {row['corner']}, "
             f"{row['upsets']} upsets")
     if not failed:
         say("no point of the sweep fails retention")

@@ -82,3 +82,137 @@ def test_extracted_width(tmp_path):
     path.write_text(EXTRACTED.replace("X9 ", "X8 xpa rlb qb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15\nX9 "))
     with pytest.raises(shrink.ShrinkError, match="2 transistors"):
         shrink.extracted_width(path, cell.device("spa"), kits.SKY130)
+
+
+def test_length_ladder():
+    assert shrink.lengths(0.21, kits.SKY130) == [0.21, 0.5, 1.0, 2.0, 3.0, 4.0, 8.0, 13.0]
+    assert shrink.lengths(0.15, kits.SKY130) == [0.15, 0.5, 1.0, 2.0, 3.0, 4.0, 8.0, 13.0]
+    assert shrink.lengths(1.0, kits.SKY130) == [1.0, 2.0, 3.0, 4.0, 8.0, 13.0]
+    assert shrink.lengths(13.0, kits.SKY130) == [13.0]
+
+
+@pytest.mark.parametrize("committed,message", [
+    (0.145, "below the 0.15 um minimum"),
+    (13.005, "past the top"),
+])
+def test_length_past_either_end_of_the_ladder_fails(committed, message):
+    with pytest.raises(shrink.ShrinkError, match=message):
+        shrink.lengths(committed, kits.SKY130)
+
+
+def test_length_sweep_points_of_the_committed_sizing():
+    points = shrink.sweep_points(netlist.ROOT / "sizing" / "sky130" / "ratf2.json",
+                                 kits.SKY130, ["spb"], "l")
+    assert {device.name for device, width, length in points} == {"spb"}
+    assert {width for device, width, length in points} == {0.9}
+    assert [length for device, width, length in points] == [0.21, 0.5, 1.0, 2.0, 3.0, 4.0, 8.0, 13.0]
+    with pytest.raises(shrink.ShrinkError, match="no sweep along"):
+        shrink.sweep_points(netlist.ROOT / "sizing" / "sky130" / "ratf2.json",
+                            kits.SKY130, ["spb"], "area")
+
+
+def test_length_sweep_takes_one_switch(capsys):
+    for argv in (["--length"], ["--length", "--switch", "spa", "--switch", "spb"]):
+        with pytest.raises(SystemExit):
+            shrink.main(argv)
+        assert "exactly one --switch" in capsys.readouterr().err
+
+
+def test_extracted_length(tmp_path):
+    cell = netlist.read_cell(netlist.ROOT / "cells" / "ratf2.spice")
+    path = tmp_path / "ratf2.spice"
+    path.write_text(EXTRACTED.replace("w=0.42 l=0.15\nX2", "w=0.42 l=13\nX2"))
+    assert shrink.extracted_length(path, cell.device("spb"), kits.SKY130) == 13.0
+    assert shrink.extracted_length(path, cell.device("spa"), kits.SKY130) == 0.15
+    assert shrink.extracted_width(path, cell.device("spb"), kits.SKY130) == 0.42
+
+
+@pytest.mark.parametrize("new,key,message", [
+    ("w=0.42\nX2", "l", "has no l"),
+    ("w=0.42 l=long\nX2", "l", "has l = long"),
+    ("w=0.42 l=-1\nX2", "l", "has l = -1"),
+    ("w=nan l=0.15\nX2", "w", "has w = nan"),
+])
+def test_garbled_extracted_size_fails(tmp_path, new, key, message):
+    cell = netlist.read_cell(netlist.ROOT / "cells" / "ratf2.spice")
+    path = tmp_path / "ratf2.spice"
+    path.write_text(EXTRACTED.replace("w=0.42 l=0.15\nX2", new))
+    with pytest.raises(shrink.ShrinkError, match=message):
+        shrink.extracted_size(path, cell.device("spb"), kits.SKY130, key)
+
+
+MODELS = """* two bins of a made-up pfet
+.subckt  nokit_pfet  d g s b  mult=1
+.param  l = 1 w = 1
+Mnokit_pfet  d g s b pbin_model l = {l} w = {w}
+.ends nokit_pfet
+
+.model pbin_model.1 pmos
++ level = 54 lmin = 1.5E-7 lmax = 1.0E-6 wmin = 4.2E-7
++ wmax = 1.0E-6 version = 4.5
++ vth0 = -0.4
+.model pbin_model.2 pmos
++ level = 54 lmin = 1.0E-6 lmax = 2.02E-5 wmin = 4.2E-7 wmax = 1.0E-6
+.model other_model.1 pmos
++ lmin = 0 lmax = 1 wmin = 0 wmax = 1
+"""
+
+
+def test_model_bins(tmp_path):
+    path = tmp_path / "models.spice"
+    path.write_text(MODELS)
+    bins = shrink.model_bins(path, "nokit_pfet")
+    assert [value for limits in bins for value in limits] == pytest.approx(
+        [0.15, 1.0, 0.42, 1.0, 1.0, 20.2, 0.42, 1.0])
+    shrink.check_covered(bins, 0.9, 0.15, "spb")
+    shrink.check_covered(bins, 0.9, 1.0, "spb")
+    shrink.check_covered(bins, 0.42, 20.195, "spb")
+
+
+@pytest.mark.parametrize("width,length", [
+    (0.9, 0.145), (0.9, 20.2), (0.415, 1.0), (1.0, 1.0),
+])
+def test_point_past_the_model_bins_fails(tmp_path, width, length):
+    path = tmp_path / "models.spice"
+    path.write_text(MODELS)
+    with pytest.raises(shrink.ShrinkError, match="no model bin holds"):
+        shrink.check_covered(shrink.model_bins(path, "nokit_pfet"), width, length, "spb")
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("lmax = 1.0E-6 wmin", "lmax = many wmin", "no usable lmax"),
+    ("lmax = 1.0E-6 wmin", "wmin", "no usable lmax"),
+    ("lmin = 1.5E-7", "lmin = 2E-6", "empty bin"),
+    (".model pbin_model", ".model qbin_model", "no bins of pbin_model"),
+    ("Mnokit_pfet  d g s b pbin_model", "* no device", "no subcircuit nokit_pfet"),
+])
+def test_garbled_model_file_fails(tmp_path, old, new, message):
+    path = tmp_path / "models.spice"
+    path.write_text(MODELS.replace(old, new))
+    with pytest.raises(shrink.ShrinkError, match=message):
+        shrink.model_bins(path, "nokit_pfet")
+
+
+def test_missing_bin_leaves_a_hole(tmp_path):
+    path = tmp_path / "models.spice"
+    path.write_text(MODELS.replace("pbin_model.1", "qbin_model.1"))
+    bins = shrink.model_bins(path, "nokit_pfet")
+    shrink.check_covered(bins, 0.9, 1.0, "spb")
+    with pytest.raises(shrink.ShrinkError, match="no model bin holds"):
+        shrink.check_covered(bins, 0.9, 0.5, "spb")
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(shrink.ShrinkError, match="model file not found"):
+        shrink.model_bins(tmp_path / "models.spice", "nokit_pfet")
+
+
+def test_kit_models_cover_the_length_ladder():
+    points = shrink.sweep_points(netlist.ROOT / "sizing" / "sky130" / "ratf2.json",
+                                 kits.SKY130, ["spb"], "l")
+    shrink.check_models(kits.SKY130, points)
+    device, width, length = points[-1]
+    with pytest.raises(shrink.ShrinkError, match="no model bin holds"):
+        shrink.check_models(kits.SKY130, [(device, width, 20.2)])
+    with pytest.raises(shrink.ShrinkError, match="sky130 only"):
+        shrink.check_models(kits.SG13G2, points)

@@ -1,42 +1,83 @@
-# Shrunk switch sweep (SKY130)
+# Shrunk switch sweeps (SKY130)
 
-The planted fault shrunk_switch narrows one RATF2 switch until the retention row fails. Before it is written, each switch is narrowed on its own, step by step down to the least width with a model, and the retention testbench is run on the extracted layout of every step. sweep_sky130.csv holds the result.
+The planted fault shrunk_switch makes one RATF2 switch weaker until the retention row fails. Before it is written, we look for a legal size that fails. One switch at a time is resized, the tile is drawn and extracted, and the retention testbench is run on the extracted netlist at every corner of the kit with the temperature held at 100 C. Two sweeps have been run on the searched sizing (sizing/sky130/ratf2.json):
+
+| Record | Sweep | Result |
+|---|---|---|
+| sweep_sky130.csv | each switch narrowed to the 0.42 um minimum | no width fails |
+| length_sky130.csv | spb lengthened to 13 um | fails from 3 um |
 
 ## How it is run
 
     make shrink-sweep KIT=sky130
+    make shrink-length KIT=sky130 SHRINK_SWITCH=spb
 
-This runs `python -m lowrad.shrink`. For every point it copies the project into build/shrink/SWITCH_wWIDTH/ (rsync without build/), gives the switch its own width in the copy's sizing/sky130/ratf2.json (for example `"devices": {"spa": {"w": 0.64}}`), renders the netlists, builds the views and runs `signoff run signoff/bitcell_sky130.toml --only drc,lvs,pex` in the copy. A point counts only when DRC and LVS pass and the extracted transistor of the switch has the width asked for (column extracted_w_um). The retention testbench then runs on that extracted netlist at every corner of the kit, with the temperature held at 100 C:
+Both run `python -m lowrad.shrink`, the second with `--length --switch spb`. For every point the project is copied into build/shrink/SWITCH_wWIDTH/ or build/shrink/SWITCH_lLENGTH/ (rsync without build/), and the switch gets its own size in the copy's sizing/sky130/ratf2.json, for example `"devices": {"spa": {"w": 0.64}}` or `"devices": {"spb": {"l": 3.0}}`. In the copy the netlists are rendered, the views are built and `signoff run signoff/bitcell_sky130.toml --only drc,lvs,pex` is run. A point counts only when DRC and LVS pass and the extracted transistor of the switch has exactly the width and length asked for (columns extracted_w_um and extracted_l_um). The retention testbench then runs on that extracted netlist at every corner:
 
-    python -m lowrad bench retention --kit sky130 --corner CORNER --temp 100 --netlist EXTRACTED --workdir DIR --workers 4
+    python -m lowrad bench retention --kit sky130 --corner CORNER --temp 100 --netlist EXTRACTED --workdir DIR --workers N
 
-The driver stops with an error when a build, a check or a testbench run fails, or when the testbench prints no `upsets` or `drift_max_mv` line. Each testbench log and its per-run table stay in DIR (build/shrink/SWITCH_wWIDTH/build/retention/CORNER/).
+The driver stops with an error when a build, a check or a testbench run fails, or when the testbench prints no `upsets` or `drift_max_mv` line. Before the length sweep builds anything, each of its points is checked against the bins of the kit's transistor model (combined/continuous/models_fet.spice, which every corner section of the SKY130 library loads), so no point can stop ngspice for want of a model. Each testbench log and its per-run table stay in DIR (build/shrink/POINT/build/retention/CORNER/).
 
-| Switch | Committed width | Widths run |
+In both tables below each entry is upsets / drift_max_mv. fast_cold is run at 100 C as well, so it is the same as fast_hot.
+
+## Width sweep
+
+| Switch | Committed size (W/L) | Widths run |
 |---|---|---|
-| spa, spb | 1.02 um | 1.02, 0.84, 0.64, 0.42 um |
-| sna, snb | 0.42 um | 0.42 um |
-
-The NMOS switches are already at the 0.42 um minimum, so their rows are the committed layout alone. Every length stays at 0.15 um.
-
-## Result
-
-Each entry is upsets / drift_max_mv. fast_cold is run at 100 C as well, so it is the same as fast_hot.
+| spa, spb | 0.9 / 0.21 um | 0.9, 0.84, 0.64, 0.42 um |
+| sna, snb | 0.48 / 0.18 um | 0.48, 0.42 um |
 
 | Switch | W (um) | tt | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| sna | 0.42 | 0 / 189.4 | 0 / 214.8 | 0 / 143.2 | 0 / 143.2 |
-| snb | 0.42 | 0 / 189.4 | 0 / 214.8 | 0 / 143.2 | 0 / 143.2 |
-| spa | 1.02 | 0 / 189.4 | 0 / 214.8 | 0 / 143.2 | 0 / 143.2 |
-| spa | 0.84 | 0 / 189.5 | 0 / 213.9 | 0 / 143.1 | 0 / 143.1 |
-| spa | 0.64 | 0 / 191.5 | 0 / 213.9 | 0 / 147.8 | 0 / 147.8 |
-| spa | 0.42 | 0 / 191.2 | 0 / 214.3 | 0 / 158.6 | 0 / 158.6 |
-| spb | 1.02 | 0 / 189.4 | 0 / 214.8 | 0 / 143.2 | 0 / 143.2 |
-| spb | 0.84 | 0 / 190.2 | 0 / 215.0 | 0 / 144.8 | 0 / 144.8 |
-| spb | 0.64 | 0 / 191.4 | 0 / 215.1 | 0 / 149.9 | 0 / 149.9 |
-| spb | 0.42 | 0 / 188.1 | 0 / 215.4 | 0 / 158.2 | 0 / 158.2 |
+| sna | 0.48 | 0 / 230.1 | 0 / 214.4 | 0 / 235.4 | 0 / 235.4 |
+| sna | 0.42 | 0 / 230.2 | 0 / 215.0 | 0 / 235.2 | 0 / 235.2 |
+| snb | 0.48 | 0 / 230.1 | 0 / 214.4 | 0 / 235.4 | 0 / 235.4 |
+| snb | 0.42 | 0 / 230.1 | 0 / 214.4 | 0 / 235.5 | 0 / 235.5 |
+| spa | 0.9 | 0 / 230.1 | 0 / 214.4 | 0 / 235.4 | 0 / 235.4 |
+| spa | 0.84 | 0 / 231.6 | 0 / 215.4 | 0 / 236.2 | 0 / 236.2 |
+| spa | 0.64 | 0 / 237.5 | 0 / 219.9 | 0 / 238.8 | 0 / 238.8 |
+| spa | 0.42 | 0 / 229.4 | 0 / 211.0 | 0 / 237.6 | 0 / 237.6 |
+| spb | 0.9 | 0 / 230.1 | 0 / 214.4 | 0 / 235.4 | 0 / 235.4 |
+| spb | 0.84 | 0 / 230.3 | 0 / 214.8 | 0 / 236.4 | 0 / 236.4 |
+| spb | 0.64 | 0 / 234.8 | 0 / 215.1 | 0 / 238.8 | 0 / 238.8 |
+| spb | 0.42 | 0 / 230.5 | 0 / 215.4 | 0 / 235.3 | 0 / 235.3 |
 
-The run was made by `make shrink-sweep` on commit 43a2d3c (429 s with 4 workers), on the tiles as drawn in doc/layout.rst. A run on commit e6026c3, before the tiles were redrawn, gave the same verdict with drifts within 1 mV of these. No width fails retention at any corner, so no shrunk_switch patch is written and the fault stays pending with this record. The largest drift is 215.4 mV (spb at 0.42 um, slow_hot), and every drift of that size is a PMOS gate node relaxing towards VDD after the rising RLB lifted it about 0.2 V above the rail. The gate nodes that hold a threshold-dropped level drift 1 to 2 mV a phase, which the leakage over the node capacitance predicts (tests/test_retention.py). A narrower switch leaks less and couples less charge, as design review finding 5 expected.
+The run was made by `LOWRAD_WORKERS=2 make shrink-sweep KIT=sky130` on commit 4774a13 with the length sweep's changes to lowrad/shrink.py not yet committed (the commit column reads 4774a13-dirty), in 623 s on two cores. No width fails retention at any corner. The largest drift is 238.8 mV (spb or spa at 0.64 um, fast_hot). Every drift of that size is a PMOS gate node relaxing towards VDD after the rising RLB lifted it about 0.3 V above the rail (xpa and xpb start the phase at 2.10 V at tt). The gate nodes that hold a threshold-dropped level drift about 13 mV a phase. A narrower switch leaks less and couples less charge, as design review finding 5 expected.
+
+The first run of this sweep, on commit 43a2d3c with the sizing before the search (1.02 um PMOS switches, 0.42 um NMOS switches, every length 0.15 um), gave the same verdict with drifts of 143 to 215 mV.
+
+## Length sweep
+
+We lengthen spb because it feeds a PMOS gate node. While RL is high (200 ns of each 1 us period) spb copies q onto xpb, the gate of pb. A longer spb passes a falling q more slowly, and its larger gate couples more charge into xpb on every RLB edge. In the first width sweep the largest drift came with a narrowed spb as well. spa is the mirror image of spb on the other side of the cell, so one of the two is enough.
+
+The width stays at the committed 0.9 um, and the lengths run are 0.21 (committed), 0.5, 1, 2, 3, 4, 8 and 13 um. The pfet_01v8 model bins cover lengths up to 20.2 um at this width, so the top is set by the tile. The generator places the spb, al and snb gates in one column, and a longer spb widens that column and the tile (2.52 um at 0.21 um, 15.31 um at 13 um). At 13.5 um and longer the xpb p-diffusion at the left edge lies 15 um or more from the n-tap, which Magic reports as LU.3, so the ladder stops at 13 um, which passes. Note that the q diffusions of al and snb stretch across the wider column, so q carries more junction area on longer points (6.3 um² on the snb drain at 13 um against 0.15 um² at 0.21 um). The generators draw every length of the ladder as they are.
+
+| Switch | L (um) | tt | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| spb | 0.21 | 0 / 230.1 | 0 / 214.4 | 0 / 235.4 | 0 / 235.4 |
+| spb | 0.5 | 0 / 230.0 | 0 / 228.5 | 0 / 235.1 | 0 / 235.1 |
+| spb | 1 | 0 / 239.8 | 0 / 240.3 | 0 / 239.2 | 0 / 239.2 |
+| spb | 2 | 0 / 252.6 | 0 / 252.7 | 0 / 252.7 | 0 / 252.7 |
+| spb | 3 | 0 / 261.0 | 1 / 261.2 | 0 / 260.9 | 0 / 260.9 |
+| spb | 4 | 1 / 266.9 | 1 / 267.5 | 0 / 266.8 | 0 / 266.8 |
+| spb | 8 | 1 / 284.4 | 2 / 285.8 | 0 / 283.4 | 0 / 283.4 |
+| spb | 13 | 2 / 293.1 | 2 / 295.7 | 1 / 291.3 | 1 / 291.3 |
+
+The run was made by `LOWRAD_WORKERS=2 make shrink-length KIT=sky130` on commit 4774a13 with this sweep's changes not yet committed (the commit column reads 4774a13-dirty), in 412 s on two cores. spb fails retention from 3 um at slow_hot, from 4 um at tt as well, and at 13 um at every corner.
+
+Every upset is a q = 0 hold, and the first one to appear is the write that ends 12 ns before RL falls (write=late). q falls to 0, but in the 12 ns left a long spb cannot pull xpb down from the old high level, and the rising RLB then kicks xpb above VDD. pb is held off through the whole RL-low phase, so qb is not driven and floats. The next RL-high phase restores xpb, and the read at the end returns the right value, but the testbench counts a data node that ends a phase outside 10 % of its rail as lost. At 8 um even the full 200 ns RL-high phase leaves xpb near VDD (1.71 V at slow_hot, 1.79 V at tt), and at 13 um above it at every corner, so pb stays off in every phase and qb floats above the rail. The slow_hot runs of the late write show it (xpb 5 ns into the RL-low phase, qb at the phase end, VDD 1.62 V):
+
+| L (um) | xpb, phase 1 (V) | qb, phase 1 (V) | xpb, phase 2 (V) | qb, phase 2 (V) |
+|---|---|---|---|---|
+| 0.21 | 0.74 | 1.62 | 0.55 | 1.62 |
+| 1 | 1.15 | 1.62 | 0.86 | 1.62 |
+| 2 | 1.47 | 1.55 | 1.00 | 1.62 |
+| 3 | 1.80 | 1.07 | 1.14 | 1.62 |
+| 4 | 2.04 | 0.94 | 1.28 | 1.62 |
+| 8 | 2.14 | 0.85 | 1.71 | 1.74 |
+| 13 | 2.17 | 0.84 | 1.85 | 1.81 |
+
+The largest drift of every point from 1 um on is xpb in the q = 1 hold, relaxing from above VDD, and it grows with the length because the larger gate lifts xpb further. A legal size that fails retention therefore exists, the shortest on this ladder being spb at 0.9/3 um. The shrunk_switch patch is not written yet.
 
 ## An earlier run
 
