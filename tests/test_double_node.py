@@ -38,12 +38,12 @@ def test_every_pair_of_two_nodes():
     assert {case.strike for case in cases} == {"early", "late"}
 
 
-def test_short_form_keeps_late_write_and_even_split():
+def test_short_form_keeps_late_timing_and_even_split():
     full = strikes.double_cases(SITES)
     short = strikes.double_cases(SITES, shares=((1, 1),), short=True)
-    assert set(short) == {case for case in full if case.share == (1, 1) and case.write == "late"}
-    assert len(short) == 26 * 2 * 2 * 2
-    assert {case.strike for case in short} == {"early", "late"}
+    assert set(short) == {case for case in full if case.share == (1, 1) and case.write == "late"
+                          and case.strike == "late"}
+    assert len(short) == 26 * 2 * 2
 
 
 class Threshold:

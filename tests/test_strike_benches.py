@@ -40,11 +40,11 @@ def test_timing_of_the_cases():
     assert len(strikes.rl_low_cases(["a", "b"])) == 2 * 2 * 2 * 2 * 2
 
 
-def test_short_form_keeps_the_late_write():
+def test_short_form_keeps_the_late_timing():
     full = strikes.rl_low_cases(["a", "b"], read=True)
     short = strikes.rl_low_cases(["a", "b"], read=True, short=True)
-    assert short == [case for case in full if case.write == "late"]
-    assert {(case.write, case.strike) for case in short} == {("late", "early"), ("late", "late")}
+    assert short == [case for case in full if case.write == "late" and case.strike == "late"]
+    assert len(short) == len(full) // 4
     # a cell without refresh lines has one timing, short or not
     assert strikes.rl_low_cases(["a"], refreshed=False, short=True) == \
         strikes.rl_low_cases(["a"], refreshed=False)

@@ -14,7 +14,7 @@ TOP = 1000.0
 CURVE = ((1, 0), (4, 1), (2, 1), (1, 1), (1, 2), (1, 4), (0, 1))
 # the curve is searched up to this many times the least first, for a finer step
 CURVE_SPAN = 16
-# the short form that sign-off runs: the even split and the late write alone, no curve
+# the short form that sign-off runs: the even split, the late write and strike, no curve
 SHORT_SHARES = ((1, 1),)
 
 
@@ -67,7 +67,7 @@ def run(settings, workers=None, cell=CELL, short=False):
         ratios = ", ".join(f"{first}:{second}" for first, second in shares)
         strikes.note("double_node", f"{len(cases)} cases, each pair of nodes at {ratios}, "
                      f"searched up to {TOP:g} fC in total"
-                     + (", the late write alone, no curve" if short else ""))
+                     + (", the late write and strike alone, no curve" if short else ""))
         least = search.least_critical_charge(cases, bench.upsets_many, TOP, strikes.zero_key,
                                              batch=bench.pool.count)
         shape = []
@@ -98,7 +98,7 @@ def run(settings, workers=None, cell=CELL, short=False):
 
 def short_option(parser):
     parser.add_argument("--short", action="store_true",
-                        help="the 1:1 charge split and the late write alone, and no curve, "
+                        help="the 1:1 charge split and the late write and strike alone, and no curve, "
                              "as sign-off runs it")
     return ["short"]
 
@@ -109,7 +109,7 @@ def main(argv=None):
                         "cell without RL: after its write), over every pair of "
                         "storage nodes, both values and the charge ratios 1:1, 2:1 and 1:2, searched "
                         "up to 1000 fC, and the critical curve of the worst pair; --short takes "
-                        "1:1 and the late write alone and draws no curve.", CELL,
+                        "1:1 and the late write and strike alone and draws no curve.", CELL,
                         "double_node", cells=lambda cell: [cell], options=short_option)
 
 

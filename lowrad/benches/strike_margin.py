@@ -15,7 +15,7 @@ def run(settings, workers=None, cell=CELL, short=False):
         cases = strikes.rl_low_cases(bench.sites, refreshed=bench.wrappers[cell].refreshed,
                                      short=short)
         if short:
-            strikes.note("strike_margin", f"short form: {len(cases)} cases, the late write alone")
+            strikes.note("strike_margin", f"short form: {len(cases)} cases, late write and strike")
         least = search.least_critical_charge(cases, bench.upsets_many, TOP,
                                              strikes.zero_key, batch=bench.pool.count)
     strikes.write_search(settings.workdir / "strike_margin.csv", least)
@@ -33,7 +33,7 @@ def main(argv=None):
     return strikes.main(run, argv, "lowrad bench strike-margin",
                         "Least critical charge of ratf2 or the --cell while RL is low, searched "
                         "up to 1000 fC over the cases of strike_rl_low; --short takes the late "
-                        "write alone.", CELL, "strike_margin",
+                        "write and strike alone.", CELL, "strike_margin",
                         cells=lambda cell: [cell], options=strikes.short_option)
 
 

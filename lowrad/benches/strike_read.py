@@ -13,7 +13,7 @@ def run(settings, workers=None, short=False):
                        charge=CHARGE, read=True) as bench:
         cases = strikes.rl_low_cases(bench.sites, read=True, short=short)
         if short:
-            strikes.note("strike_read", f"short form: {len(cases)} cases, the late write alone")
+            strikes.note("strike_read", f"short form: {len(cases)} cases, late write and strike")
         outcomes = bench.run([(case, CHARGE) for case in cases])
     strikes.write_table(settings.workdir / "strike_read.csv", outcomes)
 
@@ -40,7 +40,7 @@ def main(argv=None):
     return strikes.main(run, argv, "lowrad bench strike-read",
                         "Reads of ratf2 on floating bit lines 10 ns after each 50 fC strike of "
                         "strike_rl_low, and its data nodes at the end of the RL-low phase; "
-                        "--short takes the late write alone.",
+                        "--short takes the late write and strike alone.",
                         CELL, "strike_read", options=strikes.short_option)
 
 

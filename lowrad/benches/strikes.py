@@ -107,10 +107,11 @@ class Case:
 def timings(refreshed=True, short=False):
     """Write and strike timings: both of each while RL is low, or one strike after the
     write for a cell without refresh lines, which holds the same at any time. The
-    short form of the stretch benches keeps the late write alone."""
+    short form of the stretch benches keeps the late write with the late strike."""
     if refreshed:
-        writes = ("late",) if short else tuple(WRITES)
-        return [(write, when) for write in writes for when in ("early", "late")]
+        if short:
+            return [("late", "late")]
+        return [(write, when) for write in WRITES for when in ("early", "late")]
     return [("early", "high")]
 
 
@@ -123,7 +124,8 @@ def rl_low_cases(sites, read=False, refreshed=True, short=False):
 
 def short_option(parser):
     parser.add_argument("--short", action="store_true",
-                        help="the late write alone, as sign-off runs this stretch bench")
+                        help="the late write and the late strike alone, as sign-off runs "
+                             "this stretch bench")
     return ["short"]
 
 
@@ -148,8 +150,9 @@ def double_cases(sites, refreshed=True, shares=SHARES, short=False):
     pairs = [(first, second) for index, first in enumerate(sites) for second in sites[index + 1:]
              if first.node != second.node]
     pairs.sort(key=lambda pair: sum(site.node in data for site in pair))
-    writes = ("late",) if short else ("late", "early")
-    order = [(write, when) for write in writes for when in ("late", "early")]
+    order = [(write, when) for write in ("late", "early") for when in ("late", "early")]
+    if short:
+        order = timings(refreshed, short)
     if not refreshed:
         order = timings(False)
     return [Case(first, value, write, when, bitlines, second=second, share=share)
