@@ -104,12 +104,14 @@ test:
 	$(MAKE) pytest-extracted || status=1; \
 	exit $$status
 
+# One pytest worker for each CPU that the process may use
+TEST_WORKERS ?= $(shell nproc)
 pytest: install
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS)
 
 # Tests on the netlists that signoff extracts, so after signoff
 pytest-extracted: install
-	$(PYTHON) -m pytest -q -m extracted
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) -m extracted
 
 # The pending list is printed whatever the verdict, then the verdict decides
 signoff:
