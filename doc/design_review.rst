@@ -74,7 +74,13 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
      - ``make shrink-sweep`` (lowrad/shrink.py) sizes one switch alone through the sizing file's
        "devices" entry, builds and extracts each width and runs the retention bench at every corner.
        The record is tests/cases/shrunk_switch/. The drift is a figure of the retention bench, and
-       tests/test_retention.py compares it with a second simulation (see below).
+       tests/test_retention.py compares it with a second simulation (see below). The finding held
+       for width: no switch narrowed to the kit minimum fails, on the sizing before the search or
+       on the searched one. A third attempt, ``make shrink-length``, makes spb longer instead, and
+       from 3 um it fails retention in SKY130. The failure is not leakage: a long spb cannot pull
+       xpb to q in the 12 ns between a late write and the fall of RL, and the rising RLB lifts xpb
+       over VDD, so pb stays off and qb floats through the RL-low phase. The fault is planted as
+       spb at 4 um (tests/faults/sky130/shrunk_switch.patch), which fails at tt and slow_hot.
    * - 6
      - After a write the gate nodes sit a threshold off their rails and settle slowly (xpa 0.52 V at
        20 ns, 0.41 V at 170 ns). RATF2's RL-high Qcrit is 49.4 fC from an .ic, 36.0 fC from an operating

@@ -76,32 +76,30 @@ The width of sram6t is set by the nfet row, its height by a cut through the word
    height, M1.b, qb jog to the vdd rail, 0.18, 1
    height, M1.a, half the vdd rail, 0.16, 0.5
 
-The width of ratf2 is set by its nfet row, except that gate position 1 takes the pfet switch spb, the longest gate there. The right end of the nfet row, past ar, sets the right edge. Its height is a cut through the rl track, the left switch row, both nfet gate routes, the nfet row, the word-line and rlb contacts, the pfet row and both pfet gate routes.
+The width of ratf2 is set by its pfet row. Its gates are the longest at every position (spb and spa at positions 1 and 4, pa and pb at 2 and 3), and none of its devices is narrower than the contact square, so every contact keeps Cnt.f from the gates beside it. The nfet row and the switch rows need the same column widths, because their devices are no narrower than the square either, and they end short of the pfet row at the right edge (the nfet row by 0.05 um and the right switch row by 0.025 um). The height of ratf2 is a cut through the rl track, the left switch row, both nfet gate routes, the nfet row, the word-line and rlb contacts, the pfet row and both pfet gate routes. The pull-downs set the height of the nfet row and the pull-ups that of the pfet row. The nfet switches are 0.3 um wide, as wide as the contact square, so the switch rows come out the same whether we count the device or the square.
 
 .. csv-table:: ratf2 floor
    :header: Dimension, Rule, Used for, Value (um), Count
 
    width, Act.b, diffusion to the next tile's at both edges, 0.21, 1
-   width, Cnt.c, "diffusion beyond the bl and blb contacts, and the contact squares either side of the access gates", 0.07, 6
-   width, Cnt.a, "bl, q, qb and blb contacts", 0.16, 4
-   width, Gat.d, "access gates to the contact squares, and the na and nb gate ends to the vss stem", 0.07, 6
-   width, Cnt.f, q and qb contacts to the pull-down gates, 0.11, 2
-   width, Act.a, vss stem, 0.15, 1
-   width, size l_sw_p, spb gate (the longest gate at position 1), 0.18, 1
-   width, size l_access, ar gate (at position 4 the nfet row's end binds), 0.155, 1
-   width, size l_inv_p, "pa and pb gates (the longest gates at positions 2 and 3)", 0.155, 2
+   width, Cnt.c, diffusion beyond the xpb and xpa contacts, 0.07, 2
+   width, Cnt.a, "xpb, q, qb and xpa contacts", 0.16, 4
+   width, Cnt.f, every contact to the gates beside it, 0.11, 6
+   width, Gat.d, pa and pb gate ends to the vdd stem, 0.07, 2
+   width, Act.a, vdd stem, 0.15, 1
+   width, size l_sw_p, "spb and spa gates (the longest at positions 1 and 4)", 0.18, 2
+   width, size l_inv_p, "pa and pb gates (the longest at positions 2 and 3)", 0.155, 2
    height, M1.a, half the vss rail, 0.16, 0.5
    height, M1.b, vss rail to the rl track, 0.18, 1
    height, Cnt.a, rl contacts under their track, 0.16, 1
    height, Cnt.e, rl contacts to the switch rows, 0.14, 1
-   height, Cnt.c, switch contacts' diffusion beyond their cuts, 0.07, 2
-   height, Cnt.a, switch contacts, 0.16, 1
+   height, size w_sw_n, switch rows (nfet switch width), 0.3, 1
    height, Cnt.e, switch rows to the xnb contact, 0.14, 1
    height, Cnt.a, xnb contact under its route, 0.16, 1
    height, M1.b, xnb route to the xna route, 0.18, 1
    height, Cnt.a, xna contact under its route, 0.16, 1
    height, Cnt.e, xna contact to the nfet row, 0.14, 1
-   height, size w_inv_n, nfet row (pull-down width), 0.365, 1
+   height, size w_inv_n, nfet row (pull-down width), 0.5, 1
    height, Cnt.e, nfet row to the word-line contacts, 0.14, 1
    height, Cnt.a, word-line contacts, 0.16, 1
    height, Cnt.d, poly over the word-line contacts, 0.07, 1
@@ -109,7 +107,7 @@ The width of ratf2 is set by its nfet row, except that gate position 1 takes the
    height, Cnt.d, poly under the rlb contacts, 0.07, 1
    height, Cnt.a, rlb contacts, 0.16, 1
    height, Cnt.e, rlb contacts to the pfet row, 0.14, 1
-   height, size w_sw_p, pfet row (the pfet switch width and its widest pfet), 0.32, 1
+   height, size w_inv_p, "pfet row (pull-up width, its widest pfet)", 0.45, 1
    height, Cnt.e, pfet row to the xpb contact, 0.14, 1
    height, Cnt.a, xpb contact under its route, 0.16, 1
    height, M1.b, xpb route to the xpa route, 0.18, 1
@@ -122,16 +120,18 @@ Both tables hold for the committed sizing. Another sizing can bind on other size
 Drawn tiles
 -----------
 
-Both tiles are drawn at their floors. The pitch is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the n-well's reach past the n-tap over the top edge (0.39 um), the p-tap's diffusion and pSD under the bottom edge (0.18 um) and, in ratf2, the n-well's reach past the side edges (0.175 and 0.2 um). For example, sram6t gives 2.58 x (2.34 + 0.57) = 7.5078 um².
+Both tiles are drawn at their floors. The pitch is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the n-well's reach past the n-tap over the top edge (0.39 um), the p-tap's diffusion and pSD under the bottom edge (0.18 um) and, in ratf2, the n-well's reach past the side edges (0.205 um on each side). For example, sram6t gives 2.58 x (2.34 + 0.57) = 7.5078 um².
 
-.. csv-table:: Tiles, from ``python -m lowrad floor --kit sg13g2`` and ``signoff run signoff/bitcell_sg13g2.toml --only drc,lvs,pex,rebuilt,goals`` on the changes over commit 4774a13 (the provisional ratf2 sizing)
+.. csv-table:: Tiles, floor and pitch from ``python -m lowrad floor --kit sg13g2`` on the sizing of commit 3ffac5b, signoff area from ``signoff run signoff/bitcell_sg13g2.toml --only drc,lvs,pex,rebuilt,goals`` on the changes over commit 4774a13
    :header: Tile, Floor (um), Pitch (um), Pitch area (um²), Added by ties (um²), Excess over floor, signoff area (um²)
 
    sram6t, 2.580 x 2.340, 2.580 x 2.340, 6.0372, 0, 0 %, 7.508
-   ratf2, 2.705 x 4.145, 2.705 x 4.145, 11.2122, 0, 0 %, 14.522
+   ratf2, 2.610 x 4.410, 2.610 x 4.410, 11.5101, 0, 0 %,
    sram6t_2x2, , 5.160 x 4.680, 24.149, 0, , 26.006
-   ratf2_2x2, , 5.410 x 8.290, 44.849, 0, , 49.824
+   ratf2_2x2, , 5.220 x 8.820, 46.040, 0, ,
 
-The area ratio of ratf2 to sram6t is 1.857 on pitch and 1.934 on signoff's figures (its goals check reads 1.9343), against the goal of at most 2.0. The extracted wiring capacitance is 2.61 fF in sram6t and 6.54 fF in ratf2.
+An array's pitch is twice its tile's in each direction. The sram6t tile is unchanged since that sign-off, so its figures stand. The run drew ratf2 at an earlier sizing (2.705 x 4.145 um), so signoff's area for ratf2 and its array, the area ratio on signoff's figures and the extracted wiring capacitance of ratf2 are left out until the next sign-off on the committed sizing.
 
-The ratf2 sizes are provisional, and the generators take any legal sizes (0.15 um least width, 0.13 um least length, 5 nm grid). The size sets in tests/cases/layout_sg13g2/ (every device at the kit's least sizes, wider and longer devices, every nfet as wide as its contact square, and switches sized apart from their twins) give other tiles, and signoff's drc, lvs and pex checks pass them and their arrays as well, with each set's tiles built and rendered in place of the committed ones.
+The area ratio of ratf2 to sram6t is 1.907 on pitch, against the goal of at most 2.0, which the goals check takes on signoff's figures. The extracted wiring capacitance of sram6t is 2.61 fF.
+
+The ratf2 sizes are set by a stated rule rather than a search, and the generators take any legal sizes (0.15 um least width, 0.13 um least length, 5 nm grid). The size sets in tests/cases/layout_sg13g2/ (every device at the kit's least sizes, wider and longer devices, every nfet as wide as its contact square, and switches sized apart from their twins) give other tiles, and signoff's drc, lvs and pex checks pass them and their arrays as well, with each set's tiles built and rendered in place of the committed ones.

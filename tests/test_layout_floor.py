@@ -130,8 +130,9 @@ def test_sg13g2_floor_tables_hold_the_committed_sizing():
     for cell in ("ratf2", "sram6t"):
         sizes = json.loads((ROOT / "sizing" / "sg13g2" / f"{cell}.json").read_text())["sizes"]
         floor.floor(tables, cell, sizes)
-        with pytest.raises(floor.FloorError, match="w_inv_n is 0.5"):
-            floor.floor(tables, cell, dict(sizes, w_inv_n=0.5))
+        wider = round(sizes["w_inv_n"] + 0.05, 3)
+        with pytest.raises(floor.FloorError, match=f"w_inv_n is {wider}"):
+            floor.floor(tables, cell, dict(sizes, w_inv_n=wider))
 
 
 def test_sg13g2_rules_table_gives_the_generators_values():

@@ -2,7 +2,7 @@
 
 lowrad sizes feedback-switched, radiation-hardened SRAM bitcells with the soft-error figures (critical charge, node capacitance, switch leakage) inside the sizing loop, instead of checking them once the layout is done. It is a Python package that drives ngspice, together with the cells, testbenches and layouts that prove it.
 
-The central cell is the 10-transistor RATF2 cell. Each inverter has its PMOS and NMOS gates on separate nodes, and a PMOS switch (gate RLB) and an NMOS switch (gate RL) pass the other side's output to them. While RL is high the cell is a static latch. While RL is low the gate nodes float and the feedback loop is open, so a strike on one node cannot flip the latch before the next refresh. Its rivals are our own 6T cell (sram6t), the one-sided 8T cell and a DICE cell, all drawn under the kit's logic rules.
+The central cell is the 10-transistor RATF2 cell. Each inverter has its PMOS and NMOS gates on separate nodes, and a PMOS switch (gate RLB) and an NMOS switch (gate RL) pass the other side's output to them. While RL is high the cell is a static latch. While RL is low the gate nodes float and the feedback loop is open, so a strike on one node cannot flip the latch before the next refresh. Its rivals are our own 6T cell (sram6t), the one-sided 8T cell and a DICE cell, all drawn under the kit's logic rules. ratf2 and sram6t are drawn and signed off in SKY130 (1.8 V) and in IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V), the rivals in SKY130.
 
 ## Cells
 
@@ -15,17 +15,28 @@ The central cell is the 10-transistor RATF2 cell. Each inverter has its PMOS and
 
 RATF1 is RATF2 with the split gates and the switch pair on inverter B alone; inverter A is plain. DICE is the dual interlocked cell: each node has a pull-up gated by the node before it and a pull-down gated by the node after it, x0 and x2 hold the stored value and reach bl through their access devices, x1 and x3 hold its complement and reach blb. The rivals are sized by rule, not searched: ratf1 takes every size of ratf2's searched sizing, dice takes the own 6T's.
 
-Each cell has one kit-neutral netlist with the device names nlv and plv and every width and length as a parameter in um. `lowrad netlist --kit sky130` renders it with the sizes of sizing/sky130/CELL.json into cells/sky130/CELL.spice. The renderer takes each device's junction area and perimeter (ad, as, pd, ps) from the diffusion that the layout generator draws (`tclsh layout/sky130/CELL.tcl --geometry SIZING`), so schematic runs see the same junctions as the layout. The rendered netlists are generated files, committed, and held equal to a fresh render by sign-off.
+Each cell has one kit-neutral netlist with the device names nlv and plv and every width and length as a parameter in um. `lowrad netlist --kit KIT` renders it with the sizes of sizing/KIT/CELL.json into cells/KIT/CELL.spice:
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| nlv, plv | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 | sg13_lv_nmos, sg13_lv_pmos |
+| VDD | 1.8 V | 1.2 V |
+| sizes in the rendered netlist | um (w=0.42) | metres (w=0.3u, ad=0.1p) |
+| least width and length with a model | 0.42 and 0.15 um | 0.15 and 0.13 um |
+| models | libs.tech/combined/sky130.lib.spice, section per corner | cornerMOSlv.lib, sections mos_tt, mos_ss, mos_ff, with the kit's compiled models (*.osdi) |
+| layout generators | Magic Tcl, layout/sky130/CELL.tcl | KLayout Python (klayout.db), layout/sg13g2/CELL.py, run by $PYTHON_EXE |
+
+Every deck that lowrad writes for SG13G2 loads the compiled models with `pre_osdi` lines in its .control block, so that it runs alone with `ngspice -b`, and lowrad's engine turns the same lines into `osdi` commands before it loads the deck. The renderer takes each device's junction area and perimeter (ad, as, pd, ps) from the diffusion that the layout generator draws (`tclsh layout/sky130/CELL.tcl --geometry SIZING` or `$PYTHON_EXE layout/sg13g2/CELL.py --geometry SIZING`), so schematic runs see the same junctions as the layout. The rendered netlists are generated files, committed, and held equal to a fresh render by sign-off.
 
 Every device takes the width and length of its role (w_sw_p for both PMOS switches, for example). One device can be given its own size in the sizing file's optional "devices" object, keyed by the kit-neutral device name without the leading M, with "w" and "l" in um:
 
     "devices": {"spa": {"w": 0.64}}
 
-Both the renderer and the layout generator honour it, and the RATF2 generator draws the four switches (sna, snb, spa, spb) this way. Any other device name, a key other than w and l, or a size that is not a positive number fails the render, and so does a size below the kit's least size with a model (0.42 um wide, 0.15 um long on SKY130). The committed sizing files carry no overrides.
+Both the renderer and the layout generator honour it, and the RATF2 generator draws the four switches (sna, snb, spa, spb) this way. Any other device name, a key other than w and l, or a size that is not a positive number fails the render, and so does a size below the kit's least size with a model. The committed sizing files carry no overrides.
 
-The layouts are Magic Tcl scripts (layout/sky130/CELL.tcl) that read the sizing file and paint an array tile that abuts its mirror image. Both tiles are drawn to the same logic rules, with shared diffusion and their ties folded into bands they need anyway, so the ties add no area. doc/layout.rst explains the drawing and builds each tile's floor from the kit's rule values, and `lowrad floor` prints each tile beside its floor.
+The layout generators read the sizing file and draw an array tile that abuts its mirror image. All tiles of a kit are drawn to the same logic rules, with shared diffusion and their ties folded into bands they need anyway, so the ties add no area. doc/layout.rst (SKY130) and doc/layout_sg13g2.rst (SG13G2) explain the drawing and build each tile's floor from the kit's rule values, and `lowrad floor --kit KIT` prints each tile beside its floor.
 
-Each tile is also signed off as a 2x2 array (ratf2_2x2, sram6t_2x2, ratf1_2x2, dice_2x2), in which column 1 is mirrored in x and row 1 in y. layout/sky130/array.tcl places the built tile four times with abutting FIXED_BBOXes, and its netlist names the tile's subcircuit in cells/sky130/CELL.spice instead of repeating it.
+Each tile is also signed off as a 2x2 array (ratf2_2x2, sram6t_2x2, ratf1_2x2, dice_2x2), in which column 1 is mirrored in x and row 1 in y. layout/sky130/array.tcl and layout/sg13g2/array.py place the built tile four times, and its netlist names the tile's subcircuit in cells/KIT/CELL.spice instead of repeating it.
 
 ## Use
 
@@ -60,17 +71,19 @@ Other commands:
 
 | Command | What it does |
 |---|---|
-| `make views KIT=sky130` | renders every netlist into build/sky130/netlist/ and builds every layout into build/sky130/ (GDS and .mag), the arrays included |
+| `make views KIT=sky130` (or `KIT=sg13g2`) | renders every netlist into build/KIT/netlist/ and builds every layout into build/KIT/ (GDS, and .mag for SKY130), the arrays included |
+| `make stretch KIT=...` | after `make signoff`: the full forms of the benches that sign-off runs short (strike-read and strike-margin with both writes and both strikes, double-node with every split and the curve, write with the WL level search), at every corner on the extracted netlists, into build/stretch/KIT/ |
 | `make arrays` | builds the tiles, then places each as a mirrored 2x2 array (build/sky130/CELL_2x2.mag and .gds) and checks it flat with Magic's full DRC |
-| `make shrink-sweep` | runs the retention testbench with one switch narrowed step by step to the kit minimum, each width on its own extracted layout, and writes tests/cases/shrunk_switch/sweep_sky130.csv |
-| `make render` | renders the committed netlists cells/sky130/ after a sizing change |
+| `make shrink-sweep KIT=...` | runs the retention testbench with one switch narrowed step by step to the kit minimum, each width on its own extracted layout, and writes tests/cases/shrunk_switch/sweep_KIT.csv |
+| `make shrink-length KIT=... [SHRINK_SWITCH=spb]` | the same with one switch made longer step by step, into tests/cases/shrunk_switch/length_KIT.csv |
+| `make render KIT=...` | renders the committed netlists cells/KIT/ after a sizing change |
 | `lowrad size ratf2 --kit sky130 --trials N --seed S [--workers W] [--storage URL] [--out-dir DIR]` | the sizing search; --out-dir writes the sizing, document and plot elsewhere than the committed files |
 | `lowrad wiring ratf2 sram6t --kit sky130 --extracted build/signoff/bitcell_sky130/netlists --run TEXT` | records the capacitors that touch each storage node in the extracted netlists, for the next search |
 | `make bench-size [BENCH_POINTS=8 BENCH_WORKERS=8]` | benchmark of the sizing search on fixed points under the area goal: transients with the rows cheapest first against every row, and trials per minute on many workers against one; report in build/bench_size/, gates nothing |
 | `make pytest-extracted` | the tests marked `extracted`, which need signoff's extracted netlists in build/signoff/ and so run after `make signoff` (the plain pytest run leaves them out) |
 | `lowrad netlist --kit sky130 [CELL ...]` | the renderer |
 | `lowrad array --kit sky130 [CELL ...]` | types out the 2x2 array netlists cells/sky130/CELL_2x2.spice |
-| `lowrad floor` | sums the floor tables of doc/layout.rst and prints each tile's floor, drawn size and excess |
+| `lowrad floor --kit KIT` | sums the floor tables of the kit's layout document and prints each tile's floor, drawn size and excess |
 | `lowrad bench hold-snm --kit sky130 --corner tt --netlist cells/sky130/ratf2.spice [--plot butterfly.png]` | one run of the hold noise-margin testbench |
 | `lowrad bench strike-rl-low --kit sky130 --corner fast_hot [--workers N]` | one strike testbench at one corner on the committed netlists (also strike-read, strike-margin, qcrit-rl-high, retention, ripple, double-node, write, read) |
 | `lowrad report double-node build/double_node/double_node_curve.csv --out curve.png` | the critical curve of the worst node pair, from the CSV that the double-node bench wrote |
@@ -89,9 +102,11 @@ Every testbench is a lowrad command that prints `name = value` lines. Each runs 
 | qcrit_rl_high | qcrit_ratf2_fc, qcrit_sram6t_fc, ratio_to_6t, transients | the least critical charge of ratf2 and of the own 6T over every node, kind and value, with the strike 1 ns after WL falls in the RL-high phase that wrote the cell |
 | retention | upsets, drift_max_mv, drift_NODE_mv | each value written early and late, then held for three RL periods (3 us) at 100 C with WL low and the bit lines at the opposite data; an upset is a data node off its rail at the end of any RL-low phase or a read under 50 mV 10 ns before the last one ends; the drift of each gate node over one RL-low phase, from 5 ns after RL falls to 0.2 ns before it rises |
 | ripple | upsets, unwritten, ripple_pp_min_mv, ripple_period_ns | the 256 cases of strike_rl_low twice, with VDD rippling 100 mV peak to peak at 100 MHz (100 ps edges) and the strike on a rising or on a falling supply edge; RL and RLB come from inverters on the same supply, while WL and the bit lines keep the nominal level |
-| double_node | min_total_fc, transients | the least total charge that upsets ratf2 while RL is low, over every pair of storage nodes on two different nets, both values, the splits 1:1, 2:1 and 1:2, both write and strike timings and both bit-line levels (1248 cases), searched least first up to 1000 fC; then the critical curve of the worst pair from all charge on one node to all on the other. Sign-off runs the short form (`--short`: the 1:1 split alone, no curve, 416 cases for ratf2), and `make rivals` runs the full form at every corner |
-| write | delay_ratf2_ps, delay_sram6t_ps, delay_CELL_held_ps, ratio_after_write_to_6t, ratio_to_6t, unwritten, unwritten_sram6t, wl_min_v, wl_min_v_sram6t | with RL high and each cell on its own word line and bit lines (kit-inverter drivers, 20 fF), the time from WL at VDD/2 to the crossing of q and qb; the first write flips a cell settled by the operating point (RL high, WL low, bit lines at VDD), the second a cell written 15 ns before, and ratio_to_6t takes the slower of the two. unwritten counts the writes that did not take (a failed first write counts the second too). wl_min_v is the least level of a 10 ns WL pulse, from its own driver supply, that still writes the settled cell both ways, bisected to 5 mV between 0.5 and 1.2 VDD; a mismatch sample of signoff leaves it out, and so does `--no-levels`, which sign-off gives the rivals |
+| double_node | min_total_fc, transients | the least total charge that upsets ratf2 while RL is low, over every pair of storage nodes on two different nets, both values, the splits 1:1, 2:1 and 1:2, both write and strike timings and both bit-line levels (1248 cases), searched least first up to 1000 fC; then the critical curve of the worst pair from all charge on one node to all on the other. Sign-off runs the short form (`--short`: the 1:1 split with the late write and the late strike alone, no curve, 104 cases for ratf2), and `make rivals` and `make stretch` run the full form at every corner |
+| write | delay_ratf2_ps, delay_sram6t_ps, delay_CELL_held_ps, ratio_after_write_to_6t, ratio_to_6t, unwritten, unwritten_sram6t, wl_min_v, wl_min_v_sram6t | with RL high and each cell on its own word line and bit lines (kit-inverter drivers, 20 fF), the time from WL at VDD/2 to the crossing of q and qb; the first write flips a cell settled by the operating point (RL high, WL low, bit lines at VDD), the second a cell written 15 ns before, and ratio_to_6t takes the slower of the two. unwritten counts the writes that did not take (a failed first write counts the second too). wl_min_v is the least level of a 10 ns WL pulse, from its own driver supply, that still writes the settled cell both ways, bisected to 5 mV between 0.5 and 1.2 VDD; a mismatch sample of signoff leaves it out, and so does `--no-levels`, which sign-off gives every write entry; `make stretch` runs it |
 | read | upsets, wrong_reads (ratf2), upsets_sram6t, wrong_reads_sram6t, delay_CELL_ps, delay_ratio, current_CELL_ua, leakage_CELL_nw, leakage_ratio, disturb_CELL_mv | ratf2 and sram6t side by side, each with its own supply, word-line driver and bit lines on 20 fF, written through the bit lines with RL high and then read for 5 ns with RL high (at 60 ns), with RL low (at 300 ns) and across RL's rise (WL up 1 ns before RL), on bit lines released 1 ns before WL rises or clamped at VDD through the read (12 runs). An upset is the value lost, or a data node outside 10 % of its rail, just before RL next falls. A wrong read is under 100 mV in the stored sense 2 ns after WL rises, the delay runs from WL at VDD/2 to 100 mV, and the current is that into the clamped bit line on the low side at the same moment. The leakage is the cell's own supply current times VDD, averaged over 150 to 190 ns (RL high) and 900 to 990 ns (RL low) |
+
+Sign-off runs strike_read and strike_margin in a short form as well (`--short`: the late write with the late strike alone, 32 cases for ratf2). Both are stretch rows, and the two kits must sign off within the CI budget, so the full forms run from `make stretch`. No binding row loses a case.
 
 The strike, retention, ripple and double-node benches share one deck, lowrad/benches/strike.sp. Python fills it in with the cells, each copied into a wrapper subcircuit that carries a strike source on every storage node, and with one case as its .param values. The deck that a bench wrote (for example build/strike_rl_low/strike_rl_low.sp) runs that case alone with `ngspice -b`. RL comes from an XSPICE d_pwm at 1 MHz and 20 % duty through a dac_bridge and two kit inverters. Every case starts by writing the opposite value and then the value under test through the bit lines with RL high.
 
@@ -108,11 +123,12 @@ The simulation engine (lowrad/engine.py) drives libngspice through ctypes, becau
 | `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, and the specification's rows on the extracted netlists at every corner |
 | ngspice 45 and libngspice | every testbench (the strike benches load libngspice.so; $LOWRAD_LIBNGSPICE names another) |
 | Magic 8.3 | layouts (SKY130) |
+| KLayout 0.30's klayout.db in the Python that $PYTHON_EXE names (default /opt/eda/bin/python3) | layouts (SG13G2) |
 | netgen, KLayout | used by `signoff` |
-| tclsh with tcllib | the layout generators' geometry mode |
-| the SKY130 kit under $PDK_ROOT | models, rules |
+| tclsh with tcllib | the SKY130 layout generators' geometry mode |
+| the SKY130 and IHP SG13G2 kits under $PDK_ROOT (sky130A, ihp-sg13g2) | models, compiled models, rules |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Run it as `make signoff`, which puts .venv first on PATH, because the benches are started as `python3 -m lowrad` and need scipy. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which CI prints after every run. The specification is locked in signoff/bitcell_sky130.limits.toml and signoff/bitcell_sg13g2.limits.toml and is never changed here.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Run it as `make signoff KIT=sky130` or `KIT=sg13g2`, which puts .venv first on PATH, because the benches are started as `python3 -m lowrad` and need scipy. `SIGNOFF OPEN` means that everything that failed is on signoff/pending, which CI prints after every run. The specification is locked in signoff/bitcell_sky130.limits.toml and signoff/bitcell_sg13g2.limits.toml and is never changed here.
 
 ## Specification and status
 
@@ -172,7 +188,7 @@ Against the sizing set before the search (1.02 um pull-ups, 0.42 um access, all 
 
 No read upsets ratf2, at any corner or in any of the 30 samples. Its hold power with RL high is taken 115 ns after the write, while its gate nodes are still settling through the switches, so it reads high beside a DC operating point (tests/test_read.py compares the 6T, which has settled).
 
-Every wrong_reads case is a data node off its rail when RL rises after an n+ strike; every read returned the stored value. The planted faults swap_rl_rlb (caught by seu_rl_low) and strike_peak_over_tf (caught by tests/test_strike.py) were caught in the same run. shrunk_switch is not planted, because no switch narrowed to the 0.42 um minimum failed retention on the sizing before the search (tests/cases/shrunk_switch/); the sweep has not been run again on the searched sizing.
+Every wrong_reads case is a data node off its rail when RL rises after an n+ strike; every read returned the stored value. The planted faults swap_rl_rlb (caught by seu_rl_low) and strike_peak_over_tf (caught by tests/test_strike.py) were caught in the same run. shrunk_switch is planted as spb made 4 um long (tests/faults/sky130/shrunk_switch.patch), which loses data at tt and slow_hot: no switch narrowed to the 0.42 um minimum fails retention, on either sizing, but a long spb leaves xpb over VDD after a late write, so qb floats through the RL-low phase (tests/cases/shrunk_switch/README.md).
 
 The retention drift is the relaxation of a gate node that the RL edges push past its rail back towards it: the PMOS gate nodes move by 210 to 235 mV in a phase and the NMOS ones by 60 to 150 mV.
 
