@@ -76,7 +76,7 @@ The width of sram6t is set by the nfet row, its height by a cut through the word
    height, M1.b, qb jog to the vdd rail, 0.18, 1
    height, M1.a, half the vdd rail, 0.16, 0.5
 
-The width of ratf2 is set by its pfet row. Its gates are the longest at every position (spb and spa at positions 1 and 4, pa and pb at 2 and 3), and none of its devices is narrower than the contact square, so every contact keeps Cnt.f from the gates beside it. The nfet row and the switch rows need the same column widths, because their devices are no narrower than the square either, and they end short of the pfet row at the right edge (the nfet row by 0.05 um and the right switch row by 0.025 um). The height of ratf2 is a cut through the rl track, the left switch row, both nfet gate routes, the nfet row, the word-line and rlb contacts, the pfet row and both pfet gate routes. The pull-downs set the height of the nfet row and the pull-ups that of the pfet row. The nfet switches are 0.3 um wide, as wide as the contact square, so the switch rows come out the same whether we count the device or the square.
+The width of ratf2 is set by its pfet row. Its gates are the longest at every position, spb and spa at positions 1 and 4 as long as the nfet switches under them (0.155 um) and pa and pb at 2 and 3, and none of its devices is narrower than the contact square, so every contact keeps Cnt.f from the gates beside it. The nfet row and the switch rows need no wider columns, because their devices are no narrower than the square either and their gates are no longer. The height of ratf2 is a cut through the rl track, the left switch row, both nfet gate routes, the nfet row, the word-line and rlb contacts, the pfet row and both pfet gate routes. The pull-downs set the height of the nfet row and the pull-ups that of the pfet row. The nfet switches are 0.3 um wide, as wide as the contact square, so the switch rows come out the same whether we count the device or the square.
 
 .. csv-table:: ratf2 floor
    :header: Dimension, Rule, Used for, Value (um), Count
@@ -87,7 +87,7 @@ The width of ratf2 is set by its pfet row. Its gates are the longest at every po
    width, Cnt.f, every contact to the gates beside it, 0.11, 6
    width, Gat.d, pa and pb gate ends to the vdd stem, 0.07, 2
    width, Act.a, vdd stem, 0.15, 1
-   width, size l_sw_p, "spb and spa gates (the longest at positions 1 and 4)", 0.18, 2
+   width, size l_sw_p, "spb and spa gates (positions 1 and 4, as long as sna and snb)", 0.155, 2
    width, size l_inv_p, "pa and pb gates (the longest at positions 2 and 3)", 0.155, 2
    height, M1.a, half the vss rail, 0.16, 0.5
    height, M1.b, vss rail to the rl track, 0.18, 1
@@ -122,16 +122,16 @@ Drawn tiles
 
 Both tiles are drawn at their floors. The pitch is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the n-well's reach past the n-tap over the top edge (0.39 um), the p-tap's diffusion and pSD under the bottom edge (0.18 um) and, in ratf2, the n-well's reach past the side edges (0.205 um on each side). For example, sram6t gives 2.58 x (2.34 + 0.57) = 7.5078 um².
 
-.. csv-table:: Tiles, floor and pitch from ``python -m lowrad floor --kit sg13g2`` on the sizing of commit 3ffac5b, signoff area from ``signoff run signoff/bitcell_sg13g2.toml --only drc,lvs,pex,rebuilt,goals`` on the changes over commit 4774a13
+.. csv-table:: Tiles, floor and pitch from ``python -m lowrad floor --kit sg13g2`` on the committed sizing, signoff area from ``signoff run signoff/bitcell_sg13g2.toml --only drc,lvs,pex,rebuilt,goals`` on the changes over commit 4774a13
    :header: Tile, Floor (um), Pitch (um), Pitch area (um²), Added by ties (um²), Excess over floor, signoff area (um²)
 
    sram6t, 2.580 x 2.340, 2.580 x 2.340, 6.0372, 0, 0 %, 7.508
-   ratf2, 2.610 x 4.410, 2.610 x 4.410, 11.5101, 0, 0 %,
+   ratf2, 2.560 x 4.410, 2.560 x 4.410, 11.2896, 0, 0 %,
    sram6t_2x2, , 5.160 x 4.680, 24.149, 0, , 26.006
-   ratf2_2x2, , 5.220 x 8.820, 46.040, 0, ,
+   ratf2_2x2, , 5.120 x 8.820, 45.158, 0, ,
 
 An array's pitch is twice its tile's in each direction. The sram6t tile is unchanged since that sign-off, so its figures stand. The run drew ratf2 at an earlier sizing (2.705 x 4.145 um), so signoff's area for ratf2 and its array, the area ratio on signoff's figures and the extracted wiring capacitance of ratf2 are left out until the next sign-off on the committed sizing.
 
-The area ratio of ratf2 to sram6t is 1.907 on pitch, against the goal of at most 2.0, which the goals check takes on signoff's figures. The extracted wiring capacitance of sram6t is 2.61 fF.
+The area ratio of ratf2 to sram6t is 1.870 on pitch, against the goal of at most 2.0, which the goals check takes on signoff's figures. The extracted wiring capacitance of sram6t is 2.61 fF.
 
 The ratf2 sizes are set by a stated rule rather than a search, and the generators take any legal sizes (0.15 um least width, 0.13 um least length, 5 nm grid). The size sets in tests/cases/layout_sg13g2/ (every device at the kit's least sizes, wider and longer devices, every nfet as wide as its contact square, and switches sized apart from their twins) give other tiles, and signoff's drc, lvs and pex checks pass them and their arrays as well, with each set's tiles built and rendered in place of the committed ones.
