@@ -122,16 +122,16 @@ Drawn tiles
 
 Both tiles are drawn at their floors. The pitch is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the n-well's reach past the n-tap over the top edge (0.39 um), the p-tap's diffusion and pSD under the bottom edge (0.18 um) and, in ratf2, the n-well's reach past the side edges (0.205 um on each side). For example, sram6t gives 2.58 x (2.34 + 0.57) = 7.5078 um².
 
-.. csv-table:: Tiles, floor and pitch from ``python -m lowrad floor --kit sg13g2`` on the committed sizing, signoff area from ``signoff run signoff/bitcell_sg13g2.toml --only drc,lvs,pex,rebuilt,goals`` on the changes over commit 4774a13
+.. csv-table:: Tiles, floor and pitch from ``python -m lowrad floor --kit sg13g2`` on the committed sizing, signoff area from ``.ci/run`` on commit 590df9e
    :header: Tile, Floor (um), Pitch (um), Pitch area (um²), Added by ties (um²), Excess over floor, signoff area (um²)
 
    sram6t, 2.580 x 2.340, 2.580 x 2.340, 6.0372, 0, 0 %, 7.508
-   ratf2, 2.560 x 4.410, 2.560 x 4.410, 11.2896, 0, 0 %,
+   ratf2, 2.560 x 4.410, 2.560 x 4.410, 11.2896, 0, 0 %, 14.791
    sram6t_2x2, , 5.160 x 4.680, 24.149, 0, , 26.006
-   ratf2_2x2, , 5.120 x 8.820, 45.158, 0, ,
+   ratf2_2x2, , 5.120 x 8.820, 45.158, 0, , 50.765
 
-An array's pitch is twice its tile's in each direction. The sram6t tile is unchanged since that sign-off, so its figures stand. The run drew ratf2 at an earlier sizing (2.705 x 4.145 um), so signoff's area for ratf2 and its array, the area ratio on signoff's figures and the extracted wiring capacitance of ratf2 are left out until the next sign-off on the committed sizing.
+An array's pitch is twice its tile's in each direction.
 
-The area ratio of ratf2 to sram6t is 1.870 on pitch, against the goal of at most 2.0, which the goals check takes on signoff's figures. The extracted wiring capacitance of sram6t is 2.61 fF.
+The area ratio of ratf2 to sram6t is 1.870 on pitch and 1.970 on signoff's figures, which the goals check takes, against the goal of at most 2.0. The extracted wiring capacitance is 6.71 fF in ratf2 and 2.61 fF in sram6t.
 
 The ratf2 sizes are set by a stated rule rather than a search, and the generators take any legal sizes (0.15 um least width, 0.13 um least length, 5 nm grid). The size sets in tests/cases/layout_sg13g2/ (every device at the kit's least sizes, wider and longer devices, every nfet as wide as its contact square, and switches sized apart from their twins) give other tiles, and signoff's drc, lvs and pex checks pass them and their arrays as well, with each set's tiles built and rendered in place of the committed ones.

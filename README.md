@@ -148,6 +148,7 @@ The sizing of ratf2 was chosen by the sizing search, in a `make size` run from a
 | ripple.upsets (ripple_seu) | 0 | 0 | 0 | 0 | at most 0, met |
 | strike_margin.qcrit_min_fc (stretch) | 1000 | 1000 | 1000 | 1000 | at least 100, met (nothing upsets at 1000 fC) |
 | strike_read.wrong_reads (stretch) | 40 | 16 | 40 | 24 | at most 0, missed |
+| strike_read.wrong_reads (stretch), sign-off's short form (late write and strike, 32 cases; `.ci/run` on commit 590df9e) | 8 | 0 | 8 | 4 | at most 0, missed |
 | double_node.min_total_fc, full form (`make rivals` on commit 9385884) | 10.48 | 10.20 | 11.30 | 12.45 | |
 | double_node.min_total_fc (stretch), sign-off's short form (1:1 split; `make signoff` on commit 9385884) | 10.81 | 11.96 | 11.30 | 12.45 | at least 50, missed |
 | write.unwritten (write_settled) | 0 | 0 | 0 | 0 | at most 0, met; 0 in each of 30 samples at tt (write_settled_samples) |
@@ -170,6 +171,39 @@ The sizing of ratf2 was chosen by the sizing search, in a `make size` run from a
 | read.leakage_ratf2_nw, RL low | -0.017 | -0.002 | -0.003 | 2.817 | |
 | read.leakage_sram6t_nw | 0.0327 | 0.2125 | 0.0172 | 13.10 | |
 | read.leakage_ratio | 67.45 | 10.81 | 120.3 | 0.620 | |
+
+### SG13G2
+
+In SG13G2 ratf2 was sized by a stated rule, not by the search (doc/sizing_sg13g2.rst): pull-downs 0.50/0.13 um, pull-ups 0.45/0.155 um, PMOS switches 0.32/0.155 um, NMOS switches 0.30/0.155 um and access devices 0.30/0.13 um (W/L). sram6t takes the 6T rule at the kit's least sizes (access and pull-up 0.15/0.13 um, pull-down 0.30/0.13 um). Both tiles, and their 2x2 arrays, pass drc, lvs and pex, and every binding row of signoff/bitcell_sg13g2.toml holds at every corner on the extracted netlists, so the SG13G2 spec check passes whole. The planted fault swap_rl_rlb is caught by seu_rl_low. shrunk_switch is not planted yet in this kit (signoff/pending).
+
+The two kits side by side, on the extracted netlists, from `.ci/run` on commit 590df9e (worst corner in parentheses where the row is judged at every corner):
+
+| Figure | Limit | SKY130 tt | SKY130 worst | SG13G2 tt | SG13G2 worst |
+|---|---|---|---|---|---|
+| strike_rl_low.upsets (seu_rl_low) | at most 0 | 0 | 0 | 0 | 0 |
+| hold_snm.snm_per_vdd (hold_snm_corners) | at least 0.2 | 0.3953 | 0.3540 (fast_hot) | 0.4021 | 0.3556 (fast_hot) |
+| hold_snm.snm_per_vdd, least of 30 samples at tt (hold_snm) | at least 0.2 | 0.3755 | | 0.3889 | |
+| qcrit_rl_high.qcrit_ratf2_fc | | 78.80 | 39.66 (fast_hot) | 32.86 | 30.62 (fast_cold) |
+| qcrit_rl_high.qcrit_sram6t_fc | | 22.41 | 16.75 (slow_hot) | 12.94 | 8.15 (slow_hot) |
+| qcrit_rl_high.ratio_to_6t (qcrit_ratio) | at least 1.3 | 3.516 | 1.252 (fast_hot), missed | 2.540 | 1.637 (fast_cold), met |
+| retention.upsets at 100 C (retention) | at most 0 | 0 | 0 | 0 | 0 |
+| retention.drift_max_mv | | 230.1 | 235.4 (fast_hot) | 151.7 | 151.7 (tt) |
+| ripple.upsets (ripple_seu) | at most 0 | 0 | 0 | 0 | 0 |
+| write.unwritten, corners and 30 samples (write_settled) | at most 0 | 0 | 0 | 0 | 0 |
+| read.upsets, corners and 30 samples (read_stability) | at most 0 | 0 | 0 | 0 | 0 |
+| strike_margin.qcrit_min_fc (stretch, short form) | at least 100 fC | 1000 | 1000 | 1000 | 1000 |
+| strike_read.wrong_reads (stretch, short form) | at most 0 | 8 | 8 (tt, fast_cold) | 3 | 10 (slow_hot) |
+| double_node.min_total_fc (stretch, short form) | at least 50 fC | 10.81 | 10.81 (tt) | 6.19 | 5.31 (slow_hot) |
+| write.delay_ratf2_held_ps, settled cell | | 114.0 | 368.4 (slow_hot) | 332.4 | 2158 (slow_hot) |
+| write.ratio_to_6t (write_delay, stretch) | at most 1.5 | 2.102 | 4.612 (fast_hot) | 7.022 | 27.98 (slow_hot) |
+| read.delay_ratio (read_delay_ratio, stretch) | at most 1.5 | 1.158 | 1.251 (slow_hot) | 1.268 | 1.503 (slow_hot), missed |
+| read.disturb_ratf2_mv | | 311.9 | 311.9 (tt) | 303.1 | 317.9 (fast_cold) |
+| read.leakage_ratf2_nw, RL high | | 2.209 | 8.121 (fast_hot) | 0.828 | 5.581 (fast_hot) |
+| read.leakage_sram6t_nw | | 0.0327 | 13.10 (fast_hot) | 0.0155 | 2.866 (fast_hot) |
+| area_um2, ratf2 and sram6t (signoff) | | 14.590, 7.3507 | | 14.791, 7.5078 | |
+| area_ratio (goal) | at most 2.0 | 1.985 | | 1.970 | |
+
+SG13G2 meets the critical-charge ratio that SKY130 misses, because its sizing rule widened the pull-ups until the ratio read 1.5 or more on the schematic. The same pull-ups make the settled write slow: the access device only just overcomes them, and at slow_hot ratf2 takes 2.16 ns to flip against 77 ps for the 6T, well inside the 10 ns word-line pulse but 28 times the 6T. The double-node weakness is worse in SG13G2 (5.31 fC at slow_hot, an n+ strike on xnb with a p+ strike on xpa storing 1), which fits the smaller charge its nodes hold at 1.2 V; it has not been traced further.
 
 The rivals are measured on their extracted netlists beside ratf2 (`make signoff` and `make rivals` on commit 9385884), and doc/rivals_sky130.rst rebuilds the reference paper's Table 1, Table 2 and Figure 10 from them. In short, at tt and each over the own 6T:
 
