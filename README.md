@@ -43,9 +43,9 @@ Each tile is also signed off as a 2x2 array (ratf2_2x2, sram6t_2x2, ratf1_2x2, d
 On a fresh machine, from a clone:
 
     make size     # main job: the sizing search of ratf2, then the committed netlists from its choice
-    make test     # test command: build every view, run pytest and the whole sign-off, print signoff/pending
+    make test     # test command: build every view of both kits, run pytest and both sign-offs, print signoff/pending
 
-Both create the Python environment .venv themselves (numpy, scipy, matplotlib, optuna, pytest from PyPI).
+Both create the Python environment .venv themselves (numpy, scipy, matplotlib, optuna, pytest and pytest-xdist from PyPI). pytest runs one worker for each CPU the process may use (`TEST_WORKERS` sets another count).
 
 `make size` runs `lowrad size ratf2 --kit sky130 --trials 250 --seed 1 --workers 8` and then `make render`; from a clean clone of commit 26da496 it took 20.4 minutes with `SIZE_WORKERS=6` on 6 cores. Each trial renders ratf2 from the sizes of sizing/sky130/ratf2.space.toml with the junctions and tile area of the layout generator, adds the wiring capacitance of the last extraction (sizing/sky130/CELL.wiring.json, written by `lowrad wiring`) to every storage node, and runs the rows cheapest first on that netlist:
 
