@@ -146,7 +146,7 @@ stretch: install
 shrink-sweep: install
 	$(PYTHON) -m lowrad.shrink --kit $(KIT)
 
-# Retention with one switch lengthened step by step up to 13 um, into
+# Retention with one switch lengthened step by step (to 13 um in sky130, 18 um in sg13g2), into
 # tests/cases/shrunk_switch/length_$(KIT).csv
 SHRINK_SWITCH ?= spb
 shrink-length: install

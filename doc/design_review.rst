@@ -80,7 +80,9 @@ Every finding comes with a concrete failing case worked on small SKY130 and SG13
        from 3 um it fails retention in SKY130. The failure is not leakage: a long spb cannot pull
        xpb to q in the 12 ns between a late write and the fall of RL, and the rising RLB lifts xpb
        over VDD, so pb stays off and qb floats through the RL-low phase. The fault is planted as
-       spb at 4 um (tests/faults/sky130/shrunk_switch.patch), which fails at tt and slow_hot.
+       spb at 4 um (tests/faults/sky130/shrunk_switch.patch), which fails at tt and slow_hot. In
+       SG13G2 no width down to 0.15 um fails either, and spb fails from 8 um long at every corner,
+       which tests/faults/sg13g2/shrunk_switch.patch plants.
    * - 6
      - After a write the gate nodes sit a threshold off their rails and settle slowly (xpa 0.52 V at
        20 ns, 0.41 V at 170 ns). RATF2's RL-high Qcrit is 49.4 fC from an .ic, 36.0 fC from an operating

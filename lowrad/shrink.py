@@ -19,16 +19,27 @@ ROOT = netlist.ROOT
 CELL = "ratf2"
 SWITCHES = ("sna", "snb", "spa", "spb")
 # Widths tried below a switch's committed size, down to the kit minimum
-STEPS_UM = (0.84, 0.64, 0.42)
-# Lengths tried above a switch's committed size. The top is set by the tile,
-# not the model: from 13.5 um the spb tile breaks LU.3, its xpb p-diffusion
-# lying 15 um or more from the n-tap.
-LENGTHS_UM = (0.5, 1.0, 2.0, 3.0, 4.0, 8.0, 13.0)
+WIDTHS_UM = {
+    "sky130": (0.84, 0.64, 0.42),
+    "sg13g2": (0.25, 0.2, 0.15),
+}
+# Lengths tried above a switch's committed size. In both kits the top is set
+# by the tile, not the model. From 13.5 um the SKY130 spb tile breaks LU.3,
+# its xpb p-diffusion lying 15 um or more from the n-tap. The SG13G2 tile
+# keeps LU.a and LU.b (20 um) up to 19 um, but at 19 um the far corner of the
+# xnb diffusion is only 84 nm inside LU.b, so the ladder stops at 18 um.
+LENGTHS_UM = {
+    "sky130": (0.5, 1.0, 2.0, 3.0, 4.0, 8.0, 13.0),
+    "sg13g2": (0.5, 1.0, 2.0, 3.0, 4.0, 8.0, 13.0, 18.0),
+}
 TEMP = 100.0
 COLUMNS = ("switch", "w_um", "l_um", "corner", "temp", "upsets", "drift_max_mv",
            "extracted_w_um", "extracted_l_um", "commit", "date")
-# Model file of the transistors in every corner section of the SKY130 library
-SKY130_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
+# Model file of the transistors in every corner section of the kit's library
+MODELS = {
+    "sky130": "sky130A/libs.tech/combined/continuous/models_fet.spice",
+    "sg13g2": "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+}
 RECORD = ROOT / "tests" / "cases" / "shrunk_switch"
 
 BUILD_TIMEOUT = 900
@@ -45,21 +56,30 @@ def say(message):
 
 # Sweep points
 
+def ladder(table, kit, what):
+    try:
+        return table[kit.name]
+    except KeyError:
+        raise ShrinkError(f"no {what} ladder for kit {kit.name}") from None
+
+
 def widths(committed, kit):
-    ladder = [committed] + [width for width in STEPS_UM if width < committed - 1e-9]
-    if ladder[-1] > kit.min_width_um + 1e-9:
-        ladder.append(kit.min_width_um)
-    return ladder
+    steps = [committed] + [width for width in ladder(WIDTHS_UM, kit, "width")
+                           if width < committed - 1e-9]
+    if steps[-1] > kit.min_width_um + 1e-9:
+        steps.append(kit.min_width_um)
+    return steps
 
 
 def lengths(committed, kit):
+    steps = ladder(LENGTHS_UM, kit, "length")
     if committed < kit.min_length_um - 1e-9:
         raise ShrinkError(f"committed length {committed:g} um is below the {kit.min_length_um:g} um "
                           f"minimum of {kit.name}")
-    if committed > LENGTHS_UM[-1] + 1e-9:
+    if committed > steps[-1] + 1e-9:
         raise ShrinkError(f"committed length {committed:g} um lies past the top of the length "
-                          f"ladder ({LENGTHS_UM[-1]:g} um)")
-    return [committed] + [length for length in LENGTHS_UM if length > committed + 1e-9]
+                          f"ladder ({steps[-1]:g} um)")
+    return [committed] + [length for length in steps if length > committed + 1e-9]
 
 
 def sweep_points(sizing_path, kit, switches, dimension="w"):
@@ -142,16 +162,59 @@ def check_covered(bins, width, length, what):
     raise ShrinkError(f"{what}: no model bin holds w = {width:g} um, l = {length:g} um")
 
 
+def least_width(path, model):
+    """wmin in um of a kit transistor that wraps an unbinned PSP model."""
+    path = Path(path)
+    if not path.is_file():
+        raise ShrinkError(f"model file not found: {path}")
+    lines = path.read_text(errors="replace").lower().splitlines()
+    for index, line in enumerate(lines):
+        if line.split()[:2] != [".subckt", model.lower()]:
+            continue
+        text = line
+        for following in lines[index + 1:]:
+            if not following.lstrip().startswith("+"):
+                break
+            text += " " + following.lstrip()[1:]
+        match = re.search(r"\bwmin\s*=\s*(\S+)", text)
+        try:
+            value = float(match.group(1)) * 1e6
+        except (AttributeError, ValueError):
+            value = math.nan
+        if not math.isfinite(value) or value <= 0:
+            raise ShrinkError(f"{path}: subcircuit {model} has no usable wmin")
+        return value
+    raise ShrinkError(f"{path}: no subcircuit {model}")
+
+
+def check_least(least_um, kit, width, length, what):
+    if width < least_um - 1e-9:
+        raise ShrinkError(f"{what}: w = {width:g} um lies below the model's wmin of {least_um:g} um")
+    if length < kit.min_length_um - 1e-9:
+        raise ShrinkError(f"{what}: l = {length:g} um lies below the {kit.min_length_um:g} um "
+                          f"minimum of {kit.name}")
+
+
 def check_models(kit, points):
-    if kit.name != "sky130":
-        raise ShrinkError(f"the model bins are read for sky130 only, not {kit.name}")
-    path = kit.root() / SKY130_MODELS
-    bins = {}
+    if kit.name not in MODELS:
+        raise ShrinkError(f"no model check for kit {kit.name}")
+    path = kit.root() / MODELS[kit.name]
+    limits = {}
     for device, width, length in points:
         model = kit.devices[device.model]
-        if model not in bins:
-            bins[model] = model_bins(path, model)
-        check_covered(bins[model], width, length, f"{device.name} ({model})")
+        what = f"{device.name} ({model})"
+
+        # SKY130 bins its BSIM4 models by size. The SG13G2 PSP models are
+        # not binned and scale with any length, so only the least width the
+        # kit's subcircuit declares bounds them.
+        if kit.name == "sky130":
+            if model not in limits:
+                limits[model] = model_bins(path, model)
+            check_covered(limits[model], width, length, what)
+        else:
+            if model not in limits:
+                limits[model] = least_width(path, model)
+            check_least(limits[model], kit, width, length, what)
 
 
 # Scratch copy, views and extraction
@@ -322,7 +385,7 @@ def main(argv=None):
                         help="switch to sweep, repeated for more (default all four); "
                              "--length takes exactly one")
     parser.add_argument("--length", action="store_true",
-                        help=f"lengthen the switch up to {LENGTHS_UM[-1]:g} um instead of narrowing it")
+                        help="lengthen the switch up the kit's length ladder instead of narrowing it")
     parser.add_argument("--corner", action="append",
                         help="corner of the kit, repeated for more (default every corner)")
     parser.add_argument("--bench-command",
@@ -361,8 +424,7 @@ def main(argv=None):
             raise ShrinkError(f"{scratch} lies inside the project, where rsync would copy it into itself; "
                               f"use a folder under build/ or outside")
         points = sweep_points(ROOT / "sizing" / kit.name / f"{CELL}.json", kit, switches, dimension)
-        if args.length:
-            check_models(kit, points)
+        check_models(kit, points)
         revision = commit()
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
@@ -399,7 +461,7 @@ def main(argv=None):
              f"retention bench at {TEMP:g} C on each point's own extracted netlist, "
              f"run as {args.bench_command or 'python -m lowrad bench retention'}"]
     column = "l_um" if args.length else "w_um"
-    end = LENGTHS_UM[-1] if args.length else kit.min_width_um
+    end = ladder(LENGTHS_UM, kit, "length")[-1] if args.length else kit.min_width_um
     at_end = [name for name in switches
               if all(row[column] == f"{end:g}" for row in rows if row["switch"] == name)]
     if at_end:

@@ -1,8 +1,11 @@
+import dataclasses
 import sys
 
 import pytest
 
 from lowrad import kits, netlist, shrink
+
+NOKIT = dataclasses.replace(kits.SG13G2, name="nokit")
 
 GOOD = "# retention at fast_hot\nupsets = 0\ndrift_max_mv = 2.31\nruns = 12\n"
 
@@ -52,6 +55,28 @@ def test_width_ladder():
     assert shrink.widths(0.5, kits.SKY130) == [0.5, 0.42]
 
 
+def test_width_ladder_sg13g2():
+    assert shrink.widths(0.32, kits.SG13G2) == [0.32, 0.25, 0.2, 0.15]
+    assert shrink.widths(0.3, kits.SG13G2) == [0.3, 0.25, 0.2, 0.15]
+    assert shrink.widths(0.155, kits.SG13G2) == [0.155, 0.15]
+    assert shrink.widths(0.15, kits.SG13G2) == [0.15]
+
+
+def test_kit_without_a_ladder_fails():
+    with pytest.raises(shrink.ShrinkError, match="no width ladder for kit nokit"):
+        shrink.widths(0.3, NOKIT)
+    with pytest.raises(shrink.ShrinkError, match="no length ladder for kit nokit"):
+        shrink.lengths(0.3, NOKIT)
+
+
+def test_width_sweep_points_of_the_committed_sg13g2_sizing():
+    points = shrink.sweep_points(netlist.ROOT / "sizing" / "sg13g2" / "ratf2.json",
+                                 kits.SG13G2, shrink.SWITCHES)
+    found = [(device.name, width, length) for device, width, length in points]
+    assert found == [(name, width, 0.155) for name in ("sna", "snb") for width in (0.3, 0.25, 0.2, 0.15)] \
+        + [(name, width, 0.18) for name in ("spa", "spb") for width in (0.32, 0.25, 0.2, 0.15)]
+
+
 def test_sweep_points_of_the_earlier_sizing():
     points = shrink.sweep_points(netlist.ROOT / "tests" / "cases" / "sizing" / "ratf2_earlier.json",
                                  kits.SKY130, shrink.SWITCHES)
@@ -91,13 +116,22 @@ def test_length_ladder():
     assert shrink.lengths(13.0, kits.SKY130) == [13.0]
 
 
-@pytest.mark.parametrize("committed,message", [
-    (0.145, "below the 0.15 um minimum"),
-    (13.005, "past the top"),
+def test_length_ladder_sg13g2():
+    assert shrink.lengths(0.18, kits.SG13G2) == [0.18, 0.5, 1.0, 2.0, 3.0, 4.0, 8.0, 13.0, 18.0]
+    assert shrink.lengths(0.13, kits.SG13G2)[:2] == [0.13, 0.5]
+    assert shrink.lengths(13.0, kits.SG13G2) == [13.0, 18.0]
+    assert shrink.lengths(18.0, kits.SG13G2) == [18.0]
+
+
+@pytest.mark.parametrize("kit,committed,message", [
+    (kits.SKY130, 0.145, "below the 0.15 um minimum"),
+    (kits.SKY130, 13.005, r"past the top of the length ladder \(13 um\)"),
+    (kits.SG13G2, 0.125, "below the 0.13 um minimum"),
+    (kits.SG13G2, 18.005, r"past the top of the length ladder \(18 um\)"),
 ])
-def test_length_past_either_end_of_the_ladder_fails(committed, message):
+def test_length_past_either_end_of_the_ladder_fails(kit, committed, message):
     with pytest.raises(shrink.ShrinkError, match=message):
-        shrink.lengths(committed, kits.SKY130)
+        shrink.lengths(committed, kit)
 
 
 def test_length_sweep_points_of_the_committed_sizing():
@@ -214,5 +248,75 @@ def test_kit_models_cover_the_length_ladder():
     device, width, length = points[-1]
     with pytest.raises(shrink.ShrinkError, match="no model bin holds"):
         shrink.check_models(kits.SKY130, [(device, width, 20.2)])
-    with pytest.raises(shrink.ShrinkError, match="sky130 only"):
-        shrink.check_models(kits.SG13G2, points)
+    with pytest.raises(shrink.ShrinkError, match="no model check for kit nokit"):
+        shrink.check_models(NOKIT, points)
+
+
+def test_kit_models_cover_the_sky130_width_ladder():
+    points = shrink.sweep_points(netlist.ROOT / "sizing" / "sky130" / "ratf2.json",
+                                 kits.SKY130, shrink.SWITCHES)
+    shrink.check_models(kits.SKY130, points)
+    device, width, length = points[-1]
+    with pytest.raises(shrink.ShrinkError, match="no model bin holds"):
+        shrink.check_models(kits.SKY130, [(device, 0.415, length)])
+
+
+PSP = """* a made-up wrapper around an unbinned PSP model
+.subckt nokit_pmos d g s b
++ w=0.35u l=0.28u ng=1 m=1 as=0 ad=0 trise=0 z1=0.34e-6 wmin=0.15e-6 rfmode=0
+Nnokit_pmos d g s b nokit_pmos_psp w=w l=l
+.ends nokit_pmos
+.subckt nokit_nmos d g s b
++ w=0.35u l=0.34u wmin=0.2e-6
+.ends nokit_nmos
+"""
+
+
+def test_least_width(tmp_path):
+    path = tmp_path / "models.lib"
+    path.write_text(PSP)
+    assert shrink.least_width(path, "nokit_pmos") == pytest.approx(0.15)
+    assert shrink.least_width(path, "NOKIT_NMOS") == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("wmin=0.15e-6", "wmin=narrow", "no usable wmin"),
+    ("wmin=0.15e-6", "wmin=-0.15e-6", "no usable wmin"),
+    ("wmin=0.15e-6", "", "no usable wmin"),
+    (".subckt nokit_pmos", ".subckt other_pmos", "no subcircuit nokit_pmos"),
+])
+def test_garbled_psp_wrapper_fails(tmp_path, old, new, message):
+    path = tmp_path / "models.lib"
+    path.write_text(PSP.replace(old, new))
+    with pytest.raises(shrink.ShrinkError, match=message):
+        shrink.least_width(path, "nokit_pmos")
+
+
+def test_missing_psp_file_fails(tmp_path):
+    with pytest.raises(shrink.ShrinkError, match="model file not found"):
+        shrink.least_width(tmp_path / "models.lib", "nokit_pmos")
+
+
+@pytest.mark.parametrize("width,length,message", [
+    (0.145, 0.18, "below the model's wmin of 0.15 um"),
+    (0.32, 0.125, "below the 0.13 um minimum of sg13g2"),
+])
+def test_point_past_the_least_size_fails(width, length, message):
+    with pytest.raises(shrink.ShrinkError, match=message):
+        shrink.check_least(0.15, kits.SG13G2, width, length, "spb")
+
+
+def test_least_size_itself_passes():
+    shrink.check_least(0.15, kits.SG13G2, 0.15, 0.13, "spb")
+    shrink.check_least(0.15, kits.SG13G2, 0.32, 18.0, "spb")
+
+
+def test_kit_models_cover_the_sg13g2_ladders():
+    sizing = netlist.ROOT / "sizing" / "sg13g2" / "ratf2.json"
+    points = shrink.sweep_points(sizing, kits.SG13G2, shrink.SWITCHES) \
+        + shrink.sweep_points(sizing, kits.SG13G2, ["spb"], "l")
+    shrink.check_models(kits.SG13G2, points)
+    for name in ("spb", "snb"):
+        device = next(device for device, width, length in points if device.name == name)
+        with pytest.raises(shrink.ShrinkError, match="below the model's wmin of 0.15 um"):
+            shrink.check_models(kits.SG13G2, [(device, 0.145, 0.18)])

@@ -174,7 +174,7 @@ The sizing of ratf2 was chosen by the sizing search, in a `make size` run from a
 
 ### SG13G2
 
-In SG13G2 ratf2 was sized by a stated rule, not by the search (doc/sizing_sg13g2.rst): pull-downs 0.50/0.13 um, pull-ups 0.45/0.155 um, PMOS switches 0.32/0.155 um, NMOS switches 0.30/0.155 um and access devices 0.30/0.13 um (W/L). sram6t takes the 6T rule at the kit's least sizes (access and pull-up 0.15/0.13 um, pull-down 0.30/0.13 um). Both tiles, and their 2x2 arrays, pass drc, lvs and pex, and every binding row of signoff/bitcell_sg13g2.toml holds at every corner on the extracted netlists, so the SG13G2 spec check passes whole. The planted fault swap_rl_rlb is caught by seu_rl_low. shrunk_switch is not planted yet in this kit (signoff/pending).
+In SG13G2 ratf2 was sized by a stated rule, not by the search (doc/sizing_sg13g2.rst): pull-downs 0.50/0.13 um, pull-ups 0.45/0.155 um, PMOS switches 0.32/0.155 um, NMOS switches 0.30/0.155 um and access devices 0.30/0.13 um (W/L). sram6t takes the 6T rule at the kit's least sizes (access and pull-up 0.15/0.13 um, pull-down 0.30/0.13 um). Both tiles, and their 2x2 arrays, pass drc, lvs and pex, and every binding row of signoff/bitcell_sg13g2.toml holds at every corner on the extracted netlists, so the SG13G2 spec check passes whole. The planted fault swap_rl_rlb is caught by seu_rl_low, and shrunk_switch, planted as spb made 8 um long, by retention (2 or 3 upsets at every corner on the committed sizing, `make views` and retention runs on commit afa9fda with the patch applied). No switch narrowed to the 0.15 um minimum fails retention in SG13G2 either (tests/cases/shrunk_switch/README.md).
 
 The two kits side by side, on the extracted netlists, from `.ci/run` on commit 590df9e (worst corner in parentheses where the row is judged at every corner):
 
