@@ -74,7 +74,7 @@ def test_width_sweep_points_of_the_committed_sg13g2_sizing():
                                  kits.SG13G2, shrink.SWITCHES)
     found = [(device.name, width, length) for device, width, length in points]
     assert found == [(name, width, 0.155) for name in ("sna", "snb") for width in (0.3, 0.25, 0.2, 0.15)] \
-        + [(name, width, 0.18) for name in ("spa", "spb") for width in (0.32, 0.25, 0.2, 0.15)]
+        + [(name, width, 0.155) for name in ("spa", "spb") for width in (0.32, 0.25, 0.2, 0.15)]
 
 
 def test_sweep_points_of_the_earlier_sizing():
