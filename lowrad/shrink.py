@@ -103,6 +103,16 @@ def sweep_points(sizing_path, kit, switches, dimension="w"):
 
 # Model bins
 
+def joined(lines, index):
+    """A SPICE line with its + continuation lines."""
+    text = lines[index]
+    for following in lines[index + 1:]:
+        if not following.lstrip().startswith("+"):
+            break
+        text += " " + following.lstrip()[1:]
+    return text
+
+
 def model_bins(path, model):
     """(lmin, lmax, wmin, wmax) in um of every bin behind a kit transistor."""
     path = Path(path)
@@ -130,11 +140,7 @@ def model_bins(path, model):
         words = line.split()
         if len(words) < 2 or words[0] != ".model" or not words[1].startswith(base + "."):
             continue
-        text = line
-        for following in lines[index + 1:]:
-            if not following.lstrip().startswith("+"):
-                break
-            text += " " + following.lstrip()[1:]
+        text = joined(lines, index)
         limits = []
         for key in ("lmin", "lmax", "wmin", "wmax"):
             match = re.search(rf"\b{key}\s*=\s*(\S+)", text)
@@ -171,11 +177,7 @@ def least_width(path, model):
     for index, line in enumerate(lines):
         if line.split()[:2] != [".subckt", model.lower()]:
             continue
-        text = line
-        for following in lines[index + 1:]:
-            if not following.lstrip().startswith("+"):
-                break
-            text += " " + following.lstrip()[1:]
+        text = joined(lines, index)
         match = re.search(r"\bwmin\s*=\s*(\S+)", text)
         try:
             value = float(match.group(1)) * 1e6
