@@ -1,8 +1,9 @@
 """Options and settings that every bench shares.
 
 Under signoff the netlist, models, supply, temperature and run folder come
-from the SIGNOFF_* variables, and the kit from $PDK. Outside it, --kit and --corner write a model
-header from the kit, and the netlist defaults to the committed rendering.
+from the SIGNOFF_* variables, and the kit from $PDK. Outside it, --kit and
+--corner write a model header from the kit, and the netlist defaults to the
+committed rendering.
 """
 
 import os
