@@ -203,6 +203,8 @@ The two kits side by side, on the extracted netlists, from `.ci/run` on commit 5
 | area_um2, ratf2 and sram6t (signoff) | | 14.590, 7.3507 | | 14.791, 7.5078 | |
 | area_ratio (goal) | at most 2.0 | 1.985 | | 1.970 | |
 
+`make stretch KIT=sg13g2` on the netlists of `.ci/run` on commit f4e7f00 gives the full forms: strike_read 33, 36, 32 and 14 wrong reads of 128 (tt, slow_hot, fast_cold, fast_hot), every one a data node off its rail when RL rises; strike_margin 1000 fC at every corner; and the least WL level that writes ratf2 1.092, 1.042, 1.162 and 1.165 V (0.91, 0.96, 0.88 and 0.88 VDD; sram6t 0.853, 0.788, 0.902 and 0.866 V), so the 10 % write margin that the SKY130 search keeps is not held at tt and slow_hot. Its full double-node form stops at tt with a convergence failure (misses:double_node_full_sg13g2 in signoff/pending).
+
 SG13G2 meets the critical-charge ratio that SKY130 misses, because its sizing rule widened the pull-ups until the ratio read 1.5 or more on the schematic. The same pull-ups make the settled write slow: the access device only just overcomes them, and at slow_hot ratf2 takes 2.16 ns to flip against 77 ps for the 6T, well inside the 10 ns word-line pulse but 28 times the 6T. The double-node weakness is worse in SG13G2 (5.31 fC at slow_hot, an n+ strike on xnb with a p+ strike on xpa storing 1), which fits the smaller charge its nodes hold at 1.2 V; it has not been traced further.
 
 The rivals are measured on their extracted netlists beside ratf2 (`make signoff` and `make rivals` on commit 9385884), and doc/rivals_sky130.rst rebuilds the reference paper's Table 1, Table 2 and Figure 10 from them. In short, at tt and each over the own 6T:
