@@ -127,20 +127,27 @@ rivals: install
 # Full forms of the benches that sign-off runs short (strike-read and
 # strike-margin with both writes, double-node with every split and the curve,
 # write with the WL level search), at every corner on the extracted netlists
-# of the last make signoff; logs and figures in build/stretch/KIT/
+# of the last make signoff; logs and figures in build/stretch/KIT/. A bench
+# that fails does not stop the others, and make fails after all have run.
 CORNERS := tt slow_hot fast_cold fast_hot
 EXTRACTED := build/signoff/bitcell_$(KIT)/netlists
 stretch: install
-	@for corner in $(CORNERS); do \
+	@failed=""; \
+	for corner in $(CORNERS); do \
 	  for bench in strike-read strike-margin double-node write; do \
 	    out=build/stretch/$(KIT)/$$corner/$$bench; mkdir -p $$out; \
 	    nets="--netlist $(EXTRACTED)/ratf2.spice"; \
 	    [ $$bench = write ] && nets="$$nets --netlist $(EXTRACTED)/sram6t.spice"; \
-	    $(PYTHON) -m lowrad bench $$bench --kit $(KIT) --corner $$corner $$nets --workdir $$out \
-	      > $$out/figures.txt 2> $$out/bench.log || { tail $$out/bench.log; exit 1; }; \
-	    echo "== $(KIT) $$corner $$bench"; cat $$out/figures.txt; \
+	    echo "== $(KIT) $$corner $$bench"; \
+	    if $(PYTHON) -m lowrad bench $$bench --kit $(KIT) --corner $$corner $$nets --workdir $$out \
+	        > $$out/figures.txt 2> $$out/bench.log; then \
+	      cat $$out/figures.txt; \
+	    else \
+	      tail -3 $$out/bench.log; failed="$$failed $$corner/$$bench"; \
+	    fi; \
 	  done; \
-	done
+	done; \
+	if [ -n "$$failed" ]; then echo "stretch: failed:$$failed" >&2; exit 1; fi
 
 # Retention with one switch narrowed to the kit minimum, into tests/cases/shrunk_switch/
 shrink-sweep: install
