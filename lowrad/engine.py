@@ -1,7 +1,9 @@
 """ngspice as a shared library, one instance per worker process.
 
 A worker loads a bench deck once, which parses the models once, and then
-runs every case of the bench by alterparam, reset and a new analysis. Any
+runs every case of the bench by alterparam, reset and a new analysis. The
+kit's start-up variables (ngbehavior) are set before each load, because
+libngspice reads no .spiceinit outside its working folder. Any
 ngspice error, an unknown parameter or an analysis that stops short raises
 EngineError, which a bench never reads as an upset, a pass or a zero.
 """
@@ -177,10 +179,24 @@ class Engine:
         if status != 0:
             raise EngineError(f"ngspice refused the command {text!r} (status {status})")
 
-    def load(self, deck):
-        """Parse a deck, models included; its .control block is left out."""
+    def load(self, deck, startup=()):
+        """Parse a deck, models included; its .control block is left out.
+
+        startup holds the kit's start-up lines (set ngbehavior=hsa), which
+        ngspice reads when it parses a deck, so they go before it.
+        """
         text = strip_control(deck)
         (self.folder / "deck.sp").write_text(deck)
+        (self.folder / ".spiceinit").write_text("".join(line + "\n" for line in startup))
+        startup = list(startup)
+        for line in startup:
+            if line.split()[:1] != ["set"]:
+                raise EngineError(f"start-up line is not a set command: {line!r}")
+        # a mode left over from an earlier deck of this process must not carry on
+        if not any(re.match(r"set\s+ngbehavior\s*=", line) for line in startup):
+            startup.insert(0, "unset ngbehavior")
+        for line in startup:
+            self.command(line)
         for path in preloads(deck):
             if path not in self.osdi:
                 if not Path(path).is_file():
@@ -267,14 +283,15 @@ def worker_count(requested=None, tasks=None):
 _deck = None
 _measure = None
 _folder = None
+_startup = ()
 
 
-def _start(deck, folder, measure):
-    global _deck, _measure, _folder
+def _start(deck, folder, measure, startup=()):
+    global _deck, _measure, _folder, _startup
     _folder = Path(folder) / f"worker-{os.getpid()}"
     _folder.mkdir(parents=True, exist_ok=True)
     os.chdir(_folder)
-    _deck, _measure = deck, measure
+    _deck, _measure, _startup = deck, measure, tuple(startup)
 
 
 def _loaded():
@@ -282,7 +299,7 @@ def _loaded():
     # an EngineError and not as a broken pool
     worker = engine(_folder)
     if not worker.loaded:
-        worker.load(_deck)
+        worker.load(_deck, _startup)
     return worker
 
 
@@ -314,10 +331,12 @@ class Pool:
     """Processes that each hold one loaded deck and run cases on it.
 
     measure(engine, case) runs in the worker and returns what the bench
-    needs from one case, so that waveforms stay in the worker.
+    needs from one case, so that waveforms stay in the worker. startup is
+    the kit's start-up lines (Kit.startup), set before the deck is loaded.
     """
 
-    def __init__(self, deck, folder, measure, workers=None, tasks=None, name="bench"):
+    def __init__(self, deck, folder, measure, workers=None, tasks=None, name="bench",
+                 startup=()):
         self.count = worker_count(workers, tasks)
         self.name = name
         self.folder = Path(folder)
@@ -326,7 +345,7 @@ class Pool:
         context = multiprocessing.get_context("spawn")
         self.executor = ProcessPoolExecutor(
             self.count, mp_context=context, initializer=_start,
-            initargs=(deck, str(self.folder.resolve()), measure))
+            initargs=(deck, str(self.folder.resolve()), measure, tuple(startup)))
 
     def map(self, cases, progress=True):
         """Results in the order of cases."""

@@ -30,6 +30,10 @@ class Kit:
     corners: tuple = field(default_factory=tuple)
     pdk: str = ""
     layout: str = "tcl"
+    # ngspice variables that the kit's own start-up file sets, which change
+    # how the models read (ngbehavior) and must be set before a deck is parsed
+    startup: tuple = ()
+    startup_file: str = ""
 
     def root(self):
         pdk_root = os.environ.get("PDK_ROOT")
@@ -73,6 +77,12 @@ class Kit:
         before the circuit is read, for ngspice -b and for lowrad's engine."""
         return [f"pre_osdi {path}" for path in self.osdi()]
 
+    def startup_text(self):
+        """A .spiceinit for the kit, so that ngspice -b beside it runs a deck as the engine does."""
+        lines = [f"* ngspice start-up for {self.name}, as the kit's {self.startup_file} sets it; "
+                 "written by lowrad"]
+        return "\n".join(lines + list(self.startup)) + "\n"
+
     def size(self, value_um):
         """A width or length in the rendered netlist's unit."""
         text = f"{value_um:.4f}".rstrip("0").rstrip(".")
@@ -95,6 +105,8 @@ SKY130 = Kit(
         Corner("fast_hot", "ff", 1.98, 100),
     ),
     pdk="sky130A",
+    startup=("set ngbehavior=hsa", "set ng_nomodcheck"),
+    startup_file="sky130A/libs.tech/ngspice/spinit",
 )
 
 SG13G2 = Kit(
@@ -114,6 +126,7 @@ SG13G2 = Kit(
     ),
     pdk="ihp-sg13g2",
     layout="py",
+    startup_file="ihp-sg13g2/libs.tech/ngspice/.spiceinit",
 )
 
 KITS = {"sky130": SKY130, "sg13g2": SG13G2}

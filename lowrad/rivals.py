@@ -153,9 +153,8 @@ def hold_power_op(settings, cell):
             "print power",
             *(f"print v(x{cell}.{node})" for node in true + complement),
             ".endc", ".end", ""])
-        settings.workdir.mkdir(parents=True, exist_ok=True)
         name = f"hold_{cell}_{value}.sp"
-        (settings.workdir / name).write_text(deck)
+        common.save_deck(settings, name, deck)
         result = subprocess.run(["ngspice", "-b", name], cwd=settings.workdir,
                                 env=dict(os.environ, OMP_NUM_THREADS="1"),
                                 capture_output=True, text=True, timeout=300)

@@ -35,6 +35,8 @@ EXTENT_UM = (0.09, 0.35)
 WRITE_LEVEL = 0.9
 MARGIN = 0.10
 QCRIT_TOP = 200.0
+# the own 6T's critical charge by corner and strike timing, kept in the study
+REFERENCE_ATTRIBUTE = "reference_qcrit_fc_by_timing"
 STRIKE_CHARGE = 50.0
 RETENTION_TEMP = 100.0
 UNKNOWN_LEAKAGE_NW = 1e6
@@ -210,7 +212,7 @@ class Context:
     cell: str
     folder: str
     wiring: dict                 # cell -> capacitors
-    reference: dict              # corner -> sram6t critical charge, fC
+    reference: dict              # corner -> timing -> sram6t critical charge, fC
     reference_area_um2: float
     full: bool = False           # run every row, without ending at the first miss
     ignore: tuple = ()           # rows whose miss does not end the trial
@@ -300,18 +302,23 @@ def measure_snm(settings):
 
 
 def critical_charge(settings, cell):
+    """The least critical charge of a cell at each strike timing of qcrit_rl_high."""
     from lowrad.benches import qcrit_rl_high, strikes
 
     with strikes.Bench(settings, [cell], f"qcrit_{cell}", "qcrit_rl_high", 1,
                        charge=QCRIT_TOP, when="high") as bench:
-        least = search.least_critical_charge(qcrit_rl_high.cases(bench.sites, cell),
-                                             bench.upsets_many, QCRIT_TOP, strikes.zero_key)
-    return least
+        return {timing: search.least_critical_charge(
+                    qcrit_rl_high.cases(bench.sites, cell, timing), bench.upsets_many,
+                    QCRIT_TOP, strikes.zero_key)
+                for timing in qcrit_rl_high.TIMINGS}
 
 
 def measure_qcrit(settings, reference):
-    least = critical_charge(settings, CELL)
-    return least.charge / reference[settings.corner], least.runs
+    """The least ratio to the 6T over the timings, as qcrit_rl_high takes it."""
+    found = critical_charge(settings, CELL)
+    ratio = min(least.charge / reference[settings.corner][timing]
+                for timing, least in found.items())
+    return ratio, sum(least.runs for least in found.values())
 
 
 def first_upsets(bench, cases, chunk=8):
@@ -343,7 +350,8 @@ def measure_read(settings):
     subckts = {CELL: write.read_cell(settings, CELL)}
     text = read.render(settings, subckts)
     tasks = [read.Task(case, settings.vdd, (CELL,)) for case in read.cases()]
-    with engine.Pool(text, settings.workdir / "read", read.measure, 1, name="read") as pool:
+    with engine.Pool(text, settings.workdir / "read", read.measure, 1, name="read",
+                     startup=settings.kit.startup) as pool:
         reads = [found for result in pool.map(tasks, progress=False) for found in result]
     return sum(found.lost for found in reads), len(tasks), read.worst_leakage(reads, CELL)
 
@@ -492,8 +500,8 @@ def _reference(context, corner):
     kit = kits.get(context.kit_name)
     folder = Path(context.folder) / "reference"
     path = reference_netlist(kit, folder, context.wiring[REFERENCE])
-    least = critical_charge(settings_for(kit, corner, [path], folder), REFERENCE)
-    return corner, least.charge
+    found = critical_charge(settings_for(kit, corner, [path], folder), REFERENCE)
+    return corner, {timing: least.charge for timing, least in found.items()}
 
 
 def executor(workers, folder):
@@ -584,13 +592,13 @@ def search_study(cell_name, kit, dimensions, trials, workers, seed, storage, fol
     best = choose(results, bounds)[0]
 
     with executor(workers, folder) as pool:
-        reference = study.user_attrs.get("reference_qcrit_fc")
+        reference = study.user_attrs.get(REFERENCE_ATTRIBUTE)
         if reference is None:
             began = time.monotonic()
             found = list(pool.map(_reference, [context] * len(kit.corners),
                                   [corner.name for corner in kit.corners]))
             reference = dict(found)
-            study.set_user_attr("reference_qcrit_fc", reference)
+            study.set_user_attr(REFERENCE_ATTRIBUTE, reference)
             print(f"lowrad size: sram6t critical charge {reference} fC "
                   f"({time.monotonic() - began:.0f} s)", flush=True)
         context.reference = reference

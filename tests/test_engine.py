@@ -243,3 +243,105 @@ def test_kit_under_signoff_follows_pdk(tmp_path, monkeypatch):
         resolved(tmp_path, monkeypatch, "nokit")
     with pytest.raises(common.BenchError, match=r"\$PDK"):
         resolved(tmp_path, monkeypatch, None)
+
+
+# The kit's simulator mode: SKY130's start-up file sets ngbehavior=hsa, under
+# which pfet_01v8 at ff and -40 C drives about 4 % more than in ngspice's own mode
+
+PFET = """* pfet_01v8 0.78/0.18 at ff, -40 C, |VGS| = |VDS| = 1.98 V
+.lib {library} ff
+.temp -40
+.param gate=0
+Vs s 0 1.98
+Vg g 0 {{gate}}
+Vd d 0 0
+Xp d g s s sky130_fd_pr__pfet_01v8 w=0.78 l=0.18
+.control
+set num_threads=1
+op
+print i(vd)
+.endc
+.end
+"""
+
+
+def pfet_deck():
+    return PFET.format(library=KIT.root() / "sky130A/libs.tech/combined/sky130.lib.spice")
+
+
+def plain_pfet_current(folder, startup):
+    folder.mkdir()
+    (folder / "pfet.sp").write_text(pfet_deck())
+    if startup is not None:
+        (folder / ".spiceinit").write_text(startup)
+    result = subprocess.run(["ngspice", "-b", "pfet.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=120, env=dict(os.environ, HOME=str(folder)))
+    assert result.returncode == 0, result.stdout[-2000:]
+    return float(re.search(r"^i\(vd\)\s*=\s*(\S+)", result.stdout, re.MULTILINE).group(1))
+
+
+def engine_pfet_current(tmp_path, startup):
+    request = engine.Request((("gate", 0),), "tran 1n 2n", 2e-9, ("i(vd)",))
+    with engine.Pool(pfet_deck(), tmp_path, engine.waveforms, workers=1,
+                     startup=startup) as pool:
+        return pool.map([request], progress=False)[0]["i(vd)"][-1]
+
+
+def test_engine_runs_in_the_kit_mode(tmp_path):
+    kit_file = (KIT.root() / KIT.startup_file).read_text()
+    under_kit = plain_pfet_current(tmp_path / "kit", kit_file)
+    default = plain_pfet_current(tmp_path / "default", None)
+    # the mode moves this current by more than the comparison's tolerance
+    assert abs(under_kit / default - 1) > 0.02
+    assert abs(under_kit) == pytest.approx(171.5e-6, rel=0.01)
+    assert engine_pfet_current(tmp_path / "engine", KIT.startup) == pytest.approx(under_kit,
+                                                                                  rel=1e-4)
+    assert engine_pfet_current(tmp_path / "off", ()) == pytest.approx(default, rel=1e-4)
+
+
+def test_a_bench_deck_folder_runs_in_the_kit_mode(tmp_path):
+    settings = settings_at(tmp_path)
+    common.save_deck(settings, "pfet.sp", pfet_deck())
+    assert (tmp_path / ".spiceinit").read_text() == KIT.startup_text()
+    under_kit = plain_pfet_current(tmp_path / "kit", (tmp_path / ".spiceinit").read_text())
+    assert abs(under_kit) == pytest.approx(171.5e-6, rel=0.01)
+
+
+def test_one_engine_drops_a_mode_between_decks(tmp_path):
+    # a second deck without the kit's lines runs in ngspice's own mode again
+    worker = engine.Engine(tmp_path)
+    request = engine.Request((("gate", 0),), "tran 1n 2n", 2e-9, ("i(vd)",))
+    worker.load(pfet_deck(), KIT.startup)
+    hsa = engine.waveforms(worker, request)["i(vd)"][-1]
+    worker.load(pfet_deck())
+    default = engine.waveforms(worker, request)["i(vd)"][-1]
+    assert abs(hsa / default - 1) > 0.02
+
+
+def startup_sets(kit):
+    """The set lines of a kit's own ngspice start-up file."""
+    text = (kit.root() / kit.startup_file).read_text()
+    return tuple(" ".join(line.split()) for line in text.splitlines()
+                 if line.split()[:1] == ["set"])
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_kit_startup_follows_the_kit_file(name):
+    kit = kits.get(name)
+    assert kit.startup == startup_sets(kit)
+
+
+def test_sky130_startup_sets_hsa():
+    assert "set ngbehavior=hsa" in KIT.startup
+    assert not any("ngbehavior" in line for line in SG13G2.startup)
+
+
+def test_startup_line_that_is_no_set_command_fails(tmp_path):
+    with pytest.raises(engine.EngineError, match="not a set command"):
+        small_run_with(tmp_path, ("ngbehavior=hsa",))
+
+
+def small_run_with(tmp_path, startup):
+    request = engine.Request((), "tran 1n 10n", 10e-9, ("v(b)",))
+    with engine.Pool(SMALL, tmp_path, engine.waveforms, workers=1, startup=startup) as pool:
+        return pool.map([request], progress=False)[0]

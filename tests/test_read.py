@@ -84,9 +84,17 @@ def test_deck_alone_agrees_with_the_engine(bench):
 
 
 def operating_point(settings, value):
-    """The bench's deck with a DC operating point in place of its transient."""
+    """The bench's deck with a DC operating point in place of its transient.
+
+    The refresh line's XSPICE chain gives way to DC sources at its RL-high
+    levels, because ngspice's operating point of a deck with event-driven
+    models does not honour .nodeset, and the 6T then sits at its metastable point.
+    """
     text = (settings.workdir / "read.sp").read_text()
     text = re.sub(r"^\.nodeset .*$", "", text, flags=re.MULTILINE)
+    text = re.sub(r"^A\w+ .*$", "", text, flags=re.MULTILINE)
+    assert "Vduty duty 0 0.5" in text
+    text = text.replace("Vduty duty 0 0.5", f"Vrl_level rl_bridge 0 {VDD}\nVrlb_level rlb_bridge 0 0")
     low, high = (0, VDD) if value else (VDD, 0)
     nodes = " ".join(f"v(x{cell}.qb)={low} v(x{cell}.q)={high}" for cell in read.CELLS)
     currents = " ".join(f"i(vdd_{cell})" for cell in read.CELLS)

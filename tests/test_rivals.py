@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from lowrad import netlist, strike
-from lowrad.benches import common, double_node, strikes, write
+from lowrad.benches import common, double_node, qcrit_rl_high, strikes, write
 
 from test_engine import KIT, settings_at
 
@@ -152,7 +152,8 @@ def test_dice_qcrit_over_every_node_and_value(dice_qcrit):
     assert result.returncode == 0, result.stderr[-2000:]
     found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     assert float(found["qcrit_dice_fc"]) == pytest.approx(200.0)
-    assert "dice: 200.00 fC, nothing upsets at 200 fC" in result.stderr
+    for timing in qcrit_rl_high.TIMINGS:
+        assert f"dice {timing}: 200.00 fC, nothing upsets at 200 fC" in result.stderr
     rows = (folder / "qcrit_rl_high.csv").read_text().splitlines()
     searched = {tuple(row.split(",")[1:4]) for row in rows[1:] if row.startswith("dice,")}
     assert len(searched) == 4 * 2 * 2, searched

@@ -4,6 +4,7 @@ import pytest
 from optuna.trial import TrialState
 
 from lowrad import kits, netlist, sizing, wiring
+from lowrad.benches import qcrit_rl_high
 
 ROOT = sizing.ROOT
 CASES = ROOT / "tests" / "cases" / "sizing"
@@ -11,7 +12,8 @@ KIT = kits.get("sky130")
 BOUNDS = sizing.limits(KIT)
 CORNERS = [corner.name for corner in KIT.corners]
 COMMITTED = netlist.sizing_data(ROOT / "sizing" / "sky130" / "ratf2.json")["sizes"]
-REFERENCE_QCRIT = {corner: 10.0 for corner in CORNERS}
+REFERENCE_QCRIT = {corner: {timing: 10.0 for timing in qcrit_rl_high.TIMINGS}
+                   for corner in CORNERS}
 
 
 # Limits and margins
@@ -341,7 +343,7 @@ def test_bad_point_fails(tiny, changed, message):
 def new_study(folder, seed=3):
     storage = f"sqlite:///{folder / 'study.db'}"
     study = sizing.study_for("ratf2", KIT, seed, storage, BOUNDS)
-    study.set_user_attr("reference_qcrit_fc", REFERENCE_QCRIT)
+    study.set_user_attr(sizing.REFERENCE_ATTRIBUTE, REFERENCE_QCRIT)
     return storage, study
 
 

@@ -111,7 +111,8 @@ def test_figures_measured_by_both_are_equal(evaluations, name):
 
 def fast_cold_charge(path, folder):
     settings = sizing.settings_for(KIT, "fast_cold", [path], folder)
-    return sizing.critical_charge(settings, "ratf2")
+    found = sizing.critical_charge(settings, "ratf2")
+    return min(found.values(), key=lambda least: least.charge)
 
 
 def schematic_charge(folder):

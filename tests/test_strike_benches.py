@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from lowrad import engine, search
+from lowrad import engine, search, strike
 from lowrad.benches import common, qcrit_rl_high, strikes
 
 from test_engine import settings_at
@@ -105,14 +105,64 @@ def high_bench(tmp_path_factory):
 
 
 def test_a_later_strike_reads_no_lower(high_bench):
+    # the bench's least over its timings against a strike 20 ns after WL falls,
+    # long after the bit lines have returned
     _, bench = high_bench
-    found = {}
-    for delay in (0.0, 20e-9):
-        cases = qcrit_rl_high.cases(bench.sites, "ratf2", delay)
-        found[delay] = search.least_critical_charge(cases, bench.upsets_many, qcrit_rl_high.TOP,
-                                                    strikes.zero_key, batch=bench.pool.count)
+    every = [case for timing in qcrit_rl_high.TIMINGS
+             for case in qcrit_rl_high.cases(bench.sites, "ratf2", timing)]
+    later = qcrit_rl_high.cases(bench.sites, "ratf2", "held", 19e-9)
+    found = {name: search.least_critical_charge(cases, bench.upsets_many, qcrit_rl_high.TOP,
+                                                strikes.zero_key, batch=bench.pool.count)
+             for name, cases in (("bench", every), ("later", later))}
     step = qcrit_rl_high.TOP / search.RESOLUTION
-    assert found[20e-9].charge >= found[0.0].charge - step
+    assert found["later"].charge >= found["bench"].charge - step
+
+
+def test_strike_timings_after_the_write():
+    site = strike.Site("ratf2", "qb", "n+")
+    tw = strikes.WRITES["early"]
+    wl_falls = tw + strikes.WL_FALL
+    held, returning, precharged = (qcrit_rl_high.cases([site], "ratf2", timing)[0]
+                                   for timing in ("held", "returning", "precharged"))
+    assert held.strike_time == pytest.approx(wl_falls + 1e-9)
+    # the bit lines cross VDD/2 50 ps after they start to rise at tw + 12 ns
+    assert returning.strike_time == pytest.approx(tw + strikes.RELEASES["held"] + 50e-12)
+    assert precharged.strike_time == pytest.approx(wl_falls + 1e-9)
+    assert strikes.RELEASES["precharged"] == pytest.approx(strikes.WL_FALL - 50e-12)
+    values = strikes.parameters(precharged, 0.0, [site])
+    assert float(values["trel"]) == pytest.approx(10e-9)
+    assert float(strikes.parameters(held, 0.0, [site])["trel"]) == pytest.approx(12e-9)
+    # the precharge changes the stimulus, so its zero-charge run is its own
+    assert strikes.zero_key(precharged) != strikes.zero_key(held)
+    assert strikes.zero_key(returning) == strikes.zero_key(held)
+
+
+def leasts(charges):
+    return {key: search.Least(charge, None, [], 1) for key, charge in charges.items()}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_ratio_takes_the_least_at_one_timing(order):
+    timings = list(qcrit_rl_high.TIMINGS)[::order]
+    # ratf2's least charge and the 6T's least fall at different timings
+    charges = {("ratf2", timings[0]): 40.0, ("sram6t", timings[0]): 35.0,
+               ("ratf2", timings[1]): 42.0, ("sram6t", timings[1]): 30.0,
+               ("ratf2", timings[2]): 60.0, ("sram6t", timings[2]): 30.0}
+    ratio, timing, ratios = qcrit_rl_high.worst_ratio(leasts(charges), "ratf2")
+    assert timing == timings[0]
+    assert ratio == pytest.approx(40.0 / 35.0)
+    assert ratios[timings[1]] == pytest.approx(1.4)
+
+
+def test_worst_ratio_without_a_6t_charge_fails():
+    charges = {(cell, timing): 30.0 for cell in qcrit_rl_high.CELLS
+               for timing in qcrit_rl_high.TIMINGS}
+    charges["sram6t", "precharged"] = 0.0
+    with pytest.raises(common.BenchError, match="precharged"):
+        qcrit_rl_high.worst_ratio(leasts(charges), "ratf2")
+    del charges["sram6t", "precharged"]
+    with pytest.raises(KeyError):
+        qcrit_rl_high.worst_ratio(leasts(charges), "ratf2")
 
 
 def test_bisection_agrees_with_a_linear_sweep(high_bench, tmp_path):

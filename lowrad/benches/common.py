@@ -34,6 +34,16 @@ class Settings:
         return self.netlists[0]
 
 
+def save_deck(settings, name, text):
+    """A deck in the run folder, with the kit's .spiceinit beside it, so that
+    ngspice -b there runs it in the kit's mode, as the engine does."""
+    settings.workdir.mkdir(parents=True, exist_ok=True)
+    (settings.workdir / ".spiceinit").write_text(settings.kit.startup_text())
+    path = settings.workdir / name
+    path.write_text(text)
+    return path
+
+
 def add_arguments(parser, cells, bench):
     cells = [cells] if isinstance(cells, str) else list(cells)
     names = " and ".join(f".subckt {cell}" for cell in cells)

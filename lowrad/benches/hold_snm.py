@@ -250,7 +250,7 @@ def simulate(settings, text):
     workdir.mkdir(parents=True, exist_ok=True)
     for name in ("dc_q.txt", "dc_qb.txt", "tran.txt"):
         (workdir / name).unlink(missing_ok=True)
-    (workdir / "hold_snm.sp").write_text(text)
+    common.save_deck(settings, "hold_snm.sp", text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(

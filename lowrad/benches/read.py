@@ -441,13 +441,12 @@ def run(settings, workers=None, cell=CELLS[0]):
     subckts = {name: read_cell(settings, name) for name in cells}
     data = {name: data_of(name) for name in cells}
     text = render(settings, subckts)
-    settings.workdir.mkdir(parents=True, exist_ok=True)
-    (settings.workdir / "read.sp").write_text(text)
+    common.save_deck(settings, "read.sp", text)
 
     # a cell without RL runs every case too, the deck's RL only reaching the others
     tasks = [Task(case, settings.vdd, cells, data) for case in cases()]
     with engine.Pool(text, settings.workdir / "run", measure, workers, tasks=len(tasks),
-                     name="read") as pool:
+                     name="read", startup=settings.kit.startup) as pool:
         strikes.note("read", f"{len(tasks)} transients on {pool.count} workers")
         reads = [read for found in pool.map(tasks) for read in found]
         write_waveform(settings.workdir / "read_hardest.csv", pool, hardest(reads, cell),

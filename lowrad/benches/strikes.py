@@ -28,9 +28,11 @@ RL_NEXT_FALL = 1200e-9
 SETTLE = 0.2e-9
 
 # Second write: WL high from tw to tw + 10 ns (50 % points 50 ps later). The
-# late one has WL falling 2 ns before RL falls.
+# late one has WL falling 2 ns before RL falls. The bit lines let go of the
+# written data at tw + 12 ns, or as WL falls for a precharge right after it.
 WRITES = {"early": 25e-9, "late": RL_FALL - 12e-9}
 WL_FALL = 10.05e-9
+RELEASES = {"held": 12e-9, "precharged": 10e-9}
 
 # RL-low strikes start 2 ns after RL falls, or end (1 ns after their start)
 # 1 ns before RL rises. RL-high strikes land 1 ns after WL falls.
@@ -64,6 +66,7 @@ class Case:
     second: object = None   # a strike.Site
     share: tuple = (1, 0)
     edge: str = None
+    release: str = "held"
 
     @property
     def cell(self):
@@ -101,6 +104,8 @@ class Case:
                 f"strike={self.strike} bitlines={self.bitlines}")
         if self.edge:
             text += f" supply={self.edge}"
+        if self.release != "held":
+            text += f" release={self.release}"
         return text + (f" delay={self.delay * 1e9:g}ns" if self.delay else "")
 
 
@@ -163,7 +168,7 @@ def double_cases(sites, refreshed=True, shares=SHARES, short=False):
 def zero_key(case):
     """Runs with no charge differ only in their stimulus, not in the site or strike time."""
     return (case.cell, case.value, case.write, case.bitlines, case.strike == "high", case.read,
-            case.edge, case.strike if case.edge else None)
+            case.edge, case.strike if case.edge else None, case.release)
 
 
 # Deck
@@ -194,6 +199,7 @@ def parameters(case, charge, sites):
     values = {
         "value": case.value,
         "tw": _number(WRITES[case.write]),
+        "trel": _number(RELEASES[case.release]),
         "hold": 1 if case.bitlines == "opposite" else 0,
         "ts": _number(case.strike_time),
         "tr": _number(case.read_time),
@@ -311,7 +317,7 @@ def render(settings, wrappers, case, charge, module, ripple=False, options=""):
         init=init(settings.kit),
         temp=f"{settings.temp:g}",
         vdd=f"{settings.vdd:g}",
-        value=values["value"], tw=values["tw"], hold=values["hold"],
+        value=values["value"], tw=values["tw"], trel=values["trel"], hold=values["hold"],
         ts=values["ts"], tr=values["tr"],
         charges=charges,
         supply=supply(ripple),
@@ -497,9 +503,9 @@ class Bench:
         first = Case(self.sites[0], 1, strike=when, read=read,
                       edge="falling" if ripple else None)
         text = render(settings, wrappers, first, charge, module, ripple, options)
-        settings.workdir.mkdir(parents=True, exist_ok=True)
-        (settings.workdir / f"{name}.sp").write_text(text)
-        self.pool = engine.Pool(text, settings.workdir / "run", measure, workers, name=name)
+        common.save_deck(settings, f"{name}.sp", text)
+        self.pool = engine.Pool(text, settings.workdir / "run", measure, workers, name=name,
+                                startup=settings.kit.startup)
 
     def run(self, pairs, progress=True):
         tasks = [Task(case, float(charge), self.settings.vdd, self.sites, self.data)
@@ -528,7 +534,7 @@ def pair_columns(case):
 def write_table(path, outcomes):
     fields = ["cell", "node", "kind", "value", "write", "strike", "bitlines", "delay_ns",
               "second", "share", "supply", "charge_fc", "delivered_fc", "q_end", "qb_end", "lost",
-              "closest", "unwritten", "read", "read_wrong", "low_end_off"]
+              "closest", "unwritten", "read", "read_wrong", "low_end_off", "release"]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(fields)
@@ -542,12 +548,14 @@ def write_table(path, outcomes):
                              f"{outcome.closest:.4f}", int(bool(outcome.unwritten)),
                              "" if outcome.read is None else f"{outcome.read:.4f}",
                              "" if outcome.read_wrong is None else int(outcome.read_wrong),
-                             "" if outcome.low_end_off is None else int(outcome.low_end_off)])
+                             "" if outcome.low_end_off is None else int(outcome.low_end_off),
+                             case.release])
 
 
 def write_search(path, *searches):
     fields = ["cell", "node", "kind", "value", "write", "strike", "bitlines", "delay_ns",
-              "second", "share", "supply", "bound", "charge_fc", "safe_fc", "upset_fc", "runs"]
+              "second", "share", "supply", "bound", "charge_fc", "safe_fc", "upset_fc", "runs",
+              "release"]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(fields)
@@ -560,7 +568,7 @@ def write_search(path, *searches):
                                  found.bound, f"{found.charge:.4f}",
                                  f"{found.safe:.4f}",
                                  "" if found.upset is None else f"{found.upset:.4f}",
-                                 found.runs])
+                                 found.runs, case.release])
 
 
 def note(name, text):

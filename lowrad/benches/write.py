@@ -301,7 +301,7 @@ def measure(worker, task):
 
 def pool_for(settings, text, workers, tasks):
     return engine.Pool(text, settings.workdir / "run", measure, workers, tasks=tasks,
-                       name="write")
+                       name="write", startup=settings.kit.startup)
 
 
 def unwritten(writes, cell):
@@ -535,8 +535,7 @@ def run(settings, workers=None, levels=None, cell=CELLS[0]):
     cells = cells_of(cell)
     subckts = read_cells(settings, cells)
     text = render(settings, subckts)
-    settings.workdir.mkdir(parents=True, exist_ok=True)
-    (settings.workdir / "write.sp").write_text(text)
+    common.save_deck(settings, "write.sp", text)
 
     tasks = [Task(value, settings.vdd, settings.vdd, cells) for value in (1, 0)]
     log = []
