@@ -267,9 +267,12 @@ def write_tables(path, table, simulated, corners, runs):
         return (simulated[f"{cell}/{corner}"]["hold_power_op_nw"]
                 / simulated[f"{REFERENCE}/{corner}"]["hold_power_op_nw"])
 
+    # the settled figure is the cell's own leakage with RL high; the charge that the
+    # refresh lines take at every refresh is not in it
+    leakage = "leakage, RL high"
     for cell in CELLS:
-        for column in COLUMNS + ("power settled",):
-            if column == "power settled":
+        for column in COLUMNS + (leakage,):
+            if column == leakage:
                 ratios = {corner: settled_ratio(cell, corner) for corner in corners}
                 paper = PAPER_TABLE1[cell]["power"]
             else:
@@ -277,14 +280,14 @@ def write_tables(path, table, simulated, corners, runs):
                 paper = PAPER_TABLE1[cell][column]
             worst = worst_corner(ratios, True)
             off = [name for name in dict.fromkeys(("tt", worst)) if differs(ratios[name], paper)]
-            lines.append(f"   {cell}, {column}, {paper:.2f}, {ratios['tt']:.2f}, {worst}, "
+            lines.append(f"   {cell}, \"{column}\", {paper:.2f}, {ratios['tt']:.2f}, {worst}, "
                          f"{ratios[worst]:.2f}, {' and '.join(off) or 'no'}")
     lines.append("")
 
     lines += [".. csv-table:: Table 1 figures of each cell and of the own 6T in the same run, at "
-              "tt, with the settled hold power from a plain operating point beside the power "
-              "after a write",
-              "   :header: Cell, Power (nW), Settled (nW), 6T power (nW), 6T settled (nW), "
+              "tt, with the leakage with RL high from a plain operating point beside the power "
+              "after a write (neither includes the charge of the refresh lines)",
+              "   :header: Cell, Power (nW), Leakage RL high (nW), 6T power (nW), 6T leakage (nW), "
               "Write (ps), 6T write (ps), Read (ps), 6T read (ps), Area (um²), 6T area (um²)",
               ""]
     for cell in CELLS:

@@ -138,7 +138,7 @@ def test_length_sweep_points_of_the_committed_sizing():
     points = shrink.sweep_points(netlist.ROOT / "sizing" / "sky130" / "ratf2.json",
                                  kits.SKY130, ["spb"], "l")
     assert {device.name for device, width, length in points} == {"spb"}
-    assert {width for device, width, length in points} == {0.9}
+    assert {width for device, width, length in points} == {0.54}
     assert [length for device, width, length in points] == [0.21, 0.5, 1.0, 2.0, 3.0, 4.0, 8.0, 13.0]
     with pytest.raises(shrink.ShrinkError, match="no sweep along"):
         shrink.sweep_points(netlist.ROOT / "sizing" / "sky130" / "ratf2.json",

@@ -13,6 +13,8 @@ The central cell is the 10-transistor RATF2 cell. Each inverter has its PMOS and
 | ratf1 | 8 | bl blb wl rl rlb vdd vss | q qb xpb xnb | cells/ratf1.spice |
 | dice | 12 | bl blb wl vdd vss | x0 x1 x2 x3 | cells/dice.spice |
 
+A RATF cell is written while RL is high, with WL falling at least 2 ns before RL falls. A write with WL pulsed in the middle of an RL-low phase is not taken at any of the four corners: the gate nodes keep the old data, and the cell writes itself back when WL falls. The write bench holds RL high, and every strike bench writes early in the RL-high phase and again with WL falling 2 ns before RL falls (the late write).
+
 RATF1 is RATF2 with the split gates and the switch pair on inverter B alone; inverter A is plain. DICE is the dual interlocked cell: each node has a pull-up gated by the node before it and a pull-down gated by the node after it, x0 and x2 hold the stored value and reach bl through their access devices, x1 and x3 hold its complement and reach blb. The rivals are sized by rule, not searched: ratf1 takes every size of ratf2's searched sizing, dice takes the own 6T's.
 
 Each cell has one kit-neutral netlist with the device names nlv and plv and every width and length as a parameter in um. `lowrad netlist --kit KIT` renders it with the sizes of sizing/KIT/CELL.json into cells/KIT/CELL.spice:

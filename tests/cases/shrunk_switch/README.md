@@ -54,7 +54,7 @@ The first run of this sweep, on commit 43a2d3c with the sizing before the search
 
 We lengthen spb because it feeds a PMOS gate node. While RL is high (200 ns of each 1 us period) spb copies q onto xpb, the gate of pb. A longer spb passes a falling q more slowly, and its larger gate couples more charge into xpb on every RLB edge. In the first width sweep the largest drift came with a narrowed spb as well. spa is the mirror image of spb on the other side of the cell, so one of the two is enough.
 
-The width stays at the committed 0.9 um, and the lengths run are 0.21 (committed), 0.5, 1, 2, 3, 4, 8 and 13 um. The pfet_01v8 model bins cover lengths up to 20.2 um at this width, so the top is set by the tile. The generator places the spb, al and snb gates in one column, and a longer spb widens that column and the tile (2.52 um at 0.21 um, 15.31 um at 13 um). At 13.5 um and longer the xpb p-diffusion at the left edge lies 15 um or more from the n-tap, which Magic reports as LU.3, so the ladder stops at 13 um, which passes. Note that the q diffusions of al and snb stretch across the wider column, so q carries more junction area on longer points (6.3 um² on the snb drain at 13 um against 0.15 um² at 0.21 um). The generators draw every length of the ladder as they are.
+The width stays at the 0.9 um of the searched sizing, and the lengths run are 0.21 (committed), 0.5, 1, 2, 3, 4, 8 and 13 um. The pfet_01v8 model bins cover lengths up to 20.2 um at this width, so the top is set by the tile. The generator places the spb, al and snb gates in one column, and a longer spb widens that column and the tile (2.52 um at 0.21 um, 15.31 um at 13 um). At 13.5 um and longer the xpb p-diffusion at the left edge lies 15 um or more from the n-tap, which Magic reports as LU.3, so the ladder stops at 13 um, which passes. Note that the q diffusions of al and snb stretch across the wider column, so q carries more junction area on longer points (6.3 um² on the snb drain at 13 um against 0.15 um² at 0.21 um). The generators draw every length of the ladder as they are.
 
 | Switch | L (um) | tt | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Every upset is a q = 0 hold, and the first one to appear is the write that ends 
 | 8 | 2.14 | 0.85 | 1.71 | 1.74 |
 | 13 | 2.17 | 0.84 | 1.85 | 1.81 |
 
-The largest drift of every point from 1 um on is xpb in the q = 1 hold, relaxing from above VDD, and it grows with the length because the larger gate lifts xpb further. A legal size that fails retention therefore exists, the shortest on this ladder being spb at 0.9/3 um. The SKY130 shrunk_switch patch plants spb at 0.9/4 um, the shortest length that fails at two corners.
+The largest drift of every point from 1 um on is xpb in the q = 1 hold, relaxing from above VDD, and it grows with the length because the larger gate lifts xpb further. A legal size that fails retention therefore exists, the shortest on this ladder being spb at 0.9/3 um. The SKY130 shrunk_switch patch plants spb 4 um long, the shortest length that failed at two corners here. The committed sizing has since narrowed the PMOS switches to 0.54 um (README), where spb at 0.54/4 um loses data at slow_hot (the faults check of `make signoff`), and the sweeps have not been run again on it.
 
 ## Width sweep (SG13G2)
 
