@@ -125,7 +125,7 @@ The width of ratf2 is set by its rows exactly as in sram6t. Its height is a cut 
    height, li.3, xnb route to the xna route, 0.17, 1
    height, licon.1, xna contact, 0.17, 1
    height, licon.14, xna contact to the nfet row, 0.19, 1
-   height, size w_access, access devices at the foot of the nfet row, 0.48, 1
+   height, size w_access, access devices at the foot of the nfet row, 0.54, 1
    height, licon.14, access diffusion to the word-line contact, 0.19, 1
    height, licon.1, word-line contact, 0.17, 1
    height, licon.8, poly over the word-line contact, 0.05, 1
@@ -134,7 +134,7 @@ The width of ratf2 is set by its rows exactly as in sram6t. Its height is a cut 
    height, licon.1, rlb contact, 0.17, 1
    height, licon.9, rlb contact to the pfet row's psdm, 0.11, 1
    height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
-   height, size w_sw_p, pfet row (the pfet switch width and its widest pfet), 0.9, 1
+   height, size w_inv_p, pfet row (the pull-up width and its widest pfet), 0.78, 1
    height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
    height, licon.9, pfet row's psdm to the xpa contact, 0.11, 1
    height, licon.1, xpa contact, 0.17, 1
@@ -143,9 +143,9 @@ The width of ratf2 is set by its rows exactly as in sram6t. Its height is a cut 
    height, licon.8, poly over the xpb contact, 0.05, 1
    height, poly.2, xpb pad to the next tile's, 0.21, 0.5
 
-The pfet row of ratf2 is as wide as its widest pfet, the 0.9 um switches in the committed sizing, and each gate position of the tile takes the longest gate of its rows, so the table names the sizes that bind. Another sizing can bind on other sizes, and then the table must be written again. `python -m lowrad floor` sums the floor tables, checks every value against the Rules table and the sizing file, and prints them beside the drawn tiles.
+The pfet row of ratf2 is as wide as its widest pfet, the 0.78 um pull-ups in the committed sizing, and each gate position of the tile takes the longest gate of its rows, so the table names the sizes that bind. Another sizing can bind on other sizes, and then the table must be written again. `python -m lowrad floor` sums the floor tables, checks every value against the Rules table and the sizing file, and prints them beside the drawn tiles.
 
-The width of ratf1 is set by the nfet row as in ratf2, except that the right end position holds only the access gate. Its height is the cut of ratf2 with the xpa route taken out: an rl contact under the switch, the xnb and qb routes, the nfet row, the word-line and rlb contacts, the pfet row and the xpb route. As in ratf2, the table holds for the committed sizing, where the 0.9 um spb switch sets the height of the pfet row.
+The width of ratf1 is set by the nfet row as in ratf2, except that the right end position holds only the access gate. Its height is the cut of ratf2 with the xpa route taken out: an rl contact under the switch, the xnb and qb routes, the nfet row, the word-line and rlb contacts, the pfet row and the xpb route. As in ratf2, the table holds for the committed sizing, where the 0.78 um pull-up sets the height of the pfet row.
 
 .. csv-table:: ratf1 floor
    :header: Dimension, Rule, Used for, Value (um), Count
@@ -170,7 +170,7 @@ The width of ratf1 is set by the nfet row as in ratf2, except that the right end
    height, li.3, xnb route to the qb route, 0.17, 1
    height, licon.1, qb contact on the na gate, 0.17, 1
    height, licon.14, qb contact to the nfet row, 0.19, 1
-   height, size w_access, access devices at the foot of the nfet row, 0.48, 1
+   height, size w_access, access devices at the foot of the nfet row, 0.54, 1
    height, licon.14, access diffusion to the word-line contact, 0.19, 1
    height, licon.1, word-line contact, 0.17, 1
    height, licon.8, poly over the word-line contact, 0.05, 1
@@ -179,7 +179,7 @@ The width of ratf1 is set by the nfet row as in ratf2, except that the right end
    height, licon.1, rlb contact, 0.17, 1
    height, licon.9, rlb contact to the pfet row's psdm, 0.11, 1
    height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
-   height, size w_sw_p, pfet row (the pfet switch width and its widest pfet), 0.9, 1
+   height, size w_inv_p, pfet row (the pull-up width and its widest pfet), 0.78, 1
    height, n/psd.5a, psdm beyond the pfet row, 0.125, 1
    height, licon.9, pfet row's psdm to the xpb contact, 0.11, 1
    height, licon.1, xpb contact, 0.17, 1

@@ -275,9 +275,9 @@ def test_render_both_kits_from_one_netlist():
     sg13g2 = netlist.render(cell, sizes, kits.SG13G2, fake_shapes(cell, 0.1234), ["x"])
     line = {kit: next(l for l in text.splitlines() if l.startswith("Xspa "))
             for kit, text in (("sky130", sky130), ("sg13g2", sg13g2))}
-    assert line["sky130"] == ("Xspa qb rlb xpa vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.21 "
+    assert line["sky130"] == ("Xspa qb rlb xpa vdd sky130_fd_pr__pfet_01v8 w=0.54 l=0.21 "
                               "ad=0.1234 as=0.1234 pd=1.0000 ps=1.0000")
-    assert line["sg13g2"] == ("Xspa qb rlb xpa vdd sg13_lv_pmos w=0.9u l=0.21u "
+    assert line["sg13g2"] == ("Xspa qb rlb xpa vdd sg13_lv_pmos w=0.54u l=0.21u "
                               "ad=0.1234p as=0.1234p pd=1.0000u ps=1.0000u")
     assert len(sky130.splitlines()) == len(sg13g2.splitlines())
 
