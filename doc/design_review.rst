@@ -311,3 +311,7 @@ netlists unless a test is named.
        direction at the strike, and RL riding the ripple by 100 mV. The bench also prints the swing
        and period it measured in every run.
      - Built.
+   * - qcrit_rl_high struck only before the bit lines returned, in ngspice's default mode. After a
+       precharge, fast_cold read 1.24 times the 6T.
+     - Engine in the kit's mode, three strike timings, 0.54 um PMOS switches.
+     - Met at fast_cold.

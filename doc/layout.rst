@@ -229,20 +229,20 @@ Drawn tiles
 
 All four tiles are drawn at their floors. The pitch is the tile's FIXED_BBOX, which is what a tile takes in an array. signoff's area figure is the bounding box of everything drawn, which adds the overhangs of the rails (0.115 um at each edge), of the p-tap's implant (0.12 um more at the bottom) and of the well (0.045 um at each side). For example, sram6t gives (2.34 + 0.09) x (2.675 + 0.35) = 7.35075 um², which is signoff's figure. In dice the well reaches 0.305 um past the left edge and the p-tap's implant 0.33 um past the right one, so signoff reads (3.64 + 0.635) x (3.725 + 0.35) = 17.420625 um².
 
-.. csv-table:: Tiles, from ``lowrad floor`` and ``make signoff`` on commit 6633dce (the sizing of trial 146 of ``make size``)
+.. csv-table:: Tiles, from ``lowrad floor`` and ``make signoff`` on commit 40989bf (the committed sizing)
    :header: Tile, Floor (um), Pitch (um), Pitch area (um²), Added by ties (um²), Excess over floor, signoff area (um²)
 
    sram6t, 2.340 x 2.675, 2.340 x 2.675, 6.2595, 0, 0 %, 7.3507
-   ratf2, 2.520 x 5.240, 2.520 x 5.240, 13.2048, 0, 0 %, 14.590
-   ratf1, 2.490 x 4.900, 2.490 x 4.900, 12.2010, 0, 0 %, 13.545
+   ratf2, 2.520 x 5.180, 2.520 x 5.180, 13.0536, 0, 0 %, 14.433
+   ratf1, 2.490 x 4.840, 2.490 x 4.840, 12.0516, 0, 0 %, 13.390
    dice, 3.640 x 3.725, 3.640 x 3.725, 13.5590, 0, 0 %, 17.421
    sram6t_2x2, , 4.680 x 5.350, 25.038, 0, , 27.761
-   ratf2_2x2, , 5.040 x 10.480, 52.819, 0, , 56.173
-   ratf1_2x2, , 4.980 x 9.800, 48.804, 0, , 52.069
+   ratf2_2x2, , 5.040 x 10.360, 52.214, 0, , 55.558
+   ratf1_2x2, , 4.980 x 9.680, 48.206, 0, , 51.461
    dice_2x2, , 7.280 x 7.450, 54.236, 0, , 62.489
 
-The area ratio of ratf2 to sram6t is 2.110 on pitch and 1.985 on signoff's figures, against the goal of at most 2.0, which is judged on signoff's figures. On pitch, which is what an array pays, ratf2 is over 2.0 (signoff/pending, area:tapless_sky130). The sizing before the search (1.02 um pull-ups, 0.42 um access, ratf2 2.340 x 5.240 um) gave 1.959 on pitch and 1.848 on signoff's figures. Before this drawing, sram6t was 2.905 x 2.675 um (6.960 um² without its tie strip) with its cross-coupling contacts as now but an empty column above the tie strip, and ratf2 was 2.950 x 5.485 um. signoff read 8.439 and 16.859 um² (ratio 1.998), 2.082 on pitch. The extracted wiring capacitance fell from 3.36 to 3.21 fF in sram6t and from 7.60 to 6.93 fF in ratf2. The rendered netlists did not change, because no diffusion moved relative to its gates.
+The area ratio of ratf2 to sram6t is 2.085 on pitch and 1.964 on signoff's figures, against the goal of at most 2.0, which is judged on signoff's figures. On pitch, which is what an array pays, ratf2 is over 2.0 (signoff/pending, area:tapless_sky130). The sizing before the search (1.02 um pull-ups, 0.42 um access, ratf2 2.340 x 5.240 um) gave 1.959 on pitch and 1.848 on signoff's figures. Before this drawing, sram6t was 2.905 x 2.675 um (6.960 um² without its tie strip) with its cross-coupling contacts as now but an empty column above the tie strip, and ratf2 was 2.950 x 5.485 um. signoff read 8.439 and 16.859 um² (ratio 1.998), 2.082 on pitch. The extracted wiring capacitance fell from 3.36 to 3.21 fF in sram6t and from 7.60 to 6.93 fF in ratf2. The rendered netlists did not change, because no diffusion moved relative to its gates.
 
-The ratf1 rows were added later, from ``lowrad floor`` and signoff's drc, lvs and pex checks with ratf1's sizes, which it takes by rule from ratf2's. ratf1 is 0.924 of ratf2 on pitch and 0.928 on signoff's figures, and 1.949 and 1.843 of sram6t.
+The ratf1 rows were added later, from ``lowrad floor`` and signoff's drc, lvs and pex checks with ratf1's sizes, which it takes by rule from ratf2's. ratf1 is 0.923 of ratf2 on pitch and 0.928 on signoff's figures, and 1.925 and 1.822 of sram6t.
 
-The dice rows come from ``lowrad floor`` and signoff's drc, lvs and pex checks on the committed sizing of dice (the 6T rule). dice takes 2.166 times the pitch area of sram6t and 1.027 times that of ratf2. On signoff's figures it is 2.370 times sram6t, because its shared end columns move the well and the p-tap implant further past the edges of a lone tile. In an array those overhangs fall inside the next tiles, so the pitch is the figure to compare. The extracted wiring capacitance of dice is 6.84 fF.
+The dice rows come from ``lowrad floor`` and signoff's drc, lvs and pex checks on the committed sizing of dice (the 6T rule). dice takes 2.166 times the pitch area of sram6t and 1.039 times that of ratf2. On signoff's figures it is 2.370 times sram6t, because its shared end columns move the well and the p-tap implant further past the edges of a lone tile. In an array those overhangs fall inside the next tiles, so the pitch is the figure to compare. The extracted wiring capacitance of dice is 6.84 fF.
