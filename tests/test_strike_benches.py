@@ -105,17 +105,14 @@ def high_bench(tmp_path_factory):
 
 
 def test_a_later_strike_reads_no_lower(high_bench):
-    # the bench's least over its timings against a strike 20 ns after WL falls,
-    # long after the bit lines have returned
     _, bench = high_bench
-    every = [case for timing in qcrit_rl_high.TIMINGS
-             for case in qcrit_rl_high.cases(bench.sites, "ratf2", timing)]
-    later = qcrit_rl_high.cases(bench.sites, "ratf2", "held", 19e-9)
-    found = {name: search.least_critical_charge(cases, bench.upsets_many, qcrit_rl_high.TOP,
-                                                strikes.zero_key, batch=bench.pool.count)
-             for name, cases in (("bench", every), ("later", later))}
+    found = {}
+    for delay in (0.0, 20e-9):
+        cases = qcrit_rl_high.cases(bench.sites, "ratf2", "held", delay)
+        found[delay] = search.least_critical_charge(cases, bench.upsets_many, qcrit_rl_high.TOP,
+                                                    strikes.zero_key, batch=bench.pool.count)
     step = qcrit_rl_high.TOP / search.RESOLUTION
-    assert found["later"].charge >= found["bench"].charge - step
+    assert found[20e-9].charge >= found[0.0].charge - step
 
 
 def test_strike_timings_after_the_write():
