@@ -55,8 +55,8 @@ def test_no_upsets_or_wrong_reads_at_tt(bench):
 
 # With the sizings of the search the fixed time WL takes from VDD/2 to its
 # full level is no longer small beside C dV / I, so the simulated delay at tt
-# is more than 30 % over the hand figure: 22.1 against 15.3 ps (44 %) for the
-# committed sizing, 15.8 against 11.2 ps for the first study's choice. Listed as misses:read_delay_hand_check until the hand
+# is more than 30 % over the hand figure: 20.3 against 13.9 ps (46 %) for the
+# committed sizing. Listed as misses:read_delay_hand_check until the hand
 # calculation takes in the WL edge.
 @pytest.mark.xfail(strict=True, reason="C dV / I leaves out the WL edge, more than 30 % under "
                                        "the simulated delay of the searched sizing at tt")
