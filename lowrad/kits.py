@@ -51,9 +51,13 @@ class Kit:
     def model_lines(self, process):
         """SPICE lines that load the models of one process corner."""
         if self.name == "sky130":
+            # The section's own lines, not .lib: ngspice reads the section
+            # through .lib in about 6 s and through its includes in about 1 s.
             library = self.root() / "sky130A/libs.tech/combined/sky130.lib.spice"
-            section = process
-        elif self.name == "sg13g2":
+            if not library.is_file():
+                raise KitError(f"model library not found: {library}")
+            return section_lines(library, process)
+        if self.name == "sg13g2":
             library = self.root() / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
             section = f"mos_{process}"
         else:
@@ -87,6 +91,44 @@ class Kit:
         """A width or length in the rendered netlist's unit."""
         text = f"{value_um:.4f}".rstrip("0").rstrip(".")
         return text + ("u" if self.unit == "m" else "")
+
+
+QUOTES = "\"'"
+
+
+def section_lines(library, section):
+    """The .param and .include lines of one section of a model library, with whole paths.
+
+    A .lib line inside the section is written out in the same way. Any other
+    card fails, so that a library of another shape is never read half.
+    """
+    library = Path(library)
+    lines, inside, found = [], False, False
+    for number, line in enumerate(library.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if not inside:
+            if keyword == ".lib" and len(words) == 2 and words[1] == section:
+                inside = found = True
+            continue
+        if keyword == ".endl":
+            break
+        if keyword == ".param":
+            lines.append(line.strip())
+        elif keyword == ".include" and len(words) == 2:
+            lines.append(f".include {library.parent / words[1].strip(QUOTES)}")
+        elif keyword == ".lib" and len(words) == 3:
+            lines += section_lines(library.parent / words[1].strip(QUOTES), words[2])
+        else:
+            raise KitError(f"{library}:{number}: cannot read section {section}: {line.strip()}")
+    else:
+        if inside:
+            raise KitError(f"{library}: section {section} has no .endl")
+    if not found:
+        raise KitError(f"{library}: no section {section}")
+    return lines
 
 
 SKY130 = Kit(

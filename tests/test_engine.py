@@ -249,7 +249,7 @@ def test_kit_under_signoff_follows_pdk(tmp_path, monkeypatch):
 # which pfet_01v8 at ff and -40 C drives about 4 % more than in ngspice's own mode
 
 PFET = """* pfet_01v8 0.78/0.18 at ff, -40 C, |VGS| = |VDS| = 1.98 V
-.lib {library} ff
+{models}
 .temp -40
 .param gate=0
 Vs s 0 1.98
@@ -265,13 +265,13 @@ print i(vd)
 """
 
 
-def pfet_deck():
-    return PFET.format(library=KIT.root() / "sky130A/libs.tech/combined/sky130.lib.spice")
+def pfet_deck(models=None):
+    return PFET.format(models="\n".join(models or KIT.model_lines("ff")))
 
 
-def plain_pfet_current(folder, startup):
+def plain_pfet_current(folder, startup, deck=None):
     folder.mkdir()
-    (folder / "pfet.sp").write_text(pfet_deck())
+    (folder / "pfet.sp").write_text(deck or pfet_deck())
     if startup is not None:
         (folder / ".spiceinit").write_text(startup)
     result = subprocess.run(["ngspice", "-b", "pfet.sp"], cwd=folder, capture_output=True,
@@ -345,3 +345,35 @@ def small_run_with(tmp_path, startup):
     request = engine.Request((), "tran 1n 10n", 10e-9, ("v(b)",))
     with engine.Pool(SMALL, tmp_path, engine.waveforms, workers=1, startup=startup) as pool:
         return pool.map([request], progress=False)[0]
+
+
+# The model lines of a SKY130 corner are the section's own cards, which must
+# give what .lib of the same section gives
+
+def test_section_lines_agree_with_lib(tmp_path):
+    library = KIT.root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    startup = KIT.startup_text()
+    by_lib = plain_pfet_current(tmp_path / "lib", startup,
+                                pfet_deck([f".lib {library} ff"]))
+    by_lines = plain_pfet_current(tmp_path / "lines", startup, pfet_deck(KIT.model_lines("ff")))
+    assert by_lines == pytest.approx(by_lib, rel=1e-9)
+    assert abs(by_lib) == pytest.approx(171.5e-6, rel=0.01)
+
+
+CASES = ROOT / "tests" / "cases" / "kits"
+
+
+@pytest.mark.parametrize("section, says", [
+    ("nosuch", "no section nosuch"),
+    ("garbled", "cannot read section garbled"),
+    ("open", "section open has no .endl"),
+])
+def test_section_lines_fail_on_a_bad_library(section, says):
+    with pytest.raises(kits.KitError, match=says):
+        kits.section_lines(CASES / "sections.lib", section)
+
+
+def test_section_lines_of_a_good_section():
+    lines = kits.section_lines(CASES / "sections.lib", "good")
+    assert lines == [".param corner_factor=1", f".include {CASES / 'models.spice'}",
+                     f".include {CASES / 'inner.spice'}"]

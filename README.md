@@ -231,7 +231,7 @@ The area goal (ratf2 at most 2.0 times sram6t) is met on signoff's figures: 14.4
 
 No read upsets ratf2, at any corner or in any of the 30 samples. Its hold power with RL high is taken 115 ns after the write, while its gate nodes are still settling through the switches, so it reads high beside a DC operating point (tests/test_read.py compares the 6T, which has settled).
 
-Every wrong_reads case is a data node off its rail when RL rises, after an n+ strike or after a p+ strike on the PMOS gate node that holds a pull-up on (xpa storing 1, xpb storing 0); every read returned the stored value (`make stretch` on the netlists of `make signoff` on commit 40989bf). The planted faults swap_rl_rlb (caught by seu_rl_low) and strike_peak_over_tf (caught by tests/test_strike.py) were caught in the same run. shrunk_switch is planted as spb made 4 um long (tests/faults/sky130/shrunk_switch.patch), which loses data at slow_hot: no switch narrowed to the 0.42 um minimum fails retention on the two sizings swept, but a long spb leaves xpb over VDD after a late write, so qb floats through the RL-low phase (tests/cases/shrunk_switch/README.md).
+Every wrong_reads case is a data node off its rail when RL rises, after an n+ strike or after a p+ strike on the PMOS gate node that holds a pull-up on (xpa storing 1, xpb storing 0); every read returned the stored value (`make stretch` on the netlists of `make signoff` on commit 40989bf). The planted faults swap_rl_rlb (caught by seu_rl_low), strike_peak_over_tf (caught by tests/test_strike.py) and shrunk_switch (caught by retention) were caught by `make signoff` on commit 40989bf. shrunk_switch is planted as spb made 4 um long (tests/faults/sky130/shrunk_switch.patch), which loses data at slow_hot: no switch narrowed to the 0.42 um minimum fails retention on the two sizings swept, but a long spb leaves xpb over VDD after a late write, so qb floats through the RL-low phase (tests/cases/shrunk_switch/README.md).
 
 The retention drift is the relaxation of a gate node that the RL edges push past its rail back towards it: the PMOS gate nodes move by 208 to 240 mV in a phase and the NMOS ones by 66 to 145 mV.
 
