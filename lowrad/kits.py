@@ -51,8 +51,8 @@ class Kit:
     def model_lines(self, process):
         """SPICE lines that load the models of one process corner."""
         if self.name == "sky130":
-            # The section's own lines, not .lib: ngspice reads the section
-            # through .lib in about 6 s and through its includes in about 1 s.
+            # the section's own cards: ngspice reads them in about 1 s, and
+            # .lib of the same section in about 6 s
             library = self.root() / "sky130A/libs.tech/combined/sky130.lib.spice"
             if not library.is_file():
                 raise KitError(f"model library not found: {library}")

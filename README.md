@@ -25,7 +25,7 @@ Each cell has one kit-neutral netlist with the device names nlv and plv and ever
 | VDD | 1.8 V | 1.2 V |
 | sizes in the rendered netlist | um (w=0.42) | metres (w=0.3u, ad=0.1p) |
 | least width and length with a model | 0.42 and 0.15 um | 0.15 and 0.13 um |
-| models | libs.tech/combined/sky130.lib.spice, section per corner | cornerMOSlv.lib, sections mos_tt, mos_ss, mos_ff, with the kit's compiled models (*.osdi) |
+| models | libs.tech/combined/sky130.lib.spice, section per corner, its cards written out as signoff's header has them (ngspice reads them in about 1 s, and .lib of the section in about 6 s) | cornerMOSlv.lib, sections mos_tt, mos_ss, mos_ff, with the kit's compiled models (*.osdi) |
 | layout generators | Magic Tcl, layout/sky130/CELL.tcl | KLayout Python (klayout.db), layout/sg13g2/CELL.py, run by $PYTHON_EXE |
 
 Every deck that lowrad writes for SG13G2 loads the compiled models with `pre_osdi` lines in its .control block, so that it runs alone with `ngspice -b`, and lowrad's engine turns the same lines into `osdi` commands before it loads the deck. ngspice reads the SKY130 models in the compatibility mode that the kit's start-up file sets (`set ngbehavior=hsa`, libs.tech/ngspice/spinit), and that mode must be chosen before a deck is parsed. Every bench therefore writes the kit's start-up lines as a .spiceinit beside its deck, so that `ngspice -b` in that folder runs the deck as signoff does, and lowrad's engine sets the same variables before it loads a deck. SG13G2's start-up file sets no mode. The renderer takes each device's junction area and perimeter (ad, as, pd, ps) from the diffusion that the layout generator draws (`tclsh layout/sky130/CELL.tcl --geometry SIZING` or `$PYTHON_EXE layout/sg13g2/CELL.py --geometry SIZING`), so schematic runs see the same junctions as the layout. The rendered netlists are generated files, committed, and held equal to a fresh render by sign-off.
